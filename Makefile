@@ -1,0 +1,63 @@
+# Elramp: every view is built from source under build/; `make views` refreshes the
+# committed LEF in lef/. `make test` runs the project's own tests and signoff.
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF_CONFIG := signoff/elramp.toml
+
+# One layout file per cell: layout/elr_*.tcl.
+CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/elr_*.tcl))
+LAYOUT_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/pfal.tcl layout/build.tcl
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all layout extract views test own-tests signoff pending clean
+
+all: layout extract
+
+layout: $(GDS) $(LEF)
+
+# Magic paints, labels and writes GDS and LEF of one cell; its log stays in build/log.
+build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_LIB)
+	@mkdir -p build/log
+	ELR_CELL=$* ELR_BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+		> build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# signoff's own extraction: the netlists that benches and characterisation simulate.
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) $(SIGNOFF_CONFIG)
+	@mkdir -p build/log
+	signoff extract $(SIGNOFF_CONFIG) > build/log/extract.log 2>&1 || { tail -20 build/log/extract.log; exit 1; }
+	@for f in $(EXTRACTED); do test -s $$f || { echo "missing $$f"; exit 1; }; done
+
+# The committed LEF views, compared with fresh ones by signoff's rebuilt check.
+views: $(LEF)
+	cp $(LEF) lef/
+
+own-tests: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@sed -e '/^\s*$$/d' -e '/^#/d' -e 's/^/  /' signoff/pending
+
+# Own tests first, then the whole sign-off; both must pass (SIGNOFF OPEN passes, with its
+# open items printed).
+test: all
+	@status=0; \
+	tclsh tests/all.tcl > build/log/own-tests.log 2>&1 || status=1; \
+	cat build/log/own-tests.log; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	tail -n 1 build/log/own-tests.log; \
+	exit $$status
+
+clean:
+	rm -rf build

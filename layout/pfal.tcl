@@ -1,0 +1,217 @@
+# A PFAL gate from its F and F-bar trees (architecture section 2, reference paper section III).
+#
+# Lower half (OUT side): N1 and the F tree on one nfet strip by the VGND rail, P1 in the
+# n-well band below the VPWR rail. The upper half (OUT_N side) is drawn by the same code
+# turned 180 degrees about the cell centre: N2, the F-bar tree and P2. Each latch gate is
+# one poly line that runs from its nfet through its pfet into the other half, where a poly
+# contact meets the other output; the two lines never cross, so the latch needs no metal.
+#
+# A half is described by:
+#   nodes   diffusion nodes of the nfet strip, left to right: VGND first, then the half's
+#           output, then the tree; "-" is an uncontacted node between series devices
+#   gates   the gate between each pair of nodes: the latch gate (other output) first
+#   self    the half's output net (OUT or OUT_N)
+#   inputs  {name side contact_x pin_kx} per tree input: a poly contact at contact_x on
+#           the contact row below or above the strip (both rows are routing-grid rows),
+#           li1 along the row to the pin on grid column pin_kx, in the half's own frame;
+#           or {name through}: the gate only, carried on by the cell's own poly
+#   out_pin {pin_kx pin_ky}: where the output's label sits on its li1 spine
+#   phi_bar x of the met2 PHI bar, in the lower half's frame
+
+namespace eval elr {}
+
+# x of contact column k and gate k of a half with n nodes.
+proc elr::column_x {n k} {
+    variable cell_w
+    set p [tech contacted_pitch]
+    return [expr {($cell_w - ($n - 1) * $p) / 2.0 + $k * $p}]
+}
+proc elr::gate_x {n k} {
+    return [expr {[column_x $n $k] + [tech contacted_pitch] / 2.0}]
+}
+proc elr::grid_x {kx} { return [expr {[tech pin_grid_x0] + $kx * [tech pin_grid_dx]}] }
+proc elr::grid_y {ky} { return [expr {[tech pin_grid_y0] + $ky * [tech pin_grid_dy]}] }
+
+proc elr::draw_half {frame_name half phi_bar_x} {
+    variable cell_w
+    variable frame $frame_name
+    variable cut
+    set h [tech cell_height]
+    set nodes [dict get $half nodes]
+    set gates [dict get $half gates]
+    set self [dict get $half self]
+    set n [llength $nodes]
+    if {[llength $gates] != $n - 1} { error "elramp layout: $n nodes need [expr {$n - 1}] gates, got [llength $gates]" }
+    if {[lindex $nodes 0] ne "VGND" || [lindex $nodes 1] ne $self} {
+        error "elramp layout: a half's strip starts with VGND and its output $self: $nodes"
+    }
+    set bar_x [expr {$frame eq "upper" ? $cell_w - $phi_bar_x : $phi_bar_x}]
+    set enc_diff 0.125 ;# half cut plus 0.04 um diffusion enclosure
+    set ny1 [tech nfet_y_bottom]
+    set ny2 [expr {$ny1 + [tech nfet_width]}]
+    set nyc [expr {($ny1 + $ny2) / 2.0}]
+    set py1 [tech pfet_y_bottom]
+    set py2 [expr {$py1 + [tech pfet_width]}]
+    set pyc [expr {($py1 + $py2) / 2.0}]
+    set poly_ext 0.13
+    set hl [expr {[tech gate_length] / 2.0}]
+    set x_lo [tech cross_contact_y]
+    set x_hi [expr {$h - $x_lo}]
+    set c0 [column_x $n 0]
+    set c1 [column_x $n 1]
+
+    # nfet strip: N1 then the tree.
+    diff_strip n [expr {$c0 - $enc_diff}] $ny1 [expr {[column_x $n [expr {$n - 1}]] + $enc_diff}] $ny2
+    set phi_taps {}
+    for {set k 0} {$k < $n} {incr k} {
+        set net [lindex $nodes $k]
+        if {$net eq "-"} continue
+        set x [column_x $n $k]
+        diff_contact n $x $nyc
+        if {$net eq "VGND"} {
+            rect locali [expr {$x - $cut/2}] 0 [expr {$x + $cut/2}] $nyc
+        } elseif {$net eq "PHI"} {
+            lappend phi_taps [list $x $nyc]
+        } elseif {$net eq $self} {
+            if {$k != 1} {
+                # A second output contact joins the spine on the output track at P1's height.
+                rect locali [expr {$x - $cut/2}] $nyc [expr {$x + $cut/2}] [expr {$pyc + $cut/2}]
+                rect locali $c1 [expr {$pyc - $cut/2}] $x [expr {$pyc + $cut/2}]
+            }
+        } else {
+            error "elramp layout: node '$net' is not VGND, PHI, $self or -"
+        }
+    }
+
+    # Latch pfet P1 (S = PHI, G = other output, D = own output) beside the VPWR rail.
+    diff_strip p [expr {$c0 - $enc_diff}] $py1 [expr {$c1 + $enc_diff}] $py2
+    diff_contact p $c0 $pyc
+    diff_contact p $c1 $pyc
+    lappend phi_taps [list $c0 $pyc]
+
+    # Latch gate: N1 and P1, then on into the other half to its poly contact.
+    set g0 [gate_x $n 0]
+    gate n $g0 $ny1 $ny2 [expr {$ny1 - $poly_ext}] $x_hi
+    rect scpfet [expr {$g0 - $hl}] $py1 [expr {$g0 + $hl}] $py2
+    poly_contact $g0 $x_hi
+
+    # Own output: li1 spine from the nfet drain past P1's drain to the other latch gate.
+    rect locali [expr {$c1 - $cut/2}] $nyc [expr {$c1 + $cut/2}] [expr {$x_lo + $cut/2}]
+    rect locali [expr {$c1 - $cut/2}] [expr {$x_lo - $cut/2}] [expr {$cell_w - $g0 + $cut/2}] [expr {$x_lo + $cut/2}]
+
+    # Tree inputs: gate line to a contact row below or above the strip, li1 along the row
+    # to the pin. A "through" input has only its gate here: the cell draws the poly that
+    # carries it on to the same input's gate in the other half.
+    set drawn_gates {0}
+    set pins {}
+    foreach in [dict get $half inputs] {
+        lassign $in name side cx kx
+        set gi [lsearch -exact $gates $name]
+        if {$gi < 1} { error "elramp layout: input $name has no gate in $gates" }
+        lappend drawn_gates $gi
+        set gx [gate_x $n $gi]
+        if {$side eq "through"} {
+            gate n $gx $ny1 $ny2 [expr {$ny1 - $poly_ext}] [expr {$ny2 + $poly_ext}]
+            continue
+        }
+        set cy [tech input_row_$side]
+        if {$side eq "below"} {
+            gate n $gx $ny1 $ny2 [expr {$cy - $hl}] [expr {$ny2 + $poly_ext}]
+        } else {
+            gate n $gx $ny1 $ny2 [expr {$ny1 - $poly_ext}] [expr {$cy + $hl}]
+        }
+        # The jog is as tall as the contact's poly pad, leaving no notch beside it.
+        poly_line [expr {min($gx, $cx) - $hl}] [expr {$cy - $cut/2 - 0.08}] [expr {max($gx, $cx) + $hl}] [expr {$cy + $cut/2 + 0.08}]
+        poly_contact $cx $cy
+        set px [grid_x $kx]
+        rect locali [expr {min($cx - $cut/2 - 0.08, $px - $cut/2)}] [expr {$cy - $cut/2}] \
+            [expr {max($cx + $cut/2 + 0.08, $px + $cut/2)}] [expr {$cy + $cut/2}]
+        if {![on_pin_grid $px $cy]} { error "elramp layout: pin $name at ($px, $cy) is off the routing grid" }
+        lappend pins [list $name $px $cy]
+    }
+    # Series devices share a gate line per input; every gate must have been drawn.
+    for {set gi 0} {$gi < $n - 1} {incr gi} {
+        if {$gi ni $drawn_gates} { error "elramp layout: gate $gi ([lindex $gates $gi]) has no input entry" }
+    }
+
+    # PHI: a contact under the bar stacks straight up to it; others get a metal1 strap.
+    if {[llength $phi_taps] < 2} { error "elramp layout: the tree never reaches PHI: $nodes" }
+    set strap_h 0.28
+    foreach tap $phi_taps {
+        lassign $tap x y
+        mcon $x $y
+        # 0.06 um of metal1 past the mcon, 0.085 um past the via1 cut along the strap.
+        rect metal1 [expr {min($x - 0.145, $bar_x - 0.16)}] [expr {$y - $strap_h/2}] \
+            [expr {max($x + 0.145, $bar_x + 0.16)}] [expr {$y + $strap_h/2}]
+        via1 $bar_x $y
+    }
+
+    lassign [dict get $half out_pin] kx ky
+    set ox [grid_x $kx]
+    set oy [grid_y $ky]
+    if {abs($ox - $c1) > 0.05} {
+        error "elramp layout: the output pin at x $ox is not on the spine at x $c1"
+    }
+    return [list $pins [list $self $ox $oy]]
+}
+
+# Whole gate: template, both halves, the PHI bar, ports in the order of architecture section 2.
+# "extra" is a cell's own drawing, run in the lower frame after both halves: poly that
+# carries an input between the halves, or a jumper.
+proc elr::pfal_gate {name sites lower upper phi_bar_x builddir {extra ""}} {
+    variable frame
+    variable cell_w
+    begin_cell $name $sites
+    draw_nwell
+    draw_rails
+    gate_implants
+    lassign [draw_half lower $lower $phi_bar_x] lower_pins lower_out
+    lassign [draw_half upper $upper $phi_bar_x] upper_pins upper_out
+    set frame lower
+
+    set h [tech cell_height]
+    if {$extra ne ""} { namespace eval ::elr $extra }
+    set bw [tech phi_bar_width]
+    set by [tech phi_bar_y_bottom]
+    rect metal2 [expr {$phi_bar_x - $bw/2}] $by [expr {$phi_bar_x + $bw/2}] [expr {$h - $by}]
+
+    # Ports: inputs in pairs (each input's complement follows it), PHI, OUT, OUT_N, VPWR, VGND.
+    set index 1
+    set input_pins {}
+    foreach fr {lower upper} pins [list $lower_pins $upper_pins] {
+        foreach p $pins {
+            lassign $p pname px py
+            # An input with a contact in both halves is joined inside the cell; its port
+            # label goes on the lower one.
+            if {![dict exists $input_pins $pname]} { dict set input_pins $pname [list $fr $px $py] }
+        }
+    }
+    foreach pname [lsort [dict keys $input_pins]] {
+        lassign [dict get $input_pins $pname] fr px py
+        set frame $fr
+        pin $pname locali $px $py 0.17 0.17 signal input $index
+        incr index
+    }
+    set frame lower
+    pin PHI metal2 $phi_bar_x [expr {$h / 2.0}] $bw 0.28 clock input $index
+    incr index
+    foreach out [list $lower_out $upper_out] fr {lower upper} {
+        lassign $out oname ox oy
+        set frame $fr
+        pin $oname locali $ox $oy 0.17 0.17 signal output $index
+        incr index
+    }
+    set frame lower
+    supply_pins $index [expr {$index + 1}]
+    finish_cell $name $builddir
+}
+
+# nsdm over each nfet strip and its contact rows, psdm over the n-well band (both latch
+# pfets), each reaching the cell sides.
+proc elr::gate_implants {} {
+    set h [tech cell_height]
+    set n1 [expr {[tech nfet_y_bottom] - 0.19}]
+    set n2 [expr {[tech nfet_y_bottom] + [tech nfet_width] + 0.19}]
+    set p1 [tech nwell_y_bottom]
+    implant_bands [list $n1 $n2 [expr {$h - $n2}] [expr {$h - $n1}]] [list $p1 [expr {$h - $p1}]]
+}

@@ -1,0 +1,81 @@
+# Runs every tests/test_*.tcl in its own tclsh and adds up the results.
+# A failing case stays in the suite: listed in tests/known_misses.txt (file, test, reason)
+# it is counted and printed as a listed miss and does not fail the run; any other failure,
+# a skipped case, a crash or a file with no tcltest summary fails the run.
+# The last line is "N passed, N failed" (listed misses are printed on the line above it).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+proc read_misses {path} {
+    set misses {}
+    if {![file exists $path]} { return $misses }
+    set f [open $path]
+    set lineno 0
+    while {[gets $f line] >= 0} {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] < 3} {
+            close $f
+            error "tests/known_misses.txt:$lineno: want 'file test reason', got '$line'"
+        }
+        dict set misses [lindex $line 0]/[lindex $line 1] [lrange $line 2 end]
+    }
+    close $f
+    return $misses
+}
+
+set misses [read_misses [file join $root tests known_misses.txt]]
+set files [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]]
+if {$argc > 0} { set files [lmap a $argv {file normalize $a}] }
+if {[llength $files] == 0} { puts "no test files"; puts "0 passed, 1 failed"; exit 1 }
+
+set passed 0
+set failed 0
+set listed 0
+set problems {}
+foreach file $files {
+    set name [file tail $file]
+    set code [catch {exec tclsh $file 2>@1} out opts]
+    puts $out
+    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> total p s f]} {
+        incr failed
+        lappend problems "$name: no tcltest summary (crash or exit before cleanupTests)"
+        continue
+    }
+    incr passed $p
+    if {$s > 0} {
+        incr failed $s
+        lappend problems "$name: $s skipped (nothing may be skipped)"
+    }
+    foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED} $out] {
+        if {[dict exists $misses $name/$test]} {
+            incr listed
+            puts "listed miss: $name $test: [dict get $misses $name/$test]"
+            dict unset misses $name/$test
+        } else {
+            incr failed
+            lappend problems "$name: $test failed"
+        }
+    }
+    # A failing count with no named test (error outside a test) still fails.
+    set named [llength [regexp -all -inline -line {^==== \S+ FAILED} $out]]
+    if {$f > $named} {
+        incr failed [expr {$f - $named}]
+        lappend problems "$name: [expr {$f - $named}] failures without a test name"
+    }
+    if {$code != 0 && $f == 0} {
+        incr failed
+        lappend problems "$name: exit status [dict get $opts -errorcode] with no failed test"
+    }
+}
+dict for {key reason} $misses {
+    if {[lindex [split $key /] 0] in [lmap f $files {file tail $f}]} {
+        puts "note: listed miss $key passed or did not run; remove it from tests/known_misses.txt if it passes"
+    }
+}
+foreach p $problems { puts "FAILED: $p" }
+puts "listed misses: $listed"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,35 @@
+# Elramp
+
+Elramp is a Positive Feedback Adiabatic Logic (PFAL) standard-cell library for SKY130
+(sky130A). Each cell is painted, labelled and written by Magic Tcl procedures; each gate is
+a cross-coupled latch with NMOS evaluation trees, powered and clocked by one of four
+trapezoidal power-clocks PHI1..PHI4. Cells are double height (5.44 um, site `elr_site`
+0.46 x 5.44 um) with VGND on both outer met1 rails, VPWR (n-well bias only) on the middle
+rail, signal pins on li1 on the kit's routing grid and PHI on a met2 bar.
+
+Cells now: `elr_pfal_buf_1`, `elr_pfal_and2_1` (AND/NAND, and OR/NOR with the input
+pairs swapped), `elr_pfal_xor2_1`, `elr_tap_2`. See docs/datasheet.md.
+
+## Commands
+
+    make          # build every view under build/: GDS and LEF from layout/, and the
+                  # extracted netlists (signoff extract)
+    make test     # the project's own tests, the build, then `signoff run` whole
+
+`make views` refreshes the committed LEF in lef/ from build/lef/.
+
+## Tools it needs
+
+Magic, netgen, ngspice, Icarus Verilog, KLayout (with its Python module at $PYTHON_EXE),
+tclsh with tcllib, GNU make, the sky130A kit under $PDK_ROOT, and **`signoff`**, the
+machine's sign-off command. `signoff run signoff/elramp.toml` judges drawn layouts
+(DRC, abutment, LVS, extraction, LEF, originality), models, the specification rows and the
+routed block. Its last line is the verdict: only **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means every failing item is on the pending list (signoff/pending), and
+SIGNOFF FAIL means something failed that is not.
+
+## Open now
+
+signoff/pending lists every open item with its reason, and every cell, slice, figure and
+fault of the plan not built yet; `make test` prints it. At this point the drawn checks pass
+for all four cells; the correctness bench, Liberty, the routed block and the study are open.
