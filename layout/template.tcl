@@ -91,13 +91,15 @@ proc elr::draw_nwell {} {
     rect nwell [expr {-$ov}] $yb [expr {$cell_w + $ov}] [expr {$h - $yb}]
 }
 
-# A labelled port: a label rectangle centred on (x, y) on a layer.
+# A labelled port: a label rectangle centred on (x, y) on a layer. Labels are sticky (the
+# leading "-"), so that a contact painted later under the pin cannot move them off li1;
+# use and class go by name, since a box may hold other labels.
 proc elr::pin {name layer x y w h use class index} {
     rect_c $layer $x $y $w $h
-    label $name c $layer
+    label $name c -$layer
     port make $index
-    port use $use
-    port class $class
+    port $name use $use
+    port $name class $class
 }
 
 # Supply ports on the rails: VGND on both outer rails, VPWR on the middle one.
@@ -107,17 +109,17 @@ proc elr::supply_pins {vpwr_index vgnd_index} {
     set rw [tech rail_width]
     set xc [expr {$cell_w / 2.0}]
     rect_c metal1 $xc [expr {$h / 2.0}] $cell_w $rw
-    label VPWR c metal1
+    label VPWR c -metal1
     port make $vpwr_index
-    port use power
-    port class inout
+    port VPWR use power
+    port VPWR class inout
     foreach y [list [expr {$rw / 4.0}] [expr {$h - $rw / 4.0}]] {
         box [fmt 0] [fmt [expr {$y - $rw/4.0}]] [fmt $cell_w] [fmt [expr {$y + $rw/4.0}]]
-        label VGND c metal1
+        label VGND c -metal1
         port make $vgnd_index
-        port use ground
-        port class inout
     }
+    port VGND use ground
+    port VGND class inout
 }
 
 # Write the cell's views into build/: GDS and LEF (the Tcl source is the layout's source).

@@ -1,0 +1,365 @@
+# The layout generator: each cell builds in Magic with no Magic DRC error; its GDS has the
+# PR boundary and areaid.standardc exactly on the cell box, signal pins on li1 on the
+# routing grid and a long enough PHI bar; its LEF has the template's size, site, class,
+# symmetry and the library's port order. Broken copies in the run folder must fail.
+# Run: tclsh tests/test_layout.tcl   (needs PDK_ROOT, magic on PATH, and PYTHON_EXE
+# naming a Python with KLayout's module)
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set run [file join $root build tests layout]
+file delete -force $run
+file mkdir $run
+# tcltest warns of files that appear in its temporary folder: give it one of its own.
+file mkdir [file join $run tcltest]
+tcltest::configure -tmpdir [file join $run tcltest] {*}$argv
+
+source [file join $root tech elramp.tcl]
+
+# Sites of each cell, as its layout file draws it, and its ports in the order of architecture section 2.
+set cells {
+    elr_pfal_buf_1  {sites 3 ports {A A_N PHI OUT OUT_N VPWR VGND}}
+    elr_pfal_and2_1 {sites 4 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
+    elr_pfal_xor2_1 {sites 6 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
+    elr_tap_2       {sites 2 ports {VPWR VGND}}
+}
+set supplies {VPWR VGND}
+# GDS layers (layer/datatype) of sky130.
+set gds_layer {
+    prboundary      235/4
+    areaid_sc       81/4
+    li1_label       67/5
+    met2_drawing    69/20
+    met2_label      69/5
+}
+
+proc read_text {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+proc write_text {path text} {
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+}
+
+# Two lengths in um are the same: far closer than the 0.001 um database unit.
+proc same_um {a b} { expr {abs($a - $b) < 1e-6} }
+
+proc magicrc {} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file isfile $rc]} { error "no Magic rc file at $rc" }
+    return $rc
+}
+
+# Builds one cell with the build.tcl of a source tree (the repository or a broken copy),
+# its views into out and Magic's output into out/magic.log, run from out so that nothing
+# lands elsewhere. Returns {exit_status log_text}.
+proc magic_build {source_tree cell out} {
+    if {[auto_execok magic] eq ""} { error "magic is not on PATH" }
+    file mkdir $out
+    set log [file join $out magic.log]
+    set here [pwd]
+    cd $out
+    set ::env(ELR_CELL) $cell
+    set ::env(ELR_BUILD) $out
+    # No terminal input: a Magic that stops at its prompt meets end of file and leaves;
+    # timeout ends one that hangs all the same.
+    set status [catch {
+        exec timeout 120 magic -dnull -noconsole -rcfile [magicrc] \
+            [file join $source_tree layout build.tcl] < /dev/null > $log 2>@1
+    } result options]
+    unset ::env(ELR_CELL) ::env(ELR_BUILD)
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error "magic did not run: $result" }
+        set status [lindex $code 2]
+    }
+    return [list $status [read_text $log]]
+}
+
+# Runs tests/gds_report.py on a GDS file. Returns {exit_status output}; the output holds
+# the report, or the script's message when it failed.
+proc gds_report_run {gds} {
+    if {![info exists ::env(PYTHON_EXE)]} { error "PYTHON_EXE is not set" }
+    set status [catch {
+        exec $::env(PYTHON_EXE) [file join $::root tests gds_report.py] $gds
+    } output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error "gds_report.py did not run: $output" }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
+}
+
+# The report of a GDS file as a dict: top (name), layer (L/D -> box), polygon (L/D ->
+# list of {x1 y1 x2 y2 box|other}), text (list of {L/D string x y}).
+proc gds_report {gds} {
+    lassign [gds_report_run $gds] status output
+    if {$status} { error "gds_report.py failed on $gds: $output" }
+    set top ""
+    set layers {}
+    set polygons {}
+    set texts {}
+    foreach line [split $output \n] {
+        switch -- [lindex $line 0] {
+            top     { set top [lindex $line 1] }
+            layer   { dict set layers [lindex $line 1] [lrange $line 2 5] }
+            polygon { dict lappend polygons [lindex $line 1] [lrange $line 2 6] }
+            text    { lappend texts [lrange $line 1 4] }
+        }
+    }
+    return [dict create top $top layer $layers polygon $polygons text $texts]
+}
+
+# Labels of one port name in a report: {layer x y} each.
+proc labels_of {report name} {
+    set found {}
+    foreach t [dict get $report text] {
+        lassign $t layer string x y
+        if {$string eq $name} { lappend found [list $layer $x $y] }
+    }
+    return $found
+}
+
+proc box_is {box want} {
+    if {[llength $box] != 4} { return 0 }
+    foreach a $box b $want { if {![same_um $a $b]} { return 0 } }
+    return 1
+}
+
+# A LEF macro: its name, its statements before the first PIN (head), its pins in order,
+# and each pin's lines.
+proc lef_macro {lef} {
+    set name ""
+    set head {}
+    set pins {}
+    set pin_text {}
+    set pin ""
+    foreach line [split [read_text $lef] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$pin ne ""} {
+            if {$words eq [list END $pin]} { set pin "" } else { dict append pin_text $pin $line\n }
+        } elseif {[lindex $words 0] eq "MACRO"} {
+            set name [lindex $words 1]
+        } elseif {[lindex $words 0] eq "PIN"} {
+            set pin [lindex $words 1]
+            lappend pins $pin
+            dict set pin_text $pin ""
+        } elseif {$name ne "" && $pins eq {}} {
+            append head $line\n
+        }
+    }
+    if {$name eq ""} { error "no MACRO in $lef" }
+    return [dict create name $name head $head pins $pins pin_text $pin_text]
+}
+
+# --- builds: sequential, one run folder per cell -------------------------------
+
+set built {}
+foreach cell [dict keys $cells] {
+    dict set built $cell [magic_build $root $cell [file join $run $cell]]
+}
+proc out_of {cell} { return [file join $::run $cell] }
+proc gds_of {cell} { return [file join [out_of $cell] gds $cell.gds] }
+proc lef_of {cell} { return [file join [out_of $cell] lef $cell.lef] }
+
+set reports {}
+proc report_of {cell} {
+    if {![dict exists $::reports $cell]} { dict set ::reports $cell [gds_report [gds_of $cell]] }
+    return [dict get $::reports $cell]
+}
+
+dict for {cell spec} $cells {
+    set sites [dict get $spec sites]
+    set width [elr::cell_width $sites]
+    set height [elr::tech cell_height]
+    set cell_box [list 0 0 $width $height]
+    # For test titles: the box as a LEF or GDS report prints it.
+    set size_text [format "%.3f BY %.3f" $width $height]
+    set gate [expr {"PHI" in [dict get $spec ports]}]
+    set signals [lmap p [dict get $spec ports] {if {$p in [list PHI {*}$supplies]} continue; set p}]
+
+    # a. build and Magic DRC
+    test build-$cell "$cell: Magic exits 0 and writes its GDS, LEF and DRC report" -body {
+        lassign [dict get $built $cell] status log
+        list $status [file size [gds_of $cell]] [file size [lef_of $cell]] \
+            [file exists [file join [out_of $cell] drc $cell.txt]]
+    } -match glob -result {0 [1-9]* [1-9]* 1}
+
+    test drc-$cell "$cell: the Magic DRC report says 0 errors" -body {
+        set lines [split [string trim [read_text [file join [out_of $cell] drc $cell.txt]]] \n]
+        list [lindex $lines 0] [llength $lines]
+    } -result [list "cell $cell magic_drc_errors 0" 1]
+
+    # b. GDS
+    test gds-top-$cell "$cell: the GDS has one top cell, named $cell" -body {
+        dict get [report_of $cell] top
+    } -result $cell
+
+    foreach {what key} {boundary prboundary marker areaid_sc} {
+        set ld [dict get $gds_layer $key]
+        test gds-$what-$cell "$cell: $ld is one rectangle exactly on the cell box, 0 0 to $size_text" -body {
+            set report [report_of $cell]
+            set polygons [expr {[dict exists $report polygon $ld] ? [dict get $report polygon $ld] : {}}]
+            set bbox [expr {[dict exists $report layer $ld] ? [dict get $report layer $ld] : {}}]
+            lassign [lindex $polygons 0] x1 y1 x2 y2 shape
+            list [box_is $bbox $cell_box] [llength $polygons] [box_is [list $x1 $y1 $x2 $y2] $cell_box] $shape
+        } -result {1 1 1 box}
+    }
+
+    test gds-labels-$cell "$cell: each port has its label in the GDS (VGND one per rail)" -body {
+        set report [report_of $cell]
+        lmap p [dict get $spec ports] {list $p [llength [labels_of $report $p]]}
+    } -result [lmap p [dict get $spec ports] {list $p [expr {$p eq "VGND" ? 2 : 1}]}]
+
+    if {$gate} {
+        test gds-pins-li1-$cell "$cell: each signal pin is labelled on li1 ([dict get $gds_layer li1_label])" -body {
+            set report [report_of $cell]
+            set wrong {}
+            foreach p $signals {
+                foreach l [labels_of $report $p] {
+                    if {[lindex $l 0] ne [dict get $gds_layer li1_label]} { lappend wrong [list $p {*}$l] }
+                }
+            }
+            set wrong
+        } -result {}
+
+        test gds-pins-grid-$cell "$cell: each signal pin label sits on the routing grid" -body {
+            set report [report_of $cell]
+            set off {}
+            foreach p $signals {
+                foreach l [labels_of $report $p] {
+                    lassign $l layer x y
+                    if {![elr::on_pin_grid $x $y]} { lappend off [list $p $x $y] }
+                }
+            }
+            set off
+        } -result {}
+
+        lassign [elr::tech phi_bar_span_min] span_y1 span_y2
+        test gds-phi-bar-$cell "$cell: PHI is labelled on met2 on one met2 bar spanning y $span_y1 to $span_y2" -body {
+            set report [report_of $cell]
+            set phi [labels_of $report PHI]
+            if {[llength $phi] != 1} { return "[llength $phi] PHI labels" }
+            lassign [lindex $phi 0] layer x y
+            if {$layer ne [dict get $gds_layer met2_label]} { return "PHI label on $layer" }
+            set bars {}
+            set met2 [dict get $gds_layer met2_drawing]
+            if {[dict exists $report polygon $met2]} {
+                foreach b [dict get $report polygon $met2] {
+                    lassign $b x1 y1 x2 y2 shape
+                    # The bar is the one rectangle under the label; a jumper's bent met2 may
+                    # hold the label inside its box without covering it.
+                    if {$shape eq "box" && $x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2} {
+                        lappend bars $b
+                    }
+                }
+            }
+            if {[llength $bars] != 1} { return "[llength $bars] met2 rectangles under the PHI label" }
+            lassign [lindex $bars 0] x1 y1 x2 y2
+            expr {$y1 <= $span_y1 + 1e-6 && $y2 >= $span_y2 - 1e-6 ? "spans" : "bar from y $y1 to $y2"}
+        } -result spans
+    } else {
+        test gds-no-met2-$cell "$cell: no met2 at all (no PHI bar)" -body {
+            lsearch -all -inline [dict keys [dict get [report_of $cell] layer]] 69/*
+        } -result {}
+    }
+
+    # c. LEF
+    test lef-macro-$cell "$cell: LEF MACRO $cell, CLASS CORE, SIZE $size_text, SYMMETRY X Y, SITE [elr::tech site_name]" -body {
+        set macro [lef_macro [lef_of $cell]]
+        set head [dict get $macro head]
+        set size [expr {[regexp {SIZE (\S+) BY (\S+) ;} $head - w h]
+                        && [same_um $w $width] && [same_um $h $height]}]
+        list [dict get $macro name] [regexp -all -inline {CLASS [^;]*;} $head] $size \
+            [regexp -all -inline {SYMMETRY [^;]*;} $head] [regexp -all -inline {SITE [^;]*;} $head]
+    } -result [list $cell {{CLASS CORE ;}} 1 {{SYMMETRY X Y ;}} [list "SITE [elr::tech site_name] ;"]]
+
+    test lef-pins-$cell "$cell: LEF pins in the library's order: [dict get $spec ports]" -body {
+        dict get [lef_macro [lef_of $cell]] pins
+    } -result [dict get $spec ports]
+
+    test lef-supplies-$cell "$cell: VPWR is USE POWER, VGND USE GROUND" -body {
+        set pin_text [dict get [lef_macro [lef_of $cell]] pin_text]
+        lmap p $supplies {regexp -inline {USE \S+ ;} [dict get $pin_text $p]}
+    } -result {{{USE POWER ;}} {{USE GROUND ;}}}
+
+    # template.tcl's supply_pins makes both supplies inout ports.
+    test lef-supply-direction-$cell "$cell: VPWR and VGND are DIRECTION INOUT" -body {
+        set pin_text [dict get [lef_macro [lef_of $cell]] pin_text]
+        lmap p $supplies {regexp -inline {DIRECTION \S+ ;} [dict get $pin_text $p]}
+    } -result {{{DIRECTION INOUT ;}} {{DIRECTION INOUT ;}}}
+}
+
+# --- d. broken copies: each in its own run folder, from a copy of tech/ and layout/ ----
+
+# A copy of the generator's sources under dir/src, one file edited by a regsub that
+# must match exactly once. Returns the copy's root.
+proc broken_copy {dir file pattern replacement} {
+    set src [file join $dir src]
+    file mkdir $src
+    foreach folder {tech layout} { file copy [file join $::root $folder] $src }
+    set path [file join $src $file]
+    set text [read_text $path]
+    if {[regsub -all -line -- $pattern $text $replacement text] != 1} {
+        error "$file: '$pattern' does not match exactly once"
+    }
+    write_text $path $text
+    return $src
+}
+
+test fault-no-nfet-width "a tech file without nfet_width stops the build, naming the entry" -body {
+    set dir [file join $run fault-no-nfet-width]
+    set src [broken_copy $dir tech/elramp.tcl {^\s*nfet_width\s.*\n} ""]
+    lassign [magic_build $src elr_pfal_buf_1 [file join $dir out]] status log
+    list [expr {$status != 0}] [regexp {'nfet_width'} $log] \
+        [file exists [file join $dir out gds elr_pfal_buf_1.gds]]
+} -result {1 1 0}
+
+test fault-gate-count "a half with one gate too few stops the build, naming the count" -body {
+    set dir [file join $run fault-gate-count]
+    set src [broken_copy $dir layout/elr_pfal_buf_1.tcl {gates   \{OUT_N A\}} {gates   {OUT_N}}]
+    lassign [magic_build $src elr_pfal_buf_1 [file join $dir out]] status log
+    list [expr {$status != 0}] [regexp {3 nodes need 2 gates, got 1} $log] \
+        [file exists [file join $dir out gds elr_pfal_buf_1.gds]]
+} -result {1 1 0}
+
+test fault-pin-off-grid "an input pin on a half grid column stops the build: off the routing grid" -body {
+    set dir [file join $run fault-pin-off-grid]
+    set src [broken_copy $dir layout/elr_pfal_buf_1.tcl {\{A below 0.905 2\}} {{A below 0.905 1.5}}]
+    lassign [magic_build $src elr_pfal_buf_1 [file join $dir out]] status log
+    list [expr {$status != 0}] [regexp {pin A at \([^)]*\) is off the routing grid} $log] \
+        [file exists [file join $dir out gds elr_pfal_buf_1.gds]]
+} -result {1 1 0}
+
+test fault-gds-missing "gds_report.py on a missing file exits non-zero, naming the file" -body {
+    set gds [file join $run fault-gds-missing no_such_cell.gds]
+    lassign [gds_report_run $gds] status output
+    list [expr {$status != 0}] [string match *no_such_cell.gds* $output]
+} -result {1 1}
+
+test fault-gds-garbled "gds_report.py on a GDS cut to 100 bytes exits non-zero" -body {
+    set dir [file join $run fault-gds-garbled]
+    file mkdir $dir
+    set gds [file join $dir elr_pfal_buf_1.gds]
+    set chan [open [gds_of elr_pfal_buf_1] rb]
+    set head [read $chan 100]
+    close $chan
+    set chan [open $gds wb]
+    puts -nonewline $chan $head
+    close $chan
+    lassign [gds_report_run $gds] status output
+    list [file size $gds] [expr {$status != 0}] [string match *elr_pfal_buf_1.gds* $output]
+} -result {100 1 1}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,200 @@
+# The template procedures of tech/elramp.tcl: elr::tech gives each entry and names a
+# missing or garbled one; elr::on_mfg_grid, elr::on_pin_grid and elr::cell_width accept
+# what the template allows and refuse what is just off it.
+# Run: tclsh tests/test_tech.tcl
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tech_file [file join $root tech elramp.tcl]
+set run [file join $root build tests tech]
+file delete -force $run
+file mkdir $run
+# tcltest warns of files that appear in its temporary folder: give it one of its own.
+file mkdir [file join $run tcltest]
+tcltest::configure -tmpdir [file join $run tcltest] {*}$argv
+
+source $tech_file
+
+# Runs a script in a fresh interpreter holding its own copy of the template, so that a
+# garbled entry never reaches the one the other tests read. Returns {status result}.
+proc in_copy {script} {
+    set child [interp create]
+    try {
+        $child eval [list source $::tech_file]
+        set status [catch {$child eval $script} result]
+        return [list $status $result]
+    } finally {
+        interp delete $child
+    }
+}
+
+# Points of the pin grid: (x0 + k*dx, y0 + m*dy).
+proc grid_point {k m} {
+    return [list [expr {[elr::tech pin_grid_x0] + $k * [elr::tech pin_grid_dx]}] \
+                 [expr {[elr::tech pin_grid_y0] + $m * [elr::tech pin_grid_dy]}]]
+}
+
+# --- elr::tech ---------------------------------------------------------------
+
+test tech-every-entry "elr::tech returns every entry of the template as written there" -body {
+    set wrong {}
+    dict for {key value} $elr::tech {
+        if {[elr::tech $key] ne $value} { lappend wrong $key }
+    }
+    set wrong
+} -result {}
+
+test tech-numbers "every entry but site_name is a list of numbers" -body {
+    set wrong {}
+    dict for {key value} $elr::tech {
+        if {$key eq "site_name"} continue
+        foreach word [elr::tech $key] {
+            if {![string is double -strict $word]} { lappend wrong $key }
+        }
+    }
+    set wrong
+} -result {}
+
+test tech-lists "the span and track entries hold two and four numbers" -body {
+    list [llength [elr::tech phi_bar_span_min]] [llength [elr::tech phase_bus_tracks]]
+} -result {2 4}
+
+test tech-on-mfg-grid "every length of the template lies on the manufacturing grid" -body {
+    set off {}
+    dict for {key value} $elr::tech {
+        if {$key in {site_name mfg_grid}} continue
+        foreach word [elr::tech $key] {
+            if {![elr::on_mfg_grid $word]} { lappend off "$key $word" }
+        }
+    }
+    set off
+} -result {}
+
+# pfal.tcl draws the input contacts on these rows and puts pins on them.
+test tech-input-rows "both input contact rows are pin-grid rows" -body {
+    list [elr::on_pin_grid [elr::tech pin_grid_x0] [elr::tech input_row_below]] \
+         [elr::on_pin_grid [elr::tech pin_grid_x0] [elr::tech input_row_above]]
+} -result {1 1}
+
+test tech-missing-key "a missing entry fails with a message naming it" -body {
+    elr::tech no_such_entry
+} -returnCodes error -match glob -result {*'no_such_entry'*}
+
+test tech-garbled-entry "a garbled nfet_width fails with a message naming the entry and value" -body {
+    in_copy {
+        dict set elr::tech nfet_width abc
+        elr::tech nfet_width
+    }
+} -match glob -result {1 {*'nfet_width'*'abc'*}}
+
+test tech-garbled-list "one garbled number in a list entry fails naming the entry" -body {
+    in_copy {
+        dict set elr::tech phi_bar_span_min {0.80 4,64}
+        elr::tech phi_bar_span_min
+    }
+} -match glob -result {1 {*'phi_bar_span_min'*}}
+
+test tech-garbled-grid "a garbled mfg_grid stops elr::on_mfg_grid naming the entry" -body {
+    in_copy {
+        dict set elr::tech mfg_grid five
+        elr::on_mfg_grid 0.1
+    }
+} -match glob -result {1 {*'mfg_grid'*}}
+
+test tech-garbled-restored "the garbling stayed in its copy: this interpreter's entry is intact" -body {
+    string is double -strict [elr::tech nfet_width]
+} -result 1
+
+# --- elr::on_mfg_grid --------------------------------------------------------
+
+test mfg-grid-multiples "multiples of the grid step, as numbers and as 3-decimal text, are on it" -body {
+    set step [elr::tech mfg_grid]
+    set off {}
+    for {set k -2000} {$k <= 3000} {incr k 7} {
+        set x [expr {$k * $step}]
+        if {![elr::on_mfg_grid $x]} { lappend off $x }
+        if {![elr::on_mfg_grid [format %.3f $x]]} { lappend off [format %.3f $x] }
+    }
+    set off
+} -result {}
+
+test mfg-grid-off "0.001 um either side of a grid point is off the grid" -body {
+    set step [elr::tech mfg_grid]
+    set on {}
+    foreach k {0 1 2 91 1088 -5} {
+        foreach d {-0.001 0.001} {
+            set x [format %.3f [expr {$k * $step + $d}]]
+            if {[elr::on_mfg_grid $x]} { lappend on $x }
+        }
+    }
+    set on
+} -result {}
+
+# --- elr::on_pin_grid --------------------------------------------------------
+
+test pin-grid-points "grid points for k, m = 0..12 are on the pin grid" -body {
+    set off {}
+    for {set k 0} {$k <= 12} {incr k} {
+        for {set m 0} {$m <= 15} {incr m} {
+            lassign [grid_point $k $m] x y
+            if {![elr::on_pin_grid $x $y]} { lappend off [list $k $m] }
+            if {![elr::on_pin_grid [format %.3f $x] [format %.3f $y]]} { lappend off [list $k $m text] }
+        }
+    }
+    set off
+} -result {}
+
+test pin-grid-off-x "0.005 um left or right of a grid point is off the pin grid" -body {
+    set on {}
+    foreach {k m} {0 0 1 3 5 14 12 7} {
+        lassign [grid_point $k $m] x y
+        foreach d {-0.005 0.005} {
+            if {[elr::on_pin_grid [format %.3f [expr {$x + $d}]] $y]} { lappend on [list $k $m $d] }
+        }
+    }
+    set on
+} -result {}
+
+test pin-grid-off-y "0.005 um below or above a grid point is off the pin grid" -body {
+    set on {}
+    foreach {k m} {0 0 1 3 5 14 12 7} {
+        lassign [grid_point $k $m] x y
+        foreach d {-0.005 0.005} {
+            if {[elr::on_pin_grid $x [format %.3f [expr {$y + $d}]]]} { lappend on [list $k $m $d] }
+        }
+    }
+    set on
+} -result {}
+
+test pin-grid-negative "points of negative column or row are off the pin grid" -body {
+    set on {}
+    foreach {k m} {-1 0 -1 3 -4 2 0 -1 2 -3 -1 -1} {
+        lassign [grid_point $k $m] x y
+        if {[elr::on_pin_grid $x $y]} { lappend on [list $k $m] }
+    }
+    set on
+} -result {}
+
+# --- elr::cell_width ---------------------------------------------------------
+
+test cell-width-sites "1 to 40 sites give sites times the site width, on the manufacturing grid" -body {
+    set wrong {}
+    for {set n 1} {$n <= 40} {incr n} {
+        set w [elr::cell_width $n]
+        if {abs($w - $n * [elr::tech site_width]) > 1e-9 || ![elr::on_mfg_grid $w]} {
+            lappend wrong "$n $w"
+        }
+    }
+    set wrong
+} -result {}
+
+foreach bad {0 -1 1.5 x {}} {
+    test cell-width-refuses-[expr {$bad eq "" ? "empty" : $bad}] "a width of '$bad' sites fails naming the value" -body {
+        elr::cell_width $bad
+    } -returnCodes error -match glob -result "*whole number of sites*'$bad'"
+}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
