@@ -18,3 +18,12 @@ its state now. "Open" rows are on signoff/pending with their reasons.
 | B2 | Characterisation would take about 21 minutes per corner | docs/ci-budget.md times | open (no characteriser yet) |
 | B3 | The CI budget had 3 minutes of margin and left costs out | docs/ci-budget.md: each stage measured on 2 cores with taskset | stages built so far measured (docs/ci-budget.md) |
 | B5 | Work order and item sizes did not fit | issues filed in the planned order | holds: issues 2, 3, 4 follow architecture section 13 |
+
+## Second review (issue 6)
+
+Cases from a second reading of the plan, each tried with the shortest simulation that would
+show it, and entered here where it held.
+
+| case | held? | run | state |
+|---|---|---|---|
+| 1. No load limit: a gate that passes at fan-out 1 can latch wrong values at 100 MHz with modest wiring | yes, at ss | `tclsh bench/probe_load.tcl` (deck bench/probe_load_buf.sp), 2026-12-20, this session's machine, on the extracted elr_pfal_buf_1 of commit d9cf561: stage 3 of a four-phase buffer chain at 100 MHz, a load CL on each output. ss: passes up to 3 fF, residual 18 % at 4 fF, wrong values from 10 fF; tt: passes up to 25 fF, residual 13 % at 30 fF, wrong from 50 fF. Fan-out 1 alone passes at both corners. The extracted output node carries 0.65 fF of wiring. | open, listed as brief:figure:max_capacitance: the rule (the largest load at which the section 7.1 bench passes at 100 MHz, per corner, on both rails and on either alone, written as max_capacitance and checked on every slice and block net) waits for the bench and the characteriser. The probe's in-deck judge has no tests of its own (brief:tests:probe_load_judge). |

@@ -1,0 +1,50 @@
+# Elramp datasheet
+
+Figures come from these runs, at commit d9cf561 (the last change to layout/ and cells/),
+2026-12-20, on the 8-core machine of that session:
+
+- area and wiring capacitance: `signoff run signoff/elramp.toml` (figures CELL.area_um2 and
+  CELL.wiring_fF in build/signoff/elramp/report.json);
+- transistor counts and the ngspice load at tt: `tclsh tests/test_extracted.tcl` on
+  build/extracted/ from `make` (`signoff extract`), which printed
+  `extracted CELL: N transistors, ngspice tt .op ok` for each cell.
+
+All cells are 5.44 um high (double height, site `elr_site` 0.46 x 5.44 um). Devices: nfets
+sky130_fd_pr__special_nfet_01v8 W 0.36 um, latch pfets sky130_fd_pr__pfet_01v8 W 0.42 um,
+all L 0.15 um.
+
+| cell | function | sites | width (um) | area (um2) | transistors (extracted) | wiring C (fF, extracted) | nearest kit cell, area (um2) |
+|---|---|---|---|---|---|---|---|
+| elr_pfal_buf_1 | OUT = A | 3 | 1.38 | 7.5072 | 6 | 2.96 | sky130_fd_sc_hd__buf_1, 3.7536 |
+| elr_pfal_and2_1 | OUT = A & B (OR/NOR with pairs swapped) | 4 | 1.84 | 10.0096 | 8 | 3.76 | sky130_fd_sc_hd__and2_1, 6.2560 |
+| elr_pfal_xor2_1 | OUT = A ^ B | 6 | 2.76 | 15.0144 | 12 | 6.80 | sky130_fd_sc_hd__xor2_1, 8.7584 |
+| elr_tap_2 | n-well and substrate taps | 2 | 0.92 | 5.0048 | 0 | 0.54 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 (single height; from its LEF SIZE) |
+
+Each PFAL gate is also a pipeline stage (a latch clocked by its power-clock), so the kit's
+transparent latch sky130_fd_sc_hd__dlxtp_1 (15.0144 um2) is the fairer comparison for a gate
+with its register: buf_1 is half of it, and2_1 two thirds, xor2_1 equal. Kit areas are
+from sky130_fd_sc_hd__tt_025C_1v80.lib, the tap's from sky130_fd_sc_hd.lef.
+
+## Widths
+
+Each gate puts N1 and its F tree on one nfet strip per half (the F-bar tree on the other),
+contacted columns at 0.43 um pitch, and keeps its diffusion 0.135 um in from each side (half
+the 0.27 um diffusion spacing) so that any neighbour may abut. A strip of n columns needs
+(n - 1) x 0.43 + 0.52 um: buf 3 columns (1.38 um, 3 sites), and2 4 columns (1.81 um, 4
+sites), xor2 6 columns (2.67 um, 6 sites). Each cell is the fewest sites that hold its strip;
+none is wider than that.
+
+## Pins
+
+Signal pins are li1, their labels centred on the kit's routing grid (x 0.23 + k 0.46,
+y 0.17 + m 0.34); PHI is a met2 bar from y 0.80 to 4.64 um, on a met2 track, reaching each of
+the four phase-bus tracks (1.02, 1.70, 3.74, 4.42 um). VGND is on both outer met1 rails, VPWR
+on the middle one (n-well bias only). elr_pfal_xor2_1 joins its two A_N contacts inside the
+cell with a met2 jumper along the bottom edge and up the left column, so A_N is one pin.
+
+## Open
+
+Correctness at tt and ss (wrong, residual_pct, pairs), the Wait plateau, load limits, Liberty
+timing and energy are not measured yet: see signoff/pending. A probe on the extracted
+elr_pfal_buf_1 found that at ss it holds its value at 100 MHz only up to 3 fF of added load on
+each output (docs/review.md, second review, case 1); no max_capacitance is stated yet.
