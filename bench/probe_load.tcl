@@ -11,34 +11,9 @@ set residual_limit 5
 # The case under test: the gate fails at about this added load (fF) at ss.
 set claimed_fail_ff 10
 
-proc read_text {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-proc write_text {path text} {
-    set chan [open $path w]
-    puts -nonewline $chan $text
-    close $chan
-}
-
-# {name {process vdd temp} ...} from the locked specification's [[corner]] blocks.
-proc corners {} {
-    set corners {}
-    set text [read_text [file join $::root signoff elramp.limits.toml]]
-    foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
-        foreach key {name process vdd temp} {
-            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*\$" $block - value]} {
-                error "a corner without $key in signoff/elramp.limits.toml"
-            }
-            set $key $value
-        }
-        lappend corners $name [list $process $vdd $temp]
-    }
-    return $corners
-}
+source [file join $root bench text_files.tcl]
+source [file join $root bench corners.tcl]
+source [file join $root bench ngspice.tcl]
 
 # Sum of the extracted wiring capacitances (Cw lines) that touch a node, in fF.
 proc wire_cap_ff {node} {
@@ -51,28 +26,19 @@ proc wire_cap_ff {node} {
     return [expr {$sum * 1e15}]
 }
 
-if {![info exists env(PDK_ROOT)]} {
-    error "PDK_ROOT is not set"
-}
-set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file isfile $netlist]} {
     error "no extracted netlist at $netlist: run make all"
 }
-set env(OMP_NUM_THREADS) 1
 
-# One folder per corner holding its corner.sp; both runs go at once (one thread each).
-set runs {}
-foreach {name corner} [corners] {
-    lassign $corner process vdd temp
+# One folder per corner holding its corner.sp; bench/ngspice.tcl runs two at once, one thread each.
+set corners [elr::corners::table]
+dict for {name corner} $corners {
+    foreach key {process vdd temp} { set $key [dict get $corner $key] }
     set dir [file join $out $name]
     file mkdir $dir
     write_text [file join $dir corner.sp] \
-        ".lib \"$library\" $process\n.temp $temp\n.param vdd=$vdd\n"
-    set here [pwd]
-    cd $dir
-    set chan [open |[list ngspice -b $deck >& ngspice.log] w]
-    cd $here
-    lappend runs $name $chan $dir
+        ".lib \"[elr::ngspice::library $process]\" $process\n.temp $temp\n.param vdd=$vdd\n"
+    elr::ngspice::queue $name $dir $deck
 }
 
 set lines [list "probe_load: elr_pfal_buf_1 (extracted), stage 3 of a four-phase chain at f_CLK = 100 MHz," \
@@ -80,12 +46,15 @@ set lines [list "probe_load: elr_pfal_buf_1 (extracted), stage 3 of a four-phase
     "at mid-Hold; residual_pct: the low rail's highest level over the middle 80 % of Hold, limit $residual_limit %)." \
     [format "extracted wiring capacitance on OUT: %.3f fF, on OUT_N: %.3f fF (sum of Cw lines)" \
         [wire_cap_ff OUT] [wire_cap_ff OUT_N]] ""]
-foreach {name chan dir} $runs {
-    if {[catch {close $chan} message]} {
-        error "ngspice failed at $name: $message (see $dir/ngspice.log)"
+foreach name [dict keys $corners] {
+    set dir [file join $out $name]
+    set result [elr::ngspice::result $name]
+    lassign $result status log
+    if {$status != 0} {
+        error "ngspice failed at $name: [join [elr::ngspice::faults $result] {; }] (see $dir/ngspice.log)"
     }
     set points [regexp -all -inline -line \
-        {^point CL_fF = (\S+) vclk = \S+ wrong = (\S+) residual_pct = (\S+)$} [read_text [file join $dir ngspice.log]]]
+        {^point CL_fF = (\S+) vclk = \S+ wrong = (\S+) residual_pct = (\S+)$} $log]
     if {![llength $points]} {
         error "no judged point at $name (see $dir/ngspice.log)"
     }

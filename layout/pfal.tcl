@@ -173,6 +173,11 @@ proc elr::pfal_gate {name sites lower upper phi_bar_x builddir {extra ""}} {
     if {$extra ne ""} { namespace eval ::elr $extra }
     set bw [tech phi_bar_width]
     set by [tech phi_bar_y_bottom]
+    # The bar must reach every phase-bus track's via2 (architecture section 3).
+    lassign [tech phi_bar_span_min] span_lo span_hi
+    if {$by > $span_lo || $h - $by < $span_hi} {
+        error "elramp layout: PHI bar $by..[expr {$h - $by}] um misses the span $span_lo..$span_hi um"
+    }
     rect metal2 [expr {$phi_bar_x - $bw/2}] $by [expr {$phi_bar_x + $bw/2}] [expr {$h - $by}]
 
     # Ports: inputs in pairs (each input's complement follows it), PHI, OUT, OUT_N, VPWR, VGND.

@@ -26,7 +26,10 @@ proc read_misses {path} {
     return $misses
 }
 
-set misses [read_misses [file join $root tests known_misses.txt]]
+# ELR_KNOWN_MISSES names another list; the runner's own tests use it.
+set misses_file [file join $root tests known_misses.txt]
+if {[info exists ::env(ELR_KNOWN_MISSES)]} { set misses_file $::env(ELR_KNOWN_MISSES) }
+if {[catch {read_misses $misses_file} misses]} { puts $misses; puts "0 passed, 1 failed"; exit 1 }
 set files [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]]
 if {$argc > 0} { set files [lmap a $argv {file normalize $a}] }
 if {[llength $files] == 0} { puts "no test files"; puts "0 passed, 1 failed"; exit 1 }

@@ -4,16 +4,8 @@
 # symmetry and the library's port order. Broken copies in the run folder must fail.
 # Run: tclsh tests/test_layout.tcl   (needs PDK_ROOT, magic on PATH, and PYTHON_EXE
 # naming a Python with KLayout's module)
-package require tcltest 2
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-set run [file join $root build tests layout]
-file delete -force $run
-file mkdir $run
-# tcltest warns of files that appear in its temporary folder: give it one of its own.
-file mkdir [file join $run tcltest]
-tcltest::configure -tmpdir [file join $run tcltest] {*}$argv
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+set run [run_folder layout]
 
 source [file join $root tech elramp.tcl]
 
@@ -32,19 +24,6 @@ set gds_layer {
     li1_label       67/5
     met2_drawing    69/20
     met2_label      69/5
-}
-
-proc read_text {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-proc write_text {path text} {
-    set chan [open $path w]
-    puts -nonewline $chan $text
-    close $chan
 }
 
 # Two lengths in um are the same: far closer than the 0.001 um database unit.

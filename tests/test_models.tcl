@@ -1,17 +1,9 @@
 # The Verilog models in cells/: each gate's truth table through a PHI pulse,
 # its ports against its schematic, and the check itself against broken copies.
 # Run: tclsh tests/test_models.tcl
-package require tcltest 2
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cells [file join $root cells]
-set run [file join $root build tests models]
-file delete -force $run
-file mkdir $run
-# tcltest warns of files that appear in its temporary folder: give it one of its own.
-file mkdir [file join $run tcltest]
-tcltest::configure -tmpdir [file join $run tcltest] {*}$argv
+set run [run_folder models]
 
 # Each gate's true-rail inputs (every one has its _N rail) and its F.
 set gates {
@@ -34,19 +26,6 @@ proc tool {dir log args} {
     }
     cd $here
     return $status
-}
-
-proc read_text {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-proc write_text {path text} {
-    set chan [open $path w]
-    puts -nonewline $chan $text
-    close $chan
 }
 
 # Complaint for a model that iverilog refuses, naming its first error lines.

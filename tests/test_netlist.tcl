@@ -2,16 +2,9 @@
 # both unit forms passes; one fault per copy is a finding; a file it cannot
 # read as written is an error.
 # Run: tclsh tests/test_netlist.tcl
-package require tcltest 2
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cases [file join $root tests cases]
-set run [file join $root build tests netlist]
-file delete -force $run
-# tcltest warns of files that appear in its temporary folder: give it one of its own.
-file mkdir [file join $run tcltest]
-tcltest::configure -tmpdir [file join $run tcltest] {*}$argv
+set run [run_folder netlist]
 
 source [file join $root tech elramp.tcl]
 source [file join $root bench netlist.tcl]

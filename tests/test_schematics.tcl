@@ -3,19 +3,12 @@
 # simulates in ngspice on the kit's tt models with no error; each gate shows
 # its truth table when PHI ramps up. Broken copies in the run folder must fail.
 # Run: tclsh tests/test_schematics.tcl   (needs PDK_ROOT and ngspice on PATH)
-package require tcltest 2
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cells [file join $root cells]
-set run [file join $root build tests schematics]
-file delete -force $run
-file mkdir $run
-# tcltest warns of files that appear in its temporary folder: give it one of its own.
-file mkdir [file join $run tcltest]
-tcltest::configure -tmpdir [file join $run tcltest] {*}$argv
+set run [run_folder schematics]
 
 source [file join $root tech elramp.tcl]
+source [file join $root bench corners.tcl]
 
 set schematics {
     elr_pfal_buf_1  {ports {A A_N PHI OUT OUT_N VPWR VGND}         transistors 6  inputs {A}   function {$A}}
@@ -24,48 +17,8 @@ set schematics {
     elr_tap_2       {ports {VPWR VGND}                             transistors 0  inputs {}    function {}}
 }
 
-proc read_text {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-proc write_text {path text} {
-    set chan [open $path w]
-    puts -nonewline $chan $text
-    close $chan
-}
-
-# vdd and temp of the tt corner, from the locked specification.
-proc tt_corner {} {
-    set path [file join $::root signoff elramp.limits.toml]
-    foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} [read_text $path]] {
-        if {[regexp -line {^name\s*=\s*"tt"\s*$} $block]
-                && [regexp -line {^vdd\s*=\s*([0-9.]+)\s*$} $block - vdd]
-                && [regexp -line {^temp\s*=\s*(-?[0-9.]+)\s*$} $block - temp]} {
-            return [dict create vdd $vdd temp $temp]
-        }
-    }
-    error "no tt corner with vdd and temp in $path"
-}
-set corner [tt_corner]
+set corner [elr::corners::corner tt]
 set vdd [dict get $corner vdd]
-
-# The kit's combined model library; its tt section is the typical corner.
-proc model_library {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "no model library at $library"
-    }
-    if {![regexp -line {^\.lib tt\s*$} [read_text $library]]} {
-        error "$library has no section tt"
-    }
-    return $library
-}
 
 # A SPICE number with its scale suffix (360000u) as a plain number.
 proc spice_number {text} {
@@ -141,8 +94,9 @@ proc combination_text {inputs k} {
 proc deck_text {cell schematic} {
     set inputs [dict get $::schematics $cell inputs]
     set title [expr {[llength $inputs] ? "every input combination through one PHI ramp" : "operating point"}]
+    set process [dict get $::corner process]
     set lines [list "* $cell at tt: $title" \
-        ".lib \"[model_library]\" tt" \
+        ".lib \"[elr::ngspice::library $process]\" $process" \
         ".include \"$schematic\"" \
         ".temp [dict get $::corner temp]" \
         "" \
@@ -184,50 +138,6 @@ proc deck_text {cell schematic} {
     return [join $lines \n]\n
 }
 
-# Writes the deck into dir and starts ngspice on it, one thread, in the
-# background; ngspice_result waits for it. Runs overlap to save wall time.
-proc ngspice_start {cell schematic dir} {
-    file mkdir $dir
-    write_text [file join $dir deck.spice] [deck_text $cell $schematic]
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    set ::env(OMP_NUM_THREADS) 1
-    # ngspice reads .spiceinit from its working folder: the run folder has none.
-    set here [pwd]
-    cd $dir
-    set chan [open |[list ngspice -b deck.spice >& ngspice.log] w]
-    cd $here
-    return [list $chan $dir]
-}
-
-# {status log} of a started run.
-proc ngspice_result {started} {
-    lassign $started chan dir
-    set status 0
-    if {[catch {close $chan} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    return [list $status [read_text [file join $dir ngspice.log]]]
-}
-
-# Each error ngspice reported, and a non-zero exit. The op listing's
-# "<<NAN, error = 7>>" marks a device figure that has no value, not an error.
-proc ngspice_faults {result} {
-    lassign $result status log
-    set faults {}
-    if {$status != 0} {
-        lappend faults "ngspice exited with $status"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal|warning)\y|could not find a valid modelname|simulation interrupted} $line]} {
-            lappend faults [string trim $line]
-        }
-    }
-    return $faults
-}
-
 # Each copy whose rails do not show F after the ramp. A rail within 10 % of
 # vdd or of 0 V is a logic level, as signoff's logic check has it.
 proc truth_faults {cell log} {
@@ -252,10 +162,9 @@ proc truth_faults {cell log} {
     return $faults
 }
 
-# Every run starts here and is waited for in its test.
-set started {}
+# Every run is queued here and waited for in its test.
 foreach cell [dict keys $schematics] {
-    dict set started $cell [ngspice_start $cell [file join $cells $cell.spice] [file join $run $cell]]
+    queue_deck $cell [file join $run $cell] [list deck_text $cell [file join $cells $cell.spice]]
 }
 
 # The kit models special_nfet_01v8 from W 0.36 um up only; this copy sits below.
@@ -264,7 +173,7 @@ file mkdir [file dirname $missized_schematic]
 set missized_count [regsub -all {(special_nfet_01v8\s+w=)\S+} \
     [read_text [file join $cells elr_pfal_buf_1.spice]] {\1300000u} missized_text]
 write_text $missized_schematic $missized_text
-dict set started missized [ngspice_start elr_pfal_buf_1 $missized_schematic [file join $run missized]]
+queue_deck missized [file join $run missized] [list deck_text elr_pfal_buf_1 $missized_schematic]
 
 # A and B_N swapped on the .subckt line: a wiring fault that only the truth check can see.
 set swapped_schematic [file join $run swapped elr_pfal_and2_1.spice]
@@ -272,15 +181,7 @@ file mkdir [file dirname $swapped_schematic]
 set swapped_count [regsub {(\.subckt elr_pfal_and2_1) A A_N B B_N } \
     [read_text [file join $cells elr_pfal_and2_1.spice]] {\1 B_N A_N B A } swapped_text]
 write_text $swapped_schematic $swapped_text
-dict set started swapped [ngspice_start elr_pfal_and2_1 $swapped_schematic [file join $run swapped]]
-
-set results {}
-proc result_of {name} {
-    if {![dict exists $::results $name]} {
-        dict set ::results $name [ngspice_result [dict get $::started $name]]
-    }
-    return [dict get $::results $name]
-}
+queue_deck swapped [file join $run swapped] [list deck_text elr_pfal_and2_1 $swapped_schematic]
 
 foreach cell [dict keys $schematics] {
     set schematic [file join $cells $cell.spice]
@@ -300,25 +201,25 @@ foreach cell [dict keys $schematics] {
     } -result {}
 
     test simulates-$cell "$cell: ngspice exits 0 on the kit's tt models and reports no error" -body {
-        ngspice_faults [result_of $cell]
+        elr::ngspice::faults [elr::ngspice::result $cell]
     } -result {}
 }
 
 foreach cell [dict keys $schematics] {
     if {[llength [dict get $schematics $cell inputs]] == 0} continue
     test truth-$cell "$cell: after PHI ramps up, OUT and OUT_N show F and its complement" -body {
-        truth_faults $cell [lindex [result_of $cell] 1]
+        truth_faults $cell [lindex [elr::ngspice::result $cell] 1]
     } -result {}
 }
 
 test missized-nfet "a copy with its nfets at W 0.3 um fails: no model bin" -body {
     list $missized_count [size_faults [dict get [subckt_of $missized_schematic] devices]] \
-        [join [ngspice_faults [result_of missized]] \n]
+        [join [elr::ngspice::faults [elr::ngspice::result missized]] \n]
 } -match glob -result {4 {{XN1 w=0.3, the template has 0.36} *} {ngspice exited with *could not find a valid modelname*}}
 
 test swapped-inputs "a copy of and2 with A and B_N swapped on its .subckt line fails the truth check" -body {
-    list $swapped_count [ngspice_faults [result_of swapped]] \
-        [join [truth_faults elr_pfal_and2_1 [lindex [result_of swapped] 1]] \n]
+    list $swapped_count [elr::ngspice::faults [elr::ngspice::result swapped]] \
+        [join [truth_faults elr_pfal_and2_1 [lindex [elr::ngspice::result swapped] 1]] \n]
 } -match glob -result {1 {} {*A=1 B=1: OUT at 0.* V, want high*}}
 
 set failed $::tcltest::numTests(Failed)

@@ -2,17 +2,9 @@
 # missing or garbled one; elr::on_mfg_grid, elr::on_pin_grid and elr::cell_width accept
 # what the template allows and refuse what is just off it.
 # Run: tclsh tests/test_tech.tcl
-package require tcltest 2
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set tech_file [file join $root tech elramp.tcl]
-set run [file join $root build tests tech]
-file delete -force $run
-file mkdir $run
-# tcltest warns of files that appear in its temporary folder: give it one of its own.
-file mkdir [file join $run tcltest]
-tcltest::configure -tmpdir [file join $run tcltest] {*}$argv
+set run [run_folder tech]
 
 source $tech_file
 

@@ -1,0 +1,96 @@
+# The corners of the locked specification: the [[corner]] blocks of
+# signoff/elramp.limits.toml, each with name, process, vdd and temp.
+#   elr::corners::table ?PATH?        -> dict: name -> {process P vdd V temp T}, file order
+#   elr::corners::corner NAME ?PATH?  -> {process P vdd V temp T} of one corner
+# vdd and temp come back as written, so a deck shows the file's own figures.
+# A file this reader cannot read as written is a Tcl error, never a guess.
+
+namespace eval elr::corners {
+    variable default_path [file join [file dirname [file dirname [file normalize [info script]]]] \
+        signoff elramp.limits.toml]
+}
+
+if {[info commands ::read_text] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] text_files.tcl]
+}
+
+proc elr::corners::table {{path ""}} {
+    variable default_path
+    if {$path eq ""} {
+        set path $default_path
+    }
+    if {![file isfile $path]} {
+        error "elr::corners: no file $path"
+    }
+    # Each corner as {line {key {line value} ...}}; only [[corner]] blocks are read.
+    set blocks {}
+    set inside 0
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[[corner]]}}]
+            if {$inside} {
+                lappend blocks [list $number {}]
+            }
+            continue
+        }
+        if {!$inside} continue
+        # TOML strings have no escapes here; anything after a value is a comment.
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_-]*)\s*=\s*("[^"]*"|[^\s#"]+)\s*(#.*)?$} $line - key value]} {
+            error "elr::corners: $path:$number: not a line 'key = value': $line"
+        }
+        lassign [lindex $blocks end] start fields
+        if {[dict exists $fields $key]} {
+            error "elr::corners: $path:$number: $key given twice in one corner"
+        }
+        dict set fields $key [list $number $value]
+        lset blocks end [list $start $fields]
+    }
+    set corners {}
+    foreach block $blocks {
+        lassign $block start fields
+        set corner {}
+        foreach key {name process vdd temp} {
+            if {![dict exists $fields $key]} {
+                error "elr::corners: $path: [corner_label $corner $start] has no $key"
+            }
+            lassign [dict get $fields $key] number value
+            if {$key in {name process}} {
+                if {![regexp {^"([^"]+)"$} $value - value]} {
+                    error "elr::corners: $path:$number: $key = $value is not a quoted name"
+                }
+            } elseif {![regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} {
+                error "elr::corners: $path:$number: [corner_label $corner $start]: $key = $value is not a number"
+            }
+            dict set corner $key $value
+        }
+        set name [dict get $corner name]
+        if {[dict exists $corners $name]} {
+            error "elr::corners: $path:$start: a second corner $name"
+        }
+        dict set corners $name [dict remove $corner name]
+    }
+    return $corners
+}
+
+# How an error names a corner: by name once it is read, else by its line.
+proc elr::corners::corner_label {corner start} {
+    if {[dict exists $corner name]} {
+        return "corner [dict get $corner name]"
+    }
+    return "the corner at line $start"
+}
+
+proc elr::corners::corner {name {path ""}} {
+    set corners [table $path]
+    if {![dict exists $corners $name]} {
+        if {$path eq ""} {
+            set path $elr::corners::default_path
+        }
+        error "elr::corners: $path has no corner $name (it has: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}

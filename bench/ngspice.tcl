@@ -1,0 +1,133 @@
+# Runs ngspice decks in batch mode for benches and tests: each run in a folder of its
+# own with its log there, one thread each, at most two at once; and lists what a log
+# reports as an error.
+#   elr::ngspice::library SECTION         -> the kit's combined model library, holding SECTION
+#   elr::ngspice::queue NAME DIR DECK     -> queues `ngspice -b DECK` in DIR, log DIR/ngspice.log
+#   elr::ngspice::result NAME             -> {status log} of that run, waiting for it
+#   elr::ngspice::record NAME STATUS LOG  -> gives NAME a result without a run (a deck not written)
+#   elr::ngspice::faults RESULT           -> each error line of the log, and a non-zero exit
+# A run that cannot start has status -1 and the log "not started: WHY".
+
+namespace eval elr::ngspice {
+    # At most this many runs at once, each on one thread.
+    variable slots 2
+    # {name dir deck} of each run not started yet, oldest first.
+    variable waiting {}
+    # {name {chan dir}} of each started run, oldest first.
+    variable running {}
+    # name -> {status log}
+    variable results {}
+}
+
+if {[info commands ::read_text] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] text_files.tcl]
+}
+
+proc elr::ngspice::library {section} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "elr::ngspice: PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "elr::ngspice: no model library at $library"
+    }
+    if {![regexp -line "^\\.lib\\s+[regsub -all {\W} $section {\\&}]\\s*\$" [read_text $library]]} {
+        error "elr::ngspice: $library has no section $section"
+    }
+    return $library
+}
+
+proc elr::ngspice::queue {name dir deck} {
+    variable waiting
+    variable running
+    variable results
+    if {[dict exists $results $name] || [lsearch -exact -index 0 $waiting $name] >= 0
+            || [lsearch -exact -index 0 $running $name] >= 0} {
+        error "elr::ngspice: a second run named $name"
+    }
+    lappend waiting [list $name $dir $deck]
+    fill_slots
+}
+
+proc elr::ngspice::record {name status log} {
+    variable results
+    dict set results $name [list $status $log]
+}
+
+proc elr::ngspice::result {name} {
+    variable running
+    variable results
+    # Runs end oldest first: waiting for the oldest frees a slot for the next in line.
+    while {![dict exists $results $name]} {
+        if {![llength $running]} {
+            error "elr::ngspice: no run named $name"
+        }
+        lassign [lindex $running 0] oldest started
+        set running [lrange $running 1 end]
+        dict set results $oldest [finish $started]
+        fill_slots
+    }
+    return [dict get $results $name]
+}
+
+proc elr::ngspice::faults {result} {
+    lassign $result status log
+    set faults {}
+    if {$status != 0} {
+        lappend faults "ngspice exited with $status"
+    }
+    foreach line [split $log \n] {
+        # The device listing's "<<NAN, error = 7>>" marks a figure the model does not
+        # define, not an error.
+        set line [regsub -all {<<NAN, error = [0-9]+>>} $line ""]
+        if {[regexp -nocase {\yerror\y|^\s*(fatal|warning)\y|could not find a valid modelname|simulation interrupted|not started} $line]} {
+            lappend faults [string trim $line]
+        }
+    }
+    return $faults
+}
+
+proc elr::ngspice::fill_slots {} {
+    variable slots
+    variable waiting
+    variable running
+    variable results
+    while {[llength $running] < $slots && [llength $waiting]} {
+        lassign [lindex $waiting 0] name dir deck
+        set waiting [lrange $waiting 1 end]
+        if {[catch {start $dir $deck} started]} {
+            dict set results $name [list -1 "not started: $started"]
+        } else {
+            lappend running [list $name $started]
+        }
+    }
+}
+
+# Starts ngspice on deck in dir in the background; returns {chan dir}.
+proc elr::ngspice::start {dir deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    file mkdir $dir
+    set ::env(OMP_NUM_THREADS) 1
+    # ngspice reads .spiceinit from its working folder: a run folder has none.
+    set here [pwd]
+    cd $dir
+    try {
+        set chan [open |[list ngspice -b $deck >& ngspice.log] w]
+    } finally {
+        cd $here
+    }
+    return [list $chan $dir]
+}
+
+# {status log} of a started run, once it has ended.
+proc elr::ngspice::finish {started} {
+    lassign $started chan dir
+    set status 0
+    if {[catch {close $chan} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status [read_text [file join $dir ngspice.log]]]
+}

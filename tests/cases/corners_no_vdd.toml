@@ -1,0 +1,11 @@
+# The second corner has no vdd.
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+temp = 100

@@ -1,0 +1,12 @@
+# Two corners of one name.
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.6
+temp = 100

@@ -1,0 +1,49 @@
+# tests/all.tcl, the runner whose last line CI reads: a passing file counts its cases; an
+# unlisted failure, a skipped case or a file with no summary fails the run; a listed miss
+# is printed and does not fail it; a garbled list of misses fails.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+set run [run_folder runner]
+set cases [file join $root tests cases runner]
+
+# Runs the runner on some case files with a given list of misses; returns {exit lastline output}.
+proc run_runner {files {misses ""}} {
+    if {$misses eq ""} { set misses [file join $::run none.txt] }
+    set env_misses [list ELR_KNOWN_MISSES=$misses]
+    set code [catch {exec env {*}$env_misses tclsh [file join $::root tests all.tcl] \
+        {*}[lmap f $files {file join $::cases $f}] 2>@1} out]
+    # exec adds this line to the output of a process that exits non-zero.
+    regsub {\nchild process exited abnormally$} $out {} out
+    set last [lindex [split [string trimright $out \n] \n] end]
+    return [list $code $last $out]
+}
+
+test runner-pass {two passing cases} -body {
+    lrange [run_runner pass.tcl] 0 1
+} -result {0 {2 passed, 0 failed}}
+
+test runner-unlisted-failure {a failing case not listed fails the run} -body {
+    lrange [run_runner {pass.tcl fail.tcl}] 0 1
+} -result {1 {3 passed, 1 failed}}
+
+test runner-listed-miss {a listed miss is printed and does not fail the run} -body {
+    lassign [run_runner {pass.tcl fail.tcl} [file join $::cases misses_fail_bad.txt]] code last out
+    list $code $last [regexp {listed misses: 1} $out] [regexp {listed miss: fail.tcl fail-bad} $out]
+} -result {0 {3 passed, 0 failed} 1 1}
+
+test runner-skipped {a skipped case fails the run} -body {
+    lrange [run_runner skip.tcl] 0 1
+} -result {1 {0 passed, 1 failed}}
+
+test runner-crash {a file with no summary fails the run} -body {
+    lassign [run_runner {crash.tcl pass.tcl}] code last out
+    list $code $last [regexp {crash.tcl: no tcltest summary} $out]
+} -result {1 {2 passed, 1 failed} 1}
+
+test runner-garbled-misses {a list line without a reason fails the run} -body {
+    lassign [run_runner pass.tcl [file join $::cases misses_garbled.txt]] code last out
+    list $code $last [regexp {want 'file test reason'} $out]
+} -result {1 {0 passed, 1 failed} 1}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
