@@ -1,7 +1,7 @@
 # CI budget
 
 Each stage of `.ci/run` measured on 2 cores (`taskset -c 0,1`), against architecture
-section 11. Measured 2026-12-20 at the commit after d9cf561 on this session's machine
+section 11. Measured 2026-12-20 on this session's machine, own tests at the commit that added tests/test_runner.tcl, the other stages at d9cf561
 (8 cores, runs pinned to cores 0 and 1), with the other cores idle.
 
 | stage | budget (min) | measured | command |
@@ -17,4 +17,5 @@ section 11. Measured 2026-12-20 at the commit after d9cf561 on this session's ma
 | total | 60 | about 1.1 min | |
 
 The own tests are mostly ngspice start-ups (about 6.5 s each to load the tt models):
-tests/test_schematics.tcl and tests/test_extracted.tcl run four decks each, two at a time.
+tests/test_schematics.tcl runs six decks (four cells, two broken copies) and
+tests/test_extracted.tcl four, two at a time.
