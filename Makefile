@@ -23,7 +23,7 @@ layout: $(GDS) $(LEF)
 # Magic paints, labels and writes GDS and LEF of one cell; its log stays in build/log.
 build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_LIB)
 	@mkdir -p build/log
-	ELR_CELL=$* ELR_BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+	ELR_CELL=$* ELR_BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null \
 		> build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 

@@ -47,10 +47,9 @@ proc magic_build {source_tree cell out} {
     cd $out
     set ::env(ELR_CELL) $cell
     set ::env(ELR_BUILD) $out
-    # No terminal input: a Magic that stops at its prompt meets end of file and leaves;
-    # timeout ends one that hangs all the same.
+    # No terminal input: a Magic that stops at its prompt meets end of file and leaves.
     set status [catch {
-        exec timeout 120 magic -dnull -noconsole -rcfile [magicrc] \
+        exec magic -dnull -noconsole -rcfile [magicrc] \
             [file join $source_tree layout build.tcl] < /dev/null > $log 2>@1
     } result options]
     unset ::env(ELR_CELL) ::env(ELR_BUILD)
