@@ -50,8 +50,10 @@ foreach name [dict keys $corners] {
     set dir [file join $out $name]
     set result [elr::ngspice::result $name]
     lassign $result status log
-    if {$status != 0} {
-        error "ngspice failed at $name: [join [elr::ngspice::faults $result] {; }] (see $dir/ngspice.log)"
+    # Any error or warning line voids the corner, not only a non-zero exit.
+    set faults [elr::ngspice::faults $result]
+    if {[llength $faults]} {
+        error "ngspice failed at $name: [join $faults {; }] (see $dir/ngspice.log)"
     }
     set points [regexp -all -inline -line \
         {^point CL_fF = (\S+) vclk = \S+ wrong = (\S+) residual_pct = (\S+)$} $log]

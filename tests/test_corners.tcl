@@ -29,6 +29,14 @@ test garbled-line "a line in a corner that is no key = value is an error naming 
     list [catch {elr::corners::table [file join $cases corners_garbled_line.toml]} message] $message
 } -match glob -result {1 {elr::corners: */corners_garbled_line.toml:5:*}}
 
+test key-twice "a key given twice in one corner is an error naming the line" -body {
+    list [catch {elr::corners::table [file join $cases corners_key_twice.toml]} message] $message
+} -match glob -result {1 {elr::corners: */corners_key_twice.toml:6: vdd given twice in one corner}}
+
+test unquoted-name "a name without quotes is an error naming the line" -body {
+    list [catch {elr::corners::table [file join $cases corners_unquoted_name.toml]} message] $message
+} -match glob -result {1 {elr::corners: */corners_unquoted_name.toml:3: name = tt is not a quoted name}}
+
 test missing-file "a missing file is an error naming it" -body {
     set absent [file join $cases corners_absent.toml]
     list [file exists $absent] [catch {elr::corners::table $absent} message] $message
