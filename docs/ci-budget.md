@@ -7,7 +7,7 @@ pinned to cores 0 and 1), with the other cores idle.
 | stage | budget (min) | measured | command |
 |---|---|---|---|
 | install | 3 | under 1 s when the Debian packages are present (dpkg checks only); an `apt-get update` and install of make and tcl8.6 is not measured here | `.ci/run` up to `make test` |
-| own tests | 2 | 34 s (161 tests) | `taskset -c 0,1 tclsh tests/all.tcl` |
+| own tests | 2 | 42 s (174 tests; measured at b60fecd) | `taskset -c 0,1 tclsh tests/all.tcl` |
 | layout, LEF, extraction | 3 | 5 s (4 cells) | `make clean; taskset -c 0,1 make all` |
 | characterisation | 12 | not built yet | |
 | block (OpenROAD) | 5 | not built yet | |
