@@ -48,16 +48,16 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^\s*$$/d' -e '/^#/d' -e 's/^/  /' signoff/pending
 
-# Own tests first, then the whole sign-off; both must pass (SIGNOFF OPEN passes, with its
-# open items printed).
+# Own tests first, then the whole sign-off, then the open items. The last line counts both:
+# the own tests' cases plus signoff's verdict as one more (SIGNOFF PASS, or SIGNOFF OPEN with
+# every failing item pending, passes; anything else fails); tests/total.tcl writes it.
 test: all
-	@status=0; \
-	tclsh tests/all.tcl > build/log/own-tests.log 2>&1 || status=1; \
+	@tclsh tests/all.tcl > build/log/own-tests.log 2>&1; \
 	cat build/log/own-tests.log; \
-	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/log/signoff.log; \
+	signoff_exit=$${PIPESTATUS[0]}; \
 	$(MAKE) --no-print-directory pending; \
-	tail -n 1 build/log/own-tests.log; \
-	exit $$status
+	tclsh tests/total.tcl build/log/own-tests.log build/log/signoff.log $$signoff_exit
 
 clean:
 	rm -rf build

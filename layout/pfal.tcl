@@ -149,8 +149,8 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     lassign [dict get $half out_pin] kx ky
     set ox [grid_x $kx]
     set oy [grid_y $ky]
-    if {abs($ox - $c1) > 0.05} {
-        error "elramp layout: the output pin at x $ox is not on the spine at x $c1"
+    if {abs($ox - $c1) > [tech out_pin_offset_max] + 1e-6} {
+        error "elramp layout: the output pin at x $ox is [format %.3f [expr {abs($ox - $c1)}]] um off its spine at x $c1 (at most [tech out_pin_offset_max])"
     }
     return [list $pins [list $self $ox $oy]]
 }
@@ -173,10 +173,10 @@ proc elr::pfal_gate {name sites lower upper phi_bar_x builddir {extra ""}} {
     if {$extra ne ""} { namespace eval ::elr $extra }
     set bw [tech phi_bar_width]
     set by [tech phi_bar_y_bottom]
-    # The bar must reach every phase-bus track's via2 (architecture section 3).
-    lassign [tech phi_bar_span_min] span_lo span_hi
-    if {$by > $span_lo || $h - $by < $span_hi} {
-        error "elramp layout: PHI bar $by..[expr {$h - $by}] um misses the span $span_lo..$span_hi um"
+    # The bar must enclose a via2 on every phase-bus track (architecture section 3).
+    set missed [phi_bar_misses $by [expr {$h - $by}]]
+    if {[llength $missed]} {
+        error "elramp layout: PHI bar $by..[expr {$h - $by}] um misses the via2 of bus track(s) $missed um"
     }
     rect metal2 [expr {$phi_bar_x - $bw/2}] $by [expr {$phi_bar_x + $bw/2}] [expr {$h - $by}]
 

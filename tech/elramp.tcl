@@ -27,11 +27,21 @@ namespace eval elr {
         input_row_above     1.53 \
         phi_bar_width       0.28 \
         phi_bar_y_bottom    0.80 \
-        phi_bar_span_min    {0.80 4.64} \
+        out_pin_offset_max  0.05 \
         phase_bus_tracks    {1.02 1.70 3.74 4.42} \
+        via2_size           0.20 \
+        via2_m2_enclosure   0.04 \
+        via2_m2_end_enclosure 0.085 \
         tap_distance        15.0 \
     ]
 }
+
+# out_pin_offset_max: how far an output pin's grid point may sit from its li1 spine's
+# centre line, so that the pin's 0.17 um pad still overlaps the spine by 0.12 um.
+# phase_bus_tracks: the met3 phase buses' centre lines from a row's base (architecture
+# section 8), one via2 each onto a PHI bar. Kit rules of that via2: via2.1a (size),
+# via2.4 (met2 enclosure, every side) and via2.5 (met2 enclosure of two opposite edges,
+# here the bar's length: its 0.28 um width leaves only via2.4's 0.04 um at the sides).
 
 # Value of one template entry; a missing or non-numeric entry stops the build with its name.
 proc elr::tech {key} {
@@ -67,4 +77,23 @@ proc elr::cell_width {sites} {
         error "elramp template: a cell is a whole number of sites, not '$sites'"
     }
     return [expr {$sites * [tech site_width]}]
+}
+
+# The y range (um) a PHI bar must cover so that a via2 centred on any phase-bus track is
+# enclosed by its met2 (via2.1a, via2.5): {lowest highest}.
+proc elr::phi_bar_span {} {
+    set tracks [lsort -real [tech phase_bus_tracks]]
+    set reach [expr {[tech via2_size] / 2.0 + [tech via2_m2_end_enclosure]}]
+    return [list [expr {[lindex $tracks 0] - $reach}] [expr {[lindex $tracks end] + $reach}]]
+}
+
+# The phase-bus tracks whose via2 a bar from y1 to y2 (um) does not enclose; empty when
+# it reaches them all. 1e-6 um is far below the 0.005 um grid.
+proc elr::phi_bar_misses {y1 y2} {
+    set reach [expr {[tech via2_size] / 2.0 + [tech via2_m2_end_enclosure]}]
+    set missed {}
+    foreach track [tech phase_bus_tracks] {
+        if {$track - $reach < $y1 - 1e-6 || $track + $reach > $y2 + 1e-6} { lappend missed $track }
+    }
+    return $missed
 }

@@ -1,7 +1,8 @@
 # Runs every tests/test_*.tcl in its own tclsh and adds up the results.
 # A failing case stays in the suite: listed in tests/known_misses.txt (file, test, reason)
 # it is counted and printed as a listed miss and does not fail the run; any other failure,
-# a skipped case, a crash or a file with no tcltest summary fails the run.
+# a skipped case, a crash or a file with no tcltest summary fails the run, and so does a
+# listed miss of a file that ran which passed (the list is stale) or did not run at all.
 # The last line is "N passed, N failed" (listed misses are printed on the line above it).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -34,6 +35,10 @@ set files [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl
 if {$argc > 0} { set files [lmap a $argv {file normalize $a}] }
 if {[llength $files] == 0} { puts "no test files"; puts "0 passed, 1 failed"; exit 1 }
 
+# Each file prints a line per passed and failed case, so that a listed miss that did not
+# run can be told from one that passed.
+set ::env(TCLTEST_OPTIONS) "-verbose bpe"
+
 set passed 0
 set failed 0
 set listed 0
@@ -42,6 +47,7 @@ foreach file $files {
     set name [file tail $file]
     set code [catch {exec tclsh $file 2>@1} out opts]
     puts $out
+    set outputs($name) $out
     if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> total p s f]} {
         incr failed
         lappend problems "$name: no tcltest summary (crash or exit before cleanupTests)"
@@ -73,9 +79,16 @@ foreach file $files {
         lappend problems "$name: exit status [dict get $opts -errorcode] with no failed test"
     }
 }
+# Misses still in the dict did not fail; those of a file that ran passed or did not run.
+set ran [lmap f $files {file tail $f}]
 dict for {key reason} $misses {
-    if {[lindex [split $key /] 0] in [lmap f $files {file tail $f}]} {
-        puts "note: listed miss $key passed or did not run; remove it from tests/known_misses.txt if it passes"
+    lassign [split $key /] name test
+    if {$name ni $ran} continue
+    incr failed
+    if {[info exists outputs($name)] && [lsearch -exact [split $outputs($name) \n] "++++ $test PASSED"] >= 0} {
+        lappend problems "listed miss $name $test passed: remove it from the list of misses"
+    } else {
+        lappend problems "listed miss $name $test did not run"
     }
 }
 foreach p $problems { puts "FAILED: $p" }

@@ -4,6 +4,8 @@
 # of bench/ngspice.tcl, and:
 #   run_folder NAME                -> build/tests/NAME, emptied, with tcltest's own tmpdir
 #   queue_deck NAME DIR SCRIPT     -> writes SCRIPT's result as DIR/deck.spice and queues it
+#   op_deck CELL NETLIST PORTS CORNER WHAT -> a .op deck of one cell (text)
+#   op_faults RESULT PORTS         -> what went wrong in an op_deck run; empty = none
 package require tcltest 2
 namespace import tcltest::*
 
@@ -32,4 +34,45 @@ proc queue_deck {name dir script} {
     file mkdir $dir
     write_text [file join $dir deck.spice] $text
     elr::ngspice::queue $name $dir deck.spice
+}
+
+# A .op deck of one cell on sources, ports in the order given. PHI sits at 0 V as in Wait:
+# with PHI held at vdd the latch is bistable and .op may settle in a contended state. The
+# levels are the transient benches' business; the run shows that every device finds a
+# model. corner is a dict of bench/corners.tcl; what names the netlist in the title.
+proc op_deck {cell netlist ports corner what} {
+    set vdd [dict get $corner vdd]
+    set process [dict get $corner process]
+    set lines [list "* $cell $what, at $process: operating point" \
+        "* PHI at 0 V (Wait), each true input rail at vdd and its _N rail at 0 V" \
+        ".lib \"[elr::ngspice::library $process]\" $process" \
+        ".include \"$netlist\"" \
+        ".temp [dict get $corner temp]" \
+        ""]
+    foreach port $ports {
+        set node [string tolower $port]
+        switch -glob -- $port {
+            OUT - OUT_N { continue }
+            PHI - VGND  { set level 0 }
+            VPWR        { set level $vdd }
+            *_N         { set level 0 }
+            default     { set level $vdd }
+        }
+        lappend lines "V$node $node 0 $level"
+    }
+    lappend lines "Xdut [string tolower $ports] $cell" "" ".op" \
+        ".control" "set num_threads=1" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Each error ngspice reported, a non-zero exit, and each port with no operating point
+# (a deck that did not run).
+proc op_faults {result ports} {
+    set faults [elr::ngspice::faults $result]
+    foreach port $ports {
+        if {![regexp -line "^\\s*[string tolower $port]\\s+\[-+0-9.e\]+\\s*\$" [lindex $result 1]]} {
+            lappend faults "no operating point of node [string tolower $port]"
+        }
+    }
+    return $faults
 }

@@ -1,7 +1,9 @@
-# The layout generator: each cell builds in Magic with no Magic DRC error; its GDS has the
-# PR boundary and areaid.standardc exactly on the cell box, signal pins on li1 on the
-# routing grid and a long enough PHI bar; its LEF has the template's size, site, class,
-# symmetry and the library's port order. Broken copies in the run folder must fail.
+# The layout generator's own rules (the template's, which signoff does not judge): each
+# cell builds in Magic; its GDS has the PR boundary and areaid.standardc exactly on the cell
+# box, the template's rails and n-well band, signal pins on li1 on the routing grid and a
+# PHI bar that reaches every phase-bus track; its LEF has the library's port order and its
+# supplies' use. Design rules, LEF size and site, and devices are signoff's (drc, lef, lvs).
+# Broken copies in the run folder must fail.
 # Run: tclsh tests/test_layout.tcl   (needs PDK_ROOT, magic on PATH, and PYTHON_EXE
 # naming a Python with KLayout's module)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -21,6 +23,8 @@ set supplies {VPWR VGND}
 set gds_layer {
     prboundary      235/4
     areaid_sc       81/4
+    nwell_drawing   64/20
+    met1_drawing    68/20
     li1_label       67/5
     met2_drawing    69/20
     met2_label      69/5
@@ -107,6 +111,23 @@ proc labels_of {report name} {
     return $found
 }
 
+# The polygons on one layer, each {x1 y1 x2 y2 box|other}; none is an empty list.
+proc polygons_on {report ld} {
+    expr {[dict exists $report polygon $ld] ? [dict get $report polygon $ld] : {}}
+}
+
+# For each wanted rail box, 1 if a met1 rectangle lies exactly there, else 0.
+proc rails_found {report rail_boxes} {
+    set met1 [polygons_on $report [dict get $::gds_layer met1_drawing]]
+    lmap want $rail_boxes {
+        set hit 0
+        foreach p $met1 {
+            if {[lindex $p 4] eq "box" && [box_is [lrange $p 0 3] $want]} { set hit 1 }
+        }
+        set hit
+    }
+}
+
 proc box_is {box want} {
     if {[llength $box] != 4} { return 0 }
     foreach a $box b $want { if {![same_um $a $b]} { return 0 } }
@@ -165,17 +186,11 @@ dict for {cell spec} $cells {
     set gate [expr {"PHI" in [dict get $spec ports]}]
     set signals [lmap p [dict get $spec ports] {if {$p in [list PHI {*}$supplies]} continue; set p}]
 
-    # a. build and Magic DRC
-    test build-$cell "$cell: Magic exits 0 and writes its GDS, LEF and DRC report" -body {
+    # a. build
+    test build-$cell "$cell: Magic exits 0 and writes its GDS and LEF" -body {
         lassign [dict get $built $cell] status log
-        list $status [file size [gds_of $cell]] [file size [lef_of $cell]] \
-            [file exists [file join [out_of $cell] drc $cell.txt]]
-    } -match glob -result {0 [1-9]* [1-9]* 1}
-
-    test drc-$cell "$cell: the Magic DRC report says 0 errors" -body {
-        set lines [split [string trim [read_text [file join [out_of $cell] drc $cell.txt]]] \n]
-        list [lindex $lines 0] [llength $lines]
-    } -result [list "cell $cell magic_drc_errors 0" 1]
+        list $status [file size [gds_of $cell]] [file size [lef_of $cell]]
+    } -match glob -result {0 [1-9]* [1-9]*}
 
     # b. GDS
     test gds-top-$cell "$cell: the GDS has one top cell, named $cell" -body {
@@ -192,6 +207,23 @@ dict for {cell spec} $cells {
             list [box_is $bbox $cell_box] [llength $polygons] [box_is [list $x1 $y1 $x2 $y2] $cell_box] $shape
         } -result {1 1 1 box}
     }
+
+    # The template's met1 rails: VGND centred on both outer edges, VPWR on the middle,
+    # each rail_width wide across the whole cell.
+    set rail_half [expr {[elr::tech rail_width] / 2.0}]
+    set rail_boxes [lmap y [list 0.0 [expr {$height / 2.0}] $height] {
+        list 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]}]
+    test gds-rails-$cell "$cell: met1 rails at y 0, [expr {$height / 2.0}] and $height um, [elr::tech rail_width] um wide, across the cell" -body {
+        rails_found [report_of $cell] $rail_boxes
+    } -result {1 1 1}
+
+    set ov [elr::tech nwell_overhang]
+    set yb [elr::tech nwell_y_bottom]
+    set well_box [list [expr {-$ov}] $yb [expr {$width + $ov}] [expr {$height - $yb}]]
+    test gds-nwell-$cell "$cell: one n-well band, y $yb to [expr {$height - $yb}] um, $ov um past each side" -body {
+        set polygons [polygons_on [report_of $cell] [dict get $gds_layer nwell_drawing]]
+        list [llength $polygons] [box_is [lrange [lindex $polygons 0] 0 3] $well_box] [lindex $polygons 0 4]
+    } -result {1 1 box}
 
     test gds-labels-$cell "$cell: each port has its label in the GDS (VGND one per rail)" -body {
         set report [report_of $cell]
@@ -222,7 +254,7 @@ dict for {cell spec} $cells {
             set off
         } -result {}
 
-        lassign [elr::tech phi_bar_span_min] span_y1 span_y2
+        lassign [elr::phi_bar_span] span_y1 span_y2
         test gds-phi-bar-$cell "$cell: PHI is labelled on met2 on one met2 bar spanning y $span_y1 to $span_y2" -body {
             set report [report_of $cell]
             set phi [labels_of $report PHI]
@@ -243,7 +275,8 @@ dict for {cell spec} $cells {
             }
             if {[llength $bars] != 1} { return "[llength $bars] met2 rectangles under the PHI label" }
             lassign [lindex $bars 0] x1 y1 x2 y2
-            expr {$y1 <= $span_y1 + 1e-6 && $y2 >= $span_y2 - 1e-6 ? "spans" : "bar from y $y1 to $y2"}
+            set missed [elr::phi_bar_misses $y1 $y2]
+            expr {$missed eq {} ? "spans" : "bar from y $y1 to $y2 misses track(s) $missed"}
         } -result spans
     } else {
         test gds-no-met2-$cell "$cell: no met2 at all (no PHI bar)" -body {
@@ -251,16 +284,7 @@ dict for {cell spec} $cells {
         } -result {}
     }
 
-    # c. LEF
-    test lef-macro-$cell "$cell: LEF MACRO $cell, CLASS CORE, SIZE $size_text, SYMMETRY X Y, SITE [elr::tech site_name]" -body {
-        set macro [lef_macro [lef_of $cell]]
-        set head [dict get $macro head]
-        set size [expr {[regexp {SIZE (\S+) BY (\S+) ;} $head - w h]
-                        && [same_um $w $width] && [same_um $h $height]}]
-        list [dict get $macro name] [regexp -all -inline {CLASS [^;]*;} $head] $size \
-            [regexp -all -inline {SYMMETRY [^;]*;} $head] [regexp -all -inline {SITE [^;]*;} $head]
-    } -result [list $cell {{CLASS CORE ;}} 1 {{SYMMETRY X Y ;}} [list "SITE [elr::tech site_name] ;"]]
-
+    # c. LEF: the library's port order (architecture section 2) and the supplies' use.
     test lef-pins-$cell "$cell: LEF pins in the library's order: [dict get $spec ports]" -body {
         dict get [lef_macro [lef_of $cell]] pins
     } -result [dict get $spec ports]
@@ -294,28 +318,51 @@ proc broken_copy {dir file pattern replacement} {
     return $src
 }
 
+# Builds a broken copy of one cell; the build must stop, with the message matched by
+# pattern in Magic's log, and write no GDS. Returns {stopped message_found gds_written}.
+proc broken_build {name cell file pattern replacement message} {
+    set dir [file join $::run $name]
+    set src [broken_copy $dir $file $pattern $replacement]
+    lassign [magic_build $src $cell [file join $dir out]] status log
+    list [expr {$status != 0}] [regexp -- $message $log] \
+        [file exists [file join $dir out gds $cell.gds]]
+}
+
+test fault-tree-no-phi "a half whose tree ends on its own output, never on PHI, stops the build" -body {
+    broken_build fault-tree-no-phi elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
+        {nodes   \{VGND OUT PHI\}} {nodes   {VGND OUT OUT}} {the tree never reaches PHI: VGND OUT OUT}
+} -result {1 1 0}
+
+test fault-gate-no-input "a half with a tree gate but no input entry for it stops the build" -body {
+    broken_build fault-gate-no-input elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
+        {inputs  \{\{A below 0.905 2\}\}} {inputs  {}} {gate 1 \(A\) has no input entry}
+} -result {1 1 0}
+
+# xor2's output pins sit 0.045 um off their spines: a limit of 0.040 is 0.005 um short.
+test fault-out-pin-offset "an output pin just past the allowed offset from its spine stops the build" -body {
+    broken_build fault-out-pin-offset elr_pfal_xor2_1 tech/elramp.tcl \
+        {out_pin_offset_max  0.05} {out_pin_offset_max  0.04} {is 0.045 um off its spine}
+} -result {1 1 0}
+
+# A bar from 0.84 um reaches 0.005 um short of the lowest track's via2 (0.835 um) and, being
+# symmetric, of the highest one's (4.605 um).
+test fault-phi-bar-short "a PHI bar 0.005 um short of the via2 enclosure stops the build, naming the tracks" -body {
+    broken_build fault-phi-bar-short elr_pfal_buf_1 tech/elramp.tcl \
+        {phi_bar_y_bottom    0.80} {phi_bar_y_bottom    0.84} {misses the via2 of bus track\(s\) 1.02 4.42}
+} -result {1 1 0}
+
 test fault-no-nfet-width "a tech file without nfet_width stops the build, naming the entry" -body {
-    set dir [file join $run fault-no-nfet-width]
-    set src [broken_copy $dir tech/elramp.tcl {^\s*nfet_width\s.*\n} ""]
-    lassign [magic_build $src elr_pfal_buf_1 [file join $dir out]] status log
-    list [expr {$status != 0}] [regexp {'nfet_width'} $log] \
-        [file exists [file join $dir out gds elr_pfal_buf_1.gds]]
+    broken_build fault-no-nfet-width elr_pfal_buf_1 tech/elramp.tcl {^\s*nfet_width\s.*\n} "" {'nfet_width'}
 } -result {1 1 0}
 
 test fault-gate-count "a half with one gate too few stops the build, naming the count" -body {
-    set dir [file join $run fault-gate-count]
-    set src [broken_copy $dir layout/elr_pfal_buf_1.tcl {gates   \{OUT_N A\}} {gates   {OUT_N}}]
-    lassign [magic_build $src elr_pfal_buf_1 [file join $dir out]] status log
-    list [expr {$status != 0}] [regexp {3 nodes need 2 gates, got 1} $log] \
-        [file exists [file join $dir out gds elr_pfal_buf_1.gds]]
+    broken_build fault-gate-count elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
+        {gates   \{OUT_N A\}} {gates   {OUT_N}} {3 nodes need 2 gates, got 1}
 } -result {1 1 0}
 
 test fault-pin-off-grid "an input pin on a half grid column stops the build: off the routing grid" -body {
-    set dir [file join $run fault-pin-off-grid]
-    set src [broken_copy $dir layout/elr_pfal_buf_1.tcl {\{A below 0.905 2\}} {{A below 0.905 1.5}}]
-    lassign [magic_build $src elr_pfal_buf_1 [file join $dir out]] status log
-    list [expr {$status != 0}] [regexp {pin A at \([^)]*\) is off the routing grid} $log] \
-        [file exists [file join $dir out gds elr_pfal_buf_1.gds]]
+    broken_build fault-pin-off-grid elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
+        {\{A below 0.905 2\}} {{A below 0.905 1.5}} {pin A at \([^)]*\) is off the routing grid}
 } -result {1 1 0}
 
 test fault-gds-missing "gds_report.py on a missing file exits non-zero, naming the file" -body {

@@ -73,9 +73,13 @@ test width-below "W 0.355 um is a finding" -body {
     elr::netlist::check $unit_form narrow $buffer
 } -result [list "XF_A (sky130_fd_pr__special_nfet_01v8) W=0.355 um, the template has [elr::tech nfet_width]"]
 
-test length "L 0.16 um is a finding" -body {
+test length-above "L 0.16 um is a finding" -body {
     elr::netlist::check $unit_form long $buffer
 } -result [list "XP1 (sky130_fd_pr__pfet_01v8) L=0.16 um, the template has [elr::tech gate_length]"]
+
+test length-below "L 0.145 um, one grid step below the template, is a finding" -body {
+    elr::netlist::check $unit_form short_l $buffer
+} -result [list "XP1 (sky130_fd_pr__pfet_01v8) L=0.145 um, the template has [elr::tech gate_length]"]
 
 test plain-nfet "nfet_01v8 in place of special_nfet_01v8 is a finding" -body {
     elr::netlist::check $unit_form plain_nfet $buffer

@@ -1,6 +1,7 @@
 # tests/all.tcl, the runner whose last line CI reads: a passing file counts its cases; an
 # unlisted failure, a skipped case or a file with no summary fails the run; a listed miss
-# is printed and does not fail it; a garbled list of misses fails.
+# is printed and does not fail it, one that passed or did not run fails it; a garbled list
+# of misses fails.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder runner]
 set cases [file join $root tests cases runner]
@@ -29,6 +30,20 @@ test runner-listed-miss {a listed miss is printed and does not fail the run} -bo
     lassign [run_runner {pass.tcl fail.tcl} [file join $::cases misses_fail_bad.txt]] code last out
     list $code $last [regexp {listed misses: 1} $out] [regexp {listed miss: fail.tcl fail-bad} $out]
 } -result {0 {3 passed, 0 failed} 1 1}
+
+test runner-miss-absent {a listed miss that did not run fails the run} -body {
+    lassign [run_runner {pass.tcl fail.tcl} [file join $::cases misses_absent.txt]] code last out
+    list $code $last [regexp {listed miss fail.tcl fail-gone did not run} $out]
+} -result {1 {3 passed, 2 failed} 1}
+
+test runner-miss-passing {a listed miss that passes fails the run: the list is stale} -body {
+    lassign [run_runner pass.tcl [file join $::cases misses_passing.txt]] code last out
+    list $code $last [regexp {listed miss pass.tcl pass-1 passed} $out]
+} -result {1 {2 passed, 1 failed} 1}
+
+test runner-miss-other-file {a listed miss of a file that was not run is not judged} -body {
+    lrange [run_runner pass.tcl [file join $::cases misses_fail_bad.txt]] 0 1
+} -result {0 {2 passed, 0 failed}}
 
 test runner-skipped {a skipped case fails the run} -body {
     lrange [run_runner skip.tcl] 0 1

@@ -48,9 +48,9 @@ test tech-numbers "every entry but site_name is a list of numbers" -body {
     set wrong
 } -result {}
 
-test tech-lists "the span and track entries hold two and four numbers" -body {
-    list [llength [elr::tech phi_bar_span_min]] [llength [elr::tech phase_bus_tracks]]
-} -result {2 4}
+test tech-lists "the phase-bus track entry holds four numbers" -body {
+    llength [elr::tech phase_bus_tracks]
+} -result 4
 
 test tech-on-mfg-grid "every length of the template lies on the manufacturing grid" -body {
     set off {}
@@ -82,10 +82,10 @@ test tech-garbled-entry "a garbled nfet_width fails with a message naming the en
 
 test tech-garbled-list "one garbled number in a list entry fails naming the entry" -body {
     in_copy {
-        dict set elr::tech phi_bar_span_min {0.80 4,64}
-        elr::tech phi_bar_span_min
+        dict set elr::tech phase_bus_tracks {1.02 1.70 3,74 4.42}
+        elr::tech phase_bus_tracks
     }
-} -match glob -result {1 {*'phi_bar_span_min'*}}
+} -match glob -result {1 {*'phase_bus_tracks'*}}
 
 test tech-garbled-grid "a garbled mfg_grid stops elr::on_mfg_grid naming the entry" -body {
     in_copy {
@@ -97,6 +97,65 @@ test tech-garbled-grid "a garbled mfg_grid stops elr::on_mfg_grid naming the ent
 test tech-garbled-restored "the garbling stayed in its copy: this interpreter's entry is intact" -body {
     string is double -strict [elr::tech nfet_width]
 } -result 1
+
+# --- the PHI bar and the phase-bus tracks -----------------------------------
+
+# By hand: a via2 is 0.20 um (via2.1a) with 0.085 um of met2 past its two ends (via2.5), so
+# the bar must reach 0.185 um past the outer tracks 1.02 and 4.42: 0.835 to 4.605 um.
+test phi-bar-span "the span a PHI bar must cover is the outer tracks +- 0.185 um" -body {
+    lmap v [elr::phi_bar_span] {format %.3f $v}
+} -result {0.835 4.605}
+
+test phi-bar-span-exact "a bar exactly on the span reaches every track" -body {
+    elr::phi_bar_misses 0.835 4.605
+} -result {}
+
+test phi-bar-template "the template's bar, y bottom to cell height less y bottom, reaches every track" -body {
+    elr::phi_bar_misses [elr::tech phi_bar_y_bottom] [expr {[elr::tech cell_height] - [elr::tech phi_bar_y_bottom]}]
+} -result {}
+
+test phi-bar-short-bottom "a bar 0.005 um short at its bottom end misses the lowest track" -body {
+    elr::phi_bar_misses 0.840 4.605
+} -result 1.02
+
+test phi-bar-short-top "a bar 0.005 um short at its top end misses the highest track" -body {
+    elr::phi_bar_misses 0.835 4.600
+} -result 4.42
+
+test phi-bar-track-moved "a bus track moved below the template's bar is missed, naming it" -body {
+    in_copy {
+        dict set elr::tech phase_bus_tracks {0.90 1.70 3.74 4.42}
+        elr::phi_bar_misses [elr::tech phi_bar_y_bottom] [expr {[elr::tech cell_height] - [elr::tech phi_bar_y_bottom]}]
+    }
+} -result {0 0.90}
+
+test phi-bar-width "the bar is wide enough for via2.4's 0.04 um of met2 beside a via2" -body {
+    expr {[elr::tech phi_bar_width] >= [elr::tech via2_size] + 2 * [elr::tech via2_m2_enclosure] - 1e-6}
+} -result 1
+
+test phi-bar-width-narrow "a bar 0.005 um narrower than via2 plus its enclosure fails the width rule" -body {
+    in_copy {
+        dict set elr::tech phi_bar_width 0.275
+        expr {[elr::tech phi_bar_width] >= [elr::tech via2_size] + 2 * [elr::tech via2_m2_enclosure] - 1e-6}
+    }
+} -result {0 0}
+
+# Flipped rows need no other bus order (architecture section 8). The script runs here and
+# in a copy of the template.
+set tracks_symmetric {
+    set h [elr::tech cell_height]
+    set tracks [lsort -real [elr::tech phase_bus_tracks]]
+    set mirrored [lsort -real [lmap t $tracks {format %.3f [expr {$h - $t}]}]]
+    expr {[lmap t $tracks {format %.3f $t}] eq $mirrored}
+}
+
+test bus-tracks-symmetric "the bus tracks are symmetric about the cell's middle (the VPWR rail)" -body {
+    eval $tracks_symmetric
+} -result 1
+
+test bus-tracks-asymmetric "one track moved 0.34 um breaks the symmetry" -body {
+    in_copy "dict set elr::tech phase_bus_tracks {1.02 1.70 3.74 4.76}; $tracks_symmetric"
+} -result {0 0}
 
 # --- elr::on_mfg_grid --------------------------------------------------------
 

@@ -45,6 +45,16 @@ XF_A PHI A OUT VGND sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
 XFB_A_N PHI A_N OUT_N VGND sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
 .ends
 
+* XP1 at L 0.145 um, one grid step below the template's 0.15 um
+.subckt short_l A A_N PHI OUT OUT_N VPWR VGND
+XP1 OUT OUT_N PHI VPWR sky130_fd_pr__pfet_01v8 w=420000u l=145000u
+XP2 OUT_N OUT PHI VPWR sky130_fd_pr__pfet_01v8 w=420000u l=150000u
+XN1 OUT OUT_N VGND VGND sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+XN2 OUT_N OUT VGND VGND sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+XF_A PHI A OUT VGND sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+XFB_A_N PHI A_N OUT_N VGND sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+.ends
+
 * XN1 is the plain nfet_01v8, which has no model bin at W 0.36 um
 .subckt plain_nfet A A_N PHI OUT OUT_N VPWR VGND
 XP1 OUT OUT_N PHI VPWR sky130_fd_pr__pfet_01v8 w=420000u l=150000u
