@@ -10,8 +10,8 @@ namespace eval elr::corners {
         signoff elramp.limits.toml]
 }
 
-if {[info commands ::read_text] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] text_files.tcl]
+if {[info commands ::elr::toml::blocks] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] toml_blocks.tcl]
 }
 
 proc elr::corners::table {{path ""}} {
@@ -22,33 +22,7 @@ proc elr::corners::table {{path ""}} {
     if {![file isfile $path]} {
         error "elr::corners: no file $path"
     }
-    # Each corner as {line {key {line value} ...}}; only [[corner]] blocks are read.
-    set blocks {}
-    set inside 0
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq {[[corner]]}}]
-            if {$inside} {
-                lappend blocks [list $number {}]
-            }
-            continue
-        }
-        if {!$inside} continue
-        # TOML strings have no escapes here; anything after a value is a comment.
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_-]*)\s*=\s*("[^"]*"|[^\s#"]+)\s*(#.*)?$} $line - key value]} {
-            error "elr::corners: $path:$number: not a line 'key = value': $line"
-        }
-        lassign [lindex $blocks end] start fields
-        if {[dict exists $fields $key]} {
-            error "elr::corners: $path:$number: $key given twice in one corner"
-        }
-        dict set fields $key [list $number $value]
-        lset blocks end [list $start $fields]
-    }
+    set blocks [elr::toml::blocks $path corner elr::corners {corner}]
     set corners {}
     foreach block $blocks {
         lassign $block start fields

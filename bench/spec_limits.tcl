@@ -5,15 +5,15 @@
 #   elr::spec::max FIGURE ?PATH?    -> the max of the one row whose figure is FIGURE
 # Limits come back as written. A file this reader cannot read as written, no row or two
 # rows for FIGURE, a row with no max or a max that is not a number is a Tcl error,
-# never a guess. Same TOML subset as bench/corners.tcl reads for [[corner]].
+# never a guess. bench/toml_blocks.tcl reads the blocks.
 
 namespace eval elr::spec {
     variable default_path [file join [file dirname [file dirname [file normalize [info script]]]] \
         signoff elramp.limits.toml]
 }
 
-if {[info commands ::read_text] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] text_files.tcl]
+if {[info commands ::elr::toml::blocks] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] toml_blocks.tcl]
 }
 
 proc elr::spec::rows {{path ""}} {
@@ -24,33 +24,7 @@ proc elr::spec::rows {{path ""}} {
     if {![file isfile $path]} {
         error "elr::spec: no file $path"
     }
-    # Each row as {line {key {line value} ...}}; only [[spec]] blocks are read.
-    set blocks {}
-    set inside 0
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq {[[spec]]}}]
-            if {$inside} {
-                lappend blocks [list $number {}]
-            }
-            continue
-        }
-        if {!$inside} continue
-        # TOML strings have no escapes here; anything after a value is a comment.
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_-]*)\s*=\s*("[^"]*"|[^\s#"]+)\s*(#.*)?$} $line - key value]} {
-            error "elr::spec: $path:$number: not a line 'key = value': $line"
-        }
-        lassign [lindex $blocks end] start fields
-        if {[dict exists $fields $key]} {
-            error "elr::spec: $path:$number: $key given twice in one spec row"
-        }
-        dict set fields $key [list $number $value]
-        lset blocks end [list $start $fields]
-    }
+    set blocks [elr::toml::blocks $path spec elr::spec {spec row}]
     set rows {}
     foreach block $blocks {
         lassign $block start fields
