@@ -46,7 +46,8 @@ set problems {}
 foreach file $files {
     set name [file tail $file]
     set code [catch {exec tclsh $file 2>@1} out opts]
-    puts $out
+    # The per-case pass lines are for the listed-miss check below, not for the reader.
+    puts [join [lsearch -all -inline -not -glob [split $out \n] {++++ * PASSED}] \n]
     set outputs($name) $out
     if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> total p s f]} {
         incr failed
