@@ -14,14 +14,15 @@ pairs swapped), `elr_pfal_xor2_1`, `elr_tap_2`. See docs/datasheet.md.
 
     make          # build every view under build/: GDS and LEF from layout/, and the
                   # extracted netlists (signoff extract)
-    make test     # the project's own tests, the build, then `signoff run` whole
+    make test     # the project's own tests, the build, then `signoff run` whole; the last
+                  # line "N passed, N failed" counts the own tests and signoff's verdict
 
 `make views` refreshes the committed LEF in lef/ from build/lef/.
 
 ## Tools it needs
 
 Magic, netgen, ngspice, Icarus Verilog, KLayout (with its Python module at $PYTHON_EXE),
-tclsh with tcllib, GNU make, the sky130A kit under $PDK_ROOT, and **`signoff`**, the
+tclsh (Tcl 8.6, whose tcltest package the tests use), GNU make, the sky130A kit under $PDK_ROOT, and **`signoff`**, the
 machine's sign-off command. `signoff run signoff/elramp.toml` judges drawn layouts
 (DRC, abutment, LVS, extraction, LEF, originality), models, the specification rows and the
 routed block. Its last line is the verdict: only **SIGNOFF PASS** is signed off;

@@ -6,12 +6,12 @@ its state now. "Open" rows are on signoff/pending with their reasons.
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| O1 / L4 | The middle VPWR rail cannot be strapped by pdngen followpins; a VPWR via stack at mid-row would sit beside buses at 2.38/3.06 | Template side: cells carry no met3 and no VPWR via; the PHI met2 bar spans y 0.80 to 4.64 so that a via2 reaches any bus track at 1.02, 1.70, 3.74, 4.42 (tests/test_layout.tcl checks the span from tech/elramp.tcl); elr_tap_2 holds no met2 at all (same test), so via stacks can land in tap columns. Block side: signoff routed on the first block (issue 4) | template done; block open (elramp:routed) |
-| O2 | Both outputs three-state in Wait is not what the circuit does | signoff logic at tt and ss with `legal`, `levels` (measured plateau) and protocol-true vectors | open (elramp:logic): signoff's logic run on the extracted cells reads the Wait plateau, 0.69 V at tt and 0.62 V at ss on elr_pfal_buf_1, as a 1 where the model says 0; `levels` come with the bench |
+| O1 / L4 | The middle VPWR rail cannot be strapped by pdngen followpins; a VPWR via stack at mid-row would sit beside buses at 2.38/3.06 | Template side: cells carry no met3 and no VPWR via. tech/elramp.tcl holds the four bus tracks (1.02, 1.70, 3.74, 4.42 um) once and computes from them and the kit's via2 rules (via2.1a size 0.20 um, via2.5 met2 end enclosure 0.085 um) the span a PHI bar must cover, 0.835 to 4.605 um; the bar is drawn from 0.80 to 4.64 um. tests/test_tech.tcl: the span by hand, a bar 0.005 um short at either end, a moved track, the bar's width against via2.4, the tracks' symmetry about VPWR; tests/test_layout.tcl: every built gate's bar, and a broken build whose bar is 0.005 um short stops naming both outer tracks. elr_tap_2 holds no met2 at all (same test), so via stacks can land in tap columns. Block side: signoff routed on the first block (issue 4) | template done; block open (elramp:routed) |
+| O2 | Both outputs three-state in Wait is not what the circuit does | signoff logic at tt and ss with `legal`, `levels` (measured plateau) and protocol-true vectors; tests/test_changes_ss.tcl for 0-to-1 and 1-to-0 changes at ss under the four-phase protocol | open (elramp:logic). signoff's logic run steps PHI in 0.08 ns and switches inputs while PHI is high, which is not the protocol. On the extracted cells it reads the Wait plateau (0.69 V at tt, 0.62 V at ss on elr_pfal_buf_1) as a 1 where the model says 0; at ss buf_1 re-latches its old value when PHI steps up with the new input already held (the old high rail's 0.62 V plateau keeps the opposite latch nfet on), and xor2_1/ss/OUT_N reads 0.146 V where the model says 1. Under the protocol (tests/test_changes_ss.tcl, 2026-12-20, this session's machine) buf_1 and and2_1 change right both ways at ss; xor2_1 does not, and its two cases are listed misses (tests/known_misses.txt): 0 to 1 resolves late (OUT_N still 0.81 V a quarter of a ns into Hold, 50 % of VCLK), 1 to 0 keeps the old value for combinations 1 -> 3 and 2 -> 3 |
 | O3 / L1a | The Liberty transition index was the full ramp, not the 20-80 % time | signoff arcs; one hand-run deck per arc kind | open (no Liberty yet; brief:views:liberty) |
 | O4 | PHI energy was to be a `tool:` row | `[models] differs` for energy and capacitance; the project's own PHI energy check | open (no Liberty yet) |
 | L1b / B4 | The Liberty index covered ramps where the gates fail, and stopped short of 1 MHz | characteriser tests; signoff arcs at ss | open (no characteriser yet) |
-| L2 | The correctness bench judged few transitions | de Bruijn input order; locked `*_pairs` rows (4, 16, 16); generator tests | open (elramp:spec:*, next issue) |
+| L2 | The correctness bench judged few transitions | de Bruijn input order; locked `*_pairs` rows (4, 16, 16); generator tests | open (elramp:spec:*_1_*, issue 3). tests/test_changes_ss.tcl already drives its cases in a de Bruijn order over every ordered pair of input combinations, with a test of that order |
 | L3 | A gate on the wrong phase passes every check | block/phase_check.tcl and its tests; its [[fault]] | open (brief:check:phase_check, brief:fault:rephase) |
 | L5 | eta could be published where the circuit is wrong | study decks print `wrong` and `residual_pct`; eta only where both designs are correct | open (brief:study:*) |
 | B1 | The 256-pair study does not fit CI and would run three times | CI gates only A-against-B agreement and correctness at 100 MHz at tt; `make` runs no bench | holds so far: `make` runs no bench (Makefile); study open |
@@ -26,4 +26,24 @@ show it, and entered here where it held.
 
 | case | held? | run | state |
 |---|---|---|---|
-| 1. No load limit: a gate that passes at fan-out 1 can latch wrong values at 100 MHz with modest wiring | yes, at ss | `tclsh bench/probe_load.tcl` (deck bench/probe_load_buf.sp), 2026-12-20, this session's machine, on the extracted elr_pfal_buf_1 of commit d9cf561: stage 3 of a four-phase buffer chain at 100 MHz, a load CL on each output. ss: passes up to 3 fF, residual 18 % at 4 fF, wrong values from 10 fF; tt: passes up to 25 fF, residual 13 % at 30 fF, wrong from 50 fF. Fan-out 1 alone passes at both corners. The extracted output node carries 0.65 fF of wiring. | open, listed as brief:figure:max_capacitance: the rule (the largest load at which the section 7.1 bench passes at 100 MHz, per corner, on both rails and on either alone, written as max_capacitance and checked on every slice and block net) waits for the bench and the characteriser. The probe's in-deck judge has no tests of its own (brief:tests:probe_load_judge). |
+| 1. No load limit: a gate that passes at fan-out 1 can latch wrong values at 100 MHz with modest wiring | yes, at ss | `tclsh bench/probe_load.tcl` (deck bench/probe_load_buf.sp), 2026-12-20, this session's machine, on the extracted elr_pfal_buf_1 of commit d9cf561: stage 3 of a four-phase buffer chain at 100 MHz, a load CL on each output. ss: passes up to 3 fF, residual 18 % at 4 fF, wrong values from 10 fF; tt: passes up to 25 fF, residual 13 % at 30 fF, wrong from 50 fF. Fan-out 1 alone passes at both corners. The extracted output node carries 0.65 fF of wiring. | open, listed as brief:figure:max_capacitance: the rule (the largest load at which the section 7.1 bench passes at 100 MHz, per corner, on both rails and on either alone, written as max_capacitance and checked on every slice and block net) waits for the bench and the characteriser. Since issue 8 the probe reads its 5 % limit from the locked file, sorts the loads before it decides, treats a node with no wiring line as an error and exits non-zero for a corner with no result; those decisions have tcltest cases (tests/test_probe_load.tcl), and a rerun printed the same table. The in-deck measurement itself has no tests of its own (brief:tests:probe_load_judge). |
+
+## Checks left to signoff (issue 8)
+
+The project's own code no longer re-makes what `signoff` checks. What was removed, and the
+signoff check that covers it:
+
+| removed | covered by |
+|---|---|
+| Magic DRC run and report in layout/build.tcl; tests/test_layout.tcl's report test and drc-CELL | signoff drc (the kit's KLayout deck and Magic's full rules, row cells between taps) |
+| tests/test_layout.tcl lef-macro-CELL (LEF size, site, class, symmetry) | signoff lef (size, site, rails, pins on their nets, all metal covered) and rebuilt |
+| tests/test_extracted.tcl devices-CELL and ports-CELL (extracted device count, W, L, ports) | signoff lvs (devices and sizes within 1 %, ports, port order as the LEF's) |
+| tests/test_models.tcl truth-CELL and its four broken copies (model truth tables); tests/test_schematics.tcl truth-CELL and swapped-inputs (schematic truth through a PHI ramp) | signoff logic (the extracted transistors against the Verilog model at tt and ss); the AND2 swap becomes R8's [[fault]] (issue 3) |
+
+Kept, as the project's own rules that signoff does not make: signal pins on li1 on the
+routing grid, the PHI bar's span from the bus tracks, areaid.standardc and the PR boundary on
+the cell box, the template's met1 rails and n-well band (tests added), the library's port
+order in LEF, schematic and model (a model copy with swapped, misdirected or missing ports
+fails), and the R5 sizes and section 2 transistor counts of the schematics (an L one grid
+step below the template now fails too). The extracted netlists keep one test: each loads in
+ngspice at tt.
