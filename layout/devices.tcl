@@ -7,11 +7,20 @@ tech unlock scnfet
 tech unlock scpfet
 
 namespace eval elr {
-    # Square contact cut drawn at its cut size (licon, mcon) and the via1 area that
+    # Square contact cut drawn at its cut size (licon.1, mcon.1) and the via1 area that
     # Magic shrinks by 0.055 um to one 0.15 um cut.
     variable cut 0.17
     variable via1_area 0.26
     variable via2_area 0.28
+    # li1 past a licon on two opposite sides (li.5).
+    variable li_end 0.08
+    # Tap past its licon on two opposite sides (licon.7).
+    variable tap_end 0.12
+    # Metal past Magic's via1 area on two opposite sides (via.5a - via.4a, met2.5 - met2.4).
+    variable via1_end 0.03
+    # Poly past the diffusion at both ends of a gate (poly.8), and poly spacing (poly.2).
+    variable poly_endcap 0.13
+    variable poly_space 0.21
 }
 
 # A diffusion strip of one transistor type between x1 and x2.
@@ -31,11 +40,12 @@ proc elr::poly_line {x1 y1 x2 y2} {
     rect poly $x1 $y1 $x2 $y2
 }
 
-# A diffusion contact with its li1 pad (0.08 um over the cut on two opposite sides).
+# A diffusion contact with its li1 pad (li_end over the cut above and below).
 proc elr::diff_contact {type x y} {
     variable cut
+    variable li_end
     rect_c [expr {$type eq "n" ? "ndc" : "pdc"}] $x $y $cut $cut
-    rect_c locali $x $y $cut [expr {$cut + 0.16}]
+    rect_c locali $x $y $cut [expr {$cut + 2 * $li_end}]
 }
 
 # A poly contact: poly pad (0.08 um over the cut above and below), cut, and li1 pad
@@ -59,11 +69,12 @@ proc elr::via1 {x y} {
     rect_c m2contact $x $y $via1_area $via1_area
 }
 
-# A substrate or well tap: tap diffusion around one contact, with its li1 pad.
+# A substrate or well tap contact with its li1 pad (li_end over the cut above and below);
+# the cell draws the tap diffusion, which may hold several.
 # type n: ntap (nsubdiff) in the n-well; type p: ptap (psubdiff) in the substrate.
-proc elr::tap_contact {type x y diff_w diff_h} {
+proc elr::tap_cut {type x y} {
     variable cut
-    rect_c [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] $x $y $diff_w $diff_h
+    variable li_end
     rect_c [expr {$type eq "n" ? "nsc" : "psc"}] $x $y $cut $cut
-    rect_c locali $x $y $cut [expr {$cut + 0.16}]
+    rect_c locali $x $y $cut [expr {$cut + 2 * $li_end}]
 }

@@ -1,15 +1,16 @@
 # elr_pfal_and2_1: OUT = A & B, OUT_N = !(A & B); F = A, B in series, F-bar = A_N || B_N.
 # A sits on the PHI side of the series pair, as in the schematic. 8 transistors, 4 sites. OR/NOR is this cell with (A, A_N) and (B, B_N) swapped.
+# B_N's contact steps 0.10 um toward its pin, clear of A_N's contact on the same row (poly.2).
 elr::pfal_gate elr_pfal_and2_1 4 {
     nodes   {VGND OUT - PHI}
     gates   {OUT_N B A}
     self    OUT
-    inputs  {{B below 0.92 2} {A above 1.35 2}}
+    inputs  {{B below 0 2} {A above 0 2}}
     out_pin {1 4}
 } {
     nodes   {VGND OUT_N PHI OUT_N}
     gates   {OUT A_N B_N}
     self    OUT_N
-    inputs  {{A_N below 0.92 1} {B_N below 1.45 3}}
+    inputs  {{A_N below 0 1} {B_N below 0.10 3}}
     out_pin {1 3}
-} 0.23 $elr::builddir
+} [elr::grid_x 0] $elr::builddir

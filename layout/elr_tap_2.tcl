@@ -6,30 +6,43 @@ elr::begin_cell $name 2
 elr::draw_nwell
 elr::draw_rails
 set h [elr::tech cell_height]
-# Implants reach the sides but stay 0.19 um off the top and bottom edges, so that
-# flipped rows never meet them at a corner or across the shared VGND rail.
-elr::implant_bands {2.39 3.05} [list 0.19 0.85 [expr {$h - 0.85}] [expr {$h - 0.19}]]
 set w $elr::cell_w
-# Tap diffusion kept 0.135 um in from the sides, half the diffusion spacing, so taps abut taps.
-set tap_w [expr {$w - 0.27}]
+set cut $elr::cut
+# Each tap strip is one contact high, with the tap past the cut above and below (licon.7).
+set tap_h [expr {$cut + 2 * $elr::tap_end}]
+# Implants reach the sides, 0.125 um past each tap (nsd.5b, psd.5b), and stay half the
+# 0.38 um implant spacing (nsd.2, psd.2) off the top and bottom edges, so that flipped
+# rows never meet them at a corner or across the shared VGND rail.
+set implant_enc 0.125
+set implant_gap [expr {0.38 / 2}]
+# ntap centred on the VPWR rail; ptaps just inside the implant gap by each VGND rail.
+set ntap_y1 [expr {($h - $tap_h) / 2}]
+set ptap_y1 [expr {$implant_gap + $implant_enc}]
+set ptap_y2 [expr {$ptap_y1 + $tap_h}]
+elr::implant_bands \
+    [list [expr {$ntap_y1 - $implant_enc}] [expr {$h - $ntap_y1 + $implant_enc}]] \
+    [list $implant_gap [expr {$ptap_y2 + $implant_enc}] [expr {$h - $ptap_y2 - $implant_enc}] [expr {$h - $implant_gap}]]
+# Tap diffusion kept half the 0.27 um diffusion spacing (diff/tap.3) in from the sides,
+# so taps abut taps.
+set side_gap [expr {0.27 / 2}]
+# Two contacts per tap, 0.38 um apart about the cell centre.
 set xc [expr {$w / 2.0}]
 set xs [list [expr {$xc - 0.19}] [expr {$xc + 0.19}]]
 # ntap on the VPWR rail.
-elr::rect nsubdiff 0.135 [expr {$h/2 - 0.205}] [expr {$w - 0.135}] [expr {$h/2 + 0.205}]
+elr::rect nsubdiff $side_gap $ntap_y1 [expr {$w - $side_gap}] [expr {$h - $ntap_y1}]
 foreach x $xs {
-    elr::rect_c nsc $x [expr {$h/2}] 0.17 0.17
-    elr::rect_c locali $x [expr {$h/2}] 0.17 0.33
+    elr::tap_cut n $x [expr {$h/2}]
     elr::mcon $x [expr {$h/2}]
 }
 # ptaps by the VGND rails, tied down to the li1 rail strips.
 foreach yedge [list 0.0 $h] sign {1 -1} {
-    set y0 [expr {$yedge + $sign * 0.315}]
-    set y1 [expr {$yedge + $sign * 0.725}]
-    set yc [expr {$yedge + $sign * 0.52}]
-    elr::rect psubdiff 0.135 $y0 [expr {$w - 0.135}] $y1
+    set y1 [expr {$yedge + $sign * $ptap_y1}]
+    set y2 [expr {$yedge + $sign * $ptap_y2}]
+    set yc [expr {($y1 + $y2) / 2}]
+    elr::rect psubdiff $side_gap $y1 [expr {$w - $side_gap}] $y2
     foreach x $xs {
-        elr::rect_c psc $x $yc 0.17 0.17
-        elr::rect locali [expr {$x - 0.085}] $yedge [expr {$x + 0.085}] [expr {$yc + $sign * 0.165}]
+        elr::tap_cut p $x $yc
+        elr::rect locali [expr {$x - $cut/2}] $yedge [expr {$x + $cut/2}] $yc
     }
 }
 # areaid.standardc: Magic writes it itself only for cells with standard-cell devices.

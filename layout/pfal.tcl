@@ -11,12 +11,13 @@
 #           output, then the tree; "-" is an uncontacted node between series devices
 #   gates   the gate between each pair of nodes: the latch gate (other output) first
 #   self    the half's output net (OUT or OUT_N)
-#   inputs  {name side contact_x pin_kx} per tree input: a poly contact at contact_x on
-#           the contact row below or above the strip (both rows are routing-grid rows),
-#           li1 along the row to the pin on grid column pin_kx, in the half's own frame;
+#   inputs  {name side dx pin_kx} per tree input: a poly contact dx um from its gate (0, or
+#           a step toward the pin that clears a neighbouring contact) on the contact row
+#           below or above the strip (both rows are routing-grid rows), li1 along the row to
+#           the pin on grid column pin_kx, in the half's own frame;
 #           or {name through}: the gate only, carried on by the cell's own poly
 #   out_pin {pin_kx pin_ky}: where the output's label sits on its li1 spine
-#   phi_bar x of the met2 PHI bar, in the lower half's frame
+#   phi_bar x of the met2 PHI bar, in the lower half's frame: a met2 track, [grid_x k]
 
 namespace eval elr {}
 
@@ -36,6 +37,7 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     variable cell_w
     variable frame $frame_name
     variable cut
+    variable poly_endcap
     set h [tech cell_height]
     set nodes [dict get $half nodes]
     set gates [dict get $half gates]
@@ -53,7 +55,6 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     set py1 [tech pfet_y_bottom]
     set py2 [expr {$py1 + [tech pfet_width]}]
     set pyc [expr {($py1 + $py2) / 2.0}]
-    set poly_ext 0.13
     set hl [expr {[tech gate_length] / 2.0}]
     set x_lo [tech cross_contact_y]
     set x_hi [expr {$h - $x_lo}]
@@ -91,7 +92,7 @@ proc elr::draw_half {frame_name half phi_bar_x} {
 
     # Latch gate: N1 and P1, then on into the other half to its poly contact.
     set g0 [gate_x $n 0]
-    gate n $g0 $ny1 $ny2 [expr {$ny1 - $poly_ext}] $x_hi
+    gate n $g0 $ny1 $ny2 [expr {$ny1 - $poly_endcap}] $x_hi
     rect scpfet [expr {$g0 - $hl}] $py1 [expr {$g0 + $hl}] $py2
     poly_contact $g0 $x_hi
 
@@ -105,20 +106,21 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     set drawn_gates {0}
     set pins {}
     foreach in [dict get $half inputs] {
-        lassign $in name side cx kx
+        lassign $in name side dx kx
         set gi [lsearch -exact $gates $name]
         if {$gi < 1} { error "elramp layout: input $name has no gate in $gates" }
         lappend drawn_gates $gi
         set gx [gate_x $n $gi]
         if {$side eq "through"} {
-            gate n $gx $ny1 $ny2 [expr {$ny1 - $poly_ext}] [expr {$ny2 + $poly_ext}]
+            gate n $gx $ny1 $ny2 [expr {$ny1 - $poly_endcap}] [expr {$ny2 + $poly_endcap}]
             continue
         }
+        set cx [expr {$gx + $dx}]
         set cy [tech input_row_$side]
         if {$side eq "below"} {
-            gate n $gx $ny1 $ny2 [expr {$cy - $hl}] [expr {$ny2 + $poly_ext}]
+            gate n $gx $ny1 $ny2 [expr {$cy - $hl}] [expr {$ny2 + $poly_endcap}]
         } else {
-            gate n $gx $ny1 $ny2 [expr {$ny1 - $poly_ext}] [expr {$cy + $hl}]
+            gate n $gx $ny1 $ny2 [expr {$ny1 - $poly_endcap}] [expr {$cy + $hl}]
         }
         # The jog is as tall as the contact's poly pad, leaving no notch beside it.
         poly_line [expr {min($gx, $cx) - $hl}] [expr {$cy - $cut/2 - 0.08}] [expr {max($gx, $cx) + $hl}] [expr {$cy + $cut/2 + 0.08}]
@@ -219,4 +221,20 @@ proc elr::gate_implants {} {
     set n2 [expr {[tech nfet_y_bottom] + [tech nfet_width] + 0.19}]
     set p1 [tech nwell_y_bottom]
     implant_bands [list $n1 $n2 [expr {$h - $n2}] [expr {$h - $n1}]] [list $p1 [expr {$h - $p1}]]
+}
+
+# Poly that carries a "through" input's gate line at x from y_from up to y_to, stepping dx
+# aside between rows y1 and y2 (their outer edges; each row one gate length high) to pass
+# a latch pfet.
+proc elr::carry_poly {x y_from y_to dx y1 y2} {
+    set gl [tech gate_length]
+    set hl [expr {$gl / 2.0}]
+    set xs [expr {$x + $dx}]
+    set left [expr {min($x, $xs) - $hl}]
+    set right [expr {max($x, $xs) + $hl}]
+    poly_line [expr {$x - $hl}] $y_from [expr {$x + $hl}] [expr {$y1 + $gl}]
+    poly_line $left $y1 $right [expr {$y1 + $gl}]
+    poly_line [expr {$xs - $hl}] $y1 [expr {$xs + $hl}] $y2
+    poly_line $left [expr {$y2 - $gl}] $right $y2
+    poly_line [expr {$x - $hl}] [expr {$y2 - $gl}] [expr {$x + $hl}] $y_to
 }

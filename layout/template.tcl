@@ -74,7 +74,7 @@ proc elr::draw_rails {} {
         rect metal1 0 [expr {$y - $rw}] $cell_w [expr {$y + $rw}]
         rect locali 0 [expr {$y - $lw}] $cell_w [expr {$y + $lw}]
         for {set x [tech pin_grid_x0]} {$x < $cell_w} {set x [expr {$x + [tech site_width]}]} {
-            rect_c viali $x $y 0.17 0.17
+            mcon $x $y
         }
     }
     set ym [expr {$h / 2.0}]

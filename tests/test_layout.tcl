@@ -312,7 +312,7 @@ test fault-gate-count "a half with one gate too few stops the build, naming the 
 
 test fault-pin-off-grid "an input pin on a half grid column stops the build: off the routing grid" -body {
     set dir [file join $run fault-pin-off-grid]
-    set src [broken_copy $dir layout/elr_pfal_buf_1.tcl {\{A below 0.905 2\}} {{A below 0.905 1.5}}]
+    set src [broken_copy $dir layout/elr_pfal_buf_1.tcl {\{A below 0 2\}} {{A below 0 1.5}}]
     lassign [magic_build $src elr_pfal_buf_1 [file join $dir out]] status log
     list [expr {$status != 0}] [regexp {pin A at \([^)]*\) is off the routing grid} $log] \
         [file exists [file join $dir out gds elr_pfal_buf_1.gds]]
