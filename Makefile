@@ -8,7 +8,8 @@ SIGNOFF_CONFIG := signoff/elramp.toml
 
 # One layout file per cell: layout/elr_*.tcl.
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/elr_*.tcl))
-LAYOUT_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/pfal.tcl layout/build.tcl
+LAYOUT_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/pfal.tcl layout/lef_rewrite.tcl \
+	layout/build.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

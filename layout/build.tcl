@@ -12,6 +12,7 @@ if {[catch {
     source $root/layout/template.tcl
     source $root/layout/devices.tcl
     source $root/layout/pfal.tcl
+    source $root/layout/lef_rewrite.tcl
     source $root/layout/$::env(ELR_CELL).tcl
 
     # Magic's own DRC count, written for a quick look; signoff's drc is the judge.

@@ -200,7 +200,7 @@ proc elr::pfal_gate {name sites lower upper phi_bar_x builddir {extra ""}} {
         incr index
     }
     set frame lower
-    pin PHI metal2 $phi_bar_x [expr {$h / 2.0}] $bw 0.28 clock input $index
+    phi_pin $phi_bar_x [expr {$h / 2.0}] $bw 0.28 $index
     incr index
     foreach out [list $lower_out $upper_out] fr {lower upper} {
         lassign $out oname ox oy

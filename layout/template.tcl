@@ -102,6 +102,15 @@ proc elr::pin {name layer x y w h use class index} {
     port $name class $class
 }
 
+# The PHI port on its met2 bar, centred on (x, y). USE CLOCK, as Liberty (a clock pin) and
+# Verilog (posedge PHI) have it. No USE keeps a clock tree off a power-clock: OpenROAD's
+# link_design retypes the pin from Liberty, so with SIGNAL or POWER too
+# clock_tree_synthesis buffered the PHI net, and POWER dropped PHI from write_verilog.
+# Keeping the phases out of clock_tree_synthesis is the block flow's part.
+proc elr::phi_pin {x y w h index} {
+    pin PHI metal2 $x $y $w $h clock input $index
+}
+
 # Supply ports on the rails: VGND on both outer rails, VPWR on the middle one.
 proc elr::supply_pins {vpwr_index vgnd_index} {
     variable cell_w
@@ -145,4 +154,7 @@ proc elr::finish_cell {name builddir {marker ""}} {
     file mkdir $builddir/gds $builddir/lef
     gds write $builddir/gds/$name.gds
     lef write $builddir/lef/$name.lef
+    # PHI's PIN is its met2 bar only: the li1 taps and met1 straps under it are OBS, so
+    # that a router reaches PHI only where a phase bus's via2 lands.
+    lef_rewrite $builddir/lef/$name.lef PHI met2
 }

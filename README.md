@@ -21,8 +21,8 @@ pairs swapped), `elr_pfal_xor2_1`, `elr_tap_2`. See docs/datasheet.md.
 ## Tools it needs
 
 Magic, netgen, ngspice, Icarus Verilog, KLayout (with its Python module at $PYTHON_EXE),
-tclsh with tcllib, GNU make, the sky130A kit under $PDK_ROOT, and **`signoff`**, the
-machine's sign-off command. `signoff run signoff/elramp.toml` judges drawn layouts
+OpenROAD, tclsh with tcllib, GNU make, the sky130A kit under $PDK_ROOT, and **`signoff`**,
+the machine's sign-off command. `signoff run signoff/elramp.toml` judges drawn layouts
 (DRC, abutment, LVS, extraction, LEF, originality), models, the specification rows and the
 routed block. Its last line is the verdict: only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means every failing item is on the pending list (signoff/pending), and
