@@ -2,7 +2,8 @@
 # 12 transistors, 6 sites. Series orders are chosen so that A, B and B_N sit at the same x
 # in both halves: one poly line each carries them across the middle, jogging round the
 # latch pfets. A_N cannot line up (its upper gate is under the lower latch gate's column),
-# so a met2 jumper joins its two contacts below the PHI bar's ends.
+# so a met2 jumper joins its two contacts below the PHI bar's ends (no li1/met1 join fits:
+# docs/datasheet.md, Pins).
 # A_N's contacts step 0.11 um toward its pin, clear of B's contact on the same row (poly.2).
 set xor2_lower {
     nodes   {VGND OUT - PHI - OUT}

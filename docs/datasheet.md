@@ -38,9 +38,21 @@ none is wider than that.
 
 Signal pins are li1, their labels centred on the kit's routing grid (x 0.23 + k 0.46,
 y 0.17 + m 0.34); PHI is a met2 bar from y 0.80 to 4.64 um, on a met2 track, reaching each of
-the four phase-bus tracks (1.02, 1.70, 3.74, 4.42 um). VGND is on both outer met1 rails, VPWR
-on the middle one (n-well bias only). elr_pfal_xor2_1 joins its two A_N contacts inside the
-cell with a met2 jumper along the bottom edge and up the left column, so A_N is one pin.
+the four phase-bus tracks (1.02, 1.70, 3.74, 4.42 um). In the LEF, PHI's PIN is that bar alone
+(USE CLOCK); the li1 taps and met1 straps that join it to the devices are OBS. VGND is on both
+outer met1 rails, VPWR on the middle one (n-well bias only).
+
+elr_pfal_xor2_1 joins its two A_N contacts inside the cell with a met2 jumper along the
+bottom edge and up the left column, so A_N is one pin. A li1/met1 join does not fit in its 6
+sites. met1 cannot cross the full-width VPWR rail (y 2.48 to 2.96 um), so the join would cross
+the middle on li1, where the latch's two cross rows lie: OUT at y 2.325 to 2.495 um from x 0.65
+to 2.405 um, OUT_N at y 2.945 to 3.115 um from x 0.355 to 2.11 um. A 0.17 um li1 wire, 0.17 um
+from other li1 (li.3), passes them only left of x 0.185 um or right of x 2.575 um; kept 0.085 um
+(half of li.3) from each side, so that the cell can abut its own mirror image, those corridors
+are 0.10 um wide. Between the two rows there are 0.45 um, and a wire with its spacing on both
+sides needs 0.51 um. On the right, the upper half's PHI tap (li1 x 2.37 to 2.54 um, y 3.395 to
+3.725 um) also stands in the corridor, and the 0.46 um of met1 between VPWR and the upper PHI
+strap (y 3.42 um) hold no mcon pad (0.23 um) with 0.14 um spacing (met1.2) on both sides.
 
 ## Open
 
