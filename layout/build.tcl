@@ -13,6 +13,7 @@ if {[catch {
     source $root/layout/template.tcl
     source $root/layout/devices.tcl
     source $root/layout/pfal.tcl
+    source $root/layout/lef_rewrite.tcl
     source $root/layout/$::env(ELR_CELL).tcl
 } err]} {
     puts stderr "layout/build.tcl: $::env(ELR_CELL): $err"

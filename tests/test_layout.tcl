@@ -335,7 +335,7 @@ test fault-tree-no-phi "a half whose tree ends on its own output, never on PHI, 
 
 test fault-gate-no-input "a half with a tree gate but no input entry for it stops the build" -body {
     broken_build fault-gate-no-input elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
-        {inputs  \{\{A below 0.905 2\}\}} {inputs  {}} {gate 1 \(A\) has no input entry}
+        {inputs  \{\{A below 0 2\}\}} {inputs  {}} {gate 1 \(A\) has no input entry}
 } -result {1 1 0}
 
 # xor2's output pins sit 0.045 um off their spines: a limit of 0.040 is 0.005 um short.
@@ -362,7 +362,7 @@ test fault-gate-count "a half with one gate too few stops the build, naming the 
 
 test fault-pin-off-grid "an input pin on a half grid column stops the build: off the routing grid" -body {
     broken_build fault-pin-off-grid elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
-        {\{A below 0.905 2\}} {{A below 0.905 1.5}} {pin A at \([^)]*\) is off the routing grid}
+        {\{A below 0 2\}} {{A below 0 1.5}} {pin A at \([^)]*\) is off the routing grid}
 } -result {1 1 0}
 
 test fault-gds-missing "gds_report.py on a missing file exits non-zero, naming the file" -body {
