@@ -103,10 +103,11 @@ proc elr::pin {name layer x y w h use class index} {
 }
 
 # The PHI port on its met2 bar, centred on (x, y). USE CLOCK, as Liberty (a clock pin) and
-# Verilog (posedge PHI) have it. No USE keeps a clock tree off a power-clock: OpenROAD's
-# link_design retypes the pin from Liberty, so with SIGNAL or POWER too
-# clock_tree_synthesis buffered the PHI net, and POWER dropped PHI from write_verilog.
-# Keeping the phases out of clock_tree_synthesis is the block flow's part.
+# Verilog (posedge PHI) have it. No USE keeps a clock tree off a power-clock: in a trial on
+# OpenROAD 26Q2 (issue 8, 32 buffers on one PHI net, a Liberty with PHI as a clock pin),
+# link_design retyped the pin from Liberty, clock_tree_synthesis buffered the PHI net with
+# CLOCK, SIGNAL and POWER alike, and POWER dropped PHI from write_verilog. Keeping the
+# phases out of clock_tree_synthesis is the block flow's part (set_dont_touch stopped it).
 proc elr::phi_pin {x y w h index} {
     pin PHI metal2 $x $y $w $h clock input $index
 }
