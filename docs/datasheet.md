@@ -1,13 +1,14 @@
 # Elramp datasheet
 
-Figures come from these runs, at commit d9cf561 (the last change to layout/ and cells/),
-2026-12-20, on the 8-core machine of that session:
+Figures come from these runs at commit 2838277, 2026-12-20, on the 8-core machine of that
+session (the extracted netlists and the GDS are the same as at d9cf561, where the cells were
+first drawn: issue 8 compared them byte for byte and by a KLayout XOR of every layer):
 
 - area and wiring capacitance: `signoff run signoff/elramp.toml` (figures CELL.area_um2 and
   CELL.wiring_fF in build/signoff/elramp/report.json);
-- transistor counts and the ngspice load at tt: `tclsh tests/test_extracted.tcl` on
-  build/extracted/ from `make` (`signoff extract`), which printed
-  `extracted CELL: N transistors, ngspice tt .op ok` for each cell.
+- transistor counts: the same run's lvs check, which printed `N devices and M ports match`
+  for each cell on build/extracted/ from `make` (`signoff extract`); the ngspice load at tt:
+  `tclsh tests/test_extracted.tcl`.
 
 All cells are 5.44 um high (double height, site `elr_site` 0.46 x 5.44 um). Devices: nfets
 sky130_fd_pr__special_nfet_01v8 W 0.36 um, latch pfets sky130_fd_pr__pfet_01v8 W 0.42 um,

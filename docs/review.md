@@ -7,7 +7,7 @@ its state now. "Open" rows are on signoff/pending with their reasons.
 | id | finding (short) | covered by | state |
 |---|---|---|---|
 | O1 / L4 | The middle VPWR rail cannot be strapped by pdngen followpins; a VPWR via stack at mid-row would sit beside buses at 2.38/3.06 | Template side: cells carry no met3 and no VPWR via. tech/elramp.tcl holds the four bus tracks (1.02, 1.70, 3.74, 4.42 um) once and computes from them and the kit's via2 rules (via2.1a size 0.20 um, via2.5 met2 end enclosure 0.085 um) the span a PHI bar must cover, 0.835 to 4.605 um; the bar is drawn from 0.80 to 4.64 um. tests/test_tech.tcl: the span by hand, a bar 0.005 um short at either end, a moved track, the bar's width against via2.4, the tracks' symmetry about VPWR; tests/test_layout.tcl: every built gate's bar, and a broken build whose bar is 0.005 um short stops naming both outer tracks. elr_tap_2 holds no met2 at all (same test), so via stacks can land in tap columns. Block side: signoff routed on the first block (issue 4) | template done; block open (elramp:routed) |
-| O2 | Both outputs three-state in Wait is not what the circuit does | signoff logic at tt and ss with `legal`, `levels` (measured plateau) and protocol-true vectors; tests/test_changes_ss.tcl for 0-to-1 and 1-to-0 changes at ss under the four-phase protocol | open (elramp:logic). signoff's logic run steps PHI in 0.08 ns and switches inputs while PHI is high, which is not the protocol. On the extracted cells it reads the Wait plateau (0.69 V at tt, 0.62 V at ss on elr_pfal_buf_1) as a 1 where the model says 0; at ss buf_1 re-latches its old value when PHI steps up with the new input already held (the old high rail's 0.62 V plateau keeps the opposite latch nfet on), and xor2_1/ss/OUT_N reads 0.146 V where the model says 1. Under the protocol (tests/test_changes_ss.tcl, 2026-12-20, this session's machine) buf_1 and and2_1 change right both ways at ss; xor2_1 does not, and its two cases are listed misses (tests/known_misses.txt): 0 to 1 resolves late (OUT_N still 0.81 V a quarter of a ns into Hold, 50 % of VCLK), 1 to 0 keeps the old value for combinations 1 -> 3 and 2 -> 3 |
+| O2 | Both outputs three-state in Wait is not what the circuit does | signoff logic at tt and ss with `legal`, `levels` (measured plateau) and protocol-true vectors; tests/test_changes_ss.tcl for 0-to-1 and 1-to-0 changes at ss under the four-phase protocol | open (elramp:logic). signoff's logic run steps PHI in 0.08 ns and switches inputs while PHI is high, which is not the protocol. On the extracted cells it reads the Wait plateau (0.69 V at tt, 0.62 V at ss on elr_pfal_buf_1) as a 1 where the model says 0; at ss buf_1 re-latches its old value when PHI steps up with the new input already held (the old high rail's 0.62 V plateau keeps the opposite latch nfet on), and xor2_1/ss/OUT_N reads 0.146 V where the model says 1. Under the protocol (tests/test_changes_ss.tcl at commit 2838277, 2026-12-20, the 8-core machine of that session) buf_1 and and2_1 change right both ways at ss; xor2_1 does not, and its two cases are listed misses (tests/known_misses.txt): 0 to 1 resolves late (OUT_N still 0.81 V a quarter of a ns into Hold, 50 % of VCLK), 1 to 0 keeps the old value for combinations 1 -> 3 and 2 -> 3 |
 | O3 / L1a | The Liberty transition index was the full ramp, not the 20-80 % time | signoff arcs; one hand-run deck per arc kind | open (no Liberty yet; brief:views:liberty) |
 | O4 | PHI energy was to be a `tool:` row | `[models] differs` for energy and capacitance; the project's own PHI energy check | open (no Liberty yet) |
 | L1b / B4 | The Liberty index covered ramps where the gates fail, and stopped short of 1 MHz | characteriser tests; signoff arcs at ss | open (no characteriser yet) |
@@ -47,3 +47,12 @@ order in LEF, schematic and model (a model copy with swapped, misdirected or mis
 fails), and the R5 sizes and section 2 transistor counts of the schematics (an L one grid
 step below the template now fails too). The extracted netlists keep one test: each loads in
 ngspice at tt.
+
+PHI's LEF pin (issue 8): the PIN is the met2 bar alone, its li1 and met1 in OBS
+(layout/lef_rewrite.tcl, tests/test_lef.tcl, which also reads every LEF with OpenROAD and
+fails on any warning). USE stays CLOCK: in a trial on OpenROAD 26Q2 (32 buffers on one PHI
+net, a throw-away Liberty with PHI as a clock pin, not committed) clock_tree_synthesis
+buffered the PHI net with USE CLOCK, SIGNAL and POWER alike, because link_design takes the
+pin's type from Liberty, and POWER dropped PHI from write_verilog. No LEF USE keeps a clock
+tree off a power-clock; the block flow must (set_dont_touch stopped it in the same trial),
+which the pending row brief:block:mul2x2 says.
