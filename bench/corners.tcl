@@ -5,23 +5,14 @@
 # vdd and temp come back as written, so a deck shows the file's own figures.
 # A file this reader cannot read as written is a Tcl error, never a guess.
 
-namespace eval elr::corners {
-    variable default_path [file join [file dirname [file dirname [file normalize [info script]]]] \
-        signoff elramp.limits.toml]
-}
+namespace eval elr::corners {}
 
 if {[info commands ::elr::toml::blocks] eq ""} {
     source [file join [file dirname [file normalize [info script]]] toml_blocks.tcl]
 }
 
 proc elr::corners::table {{path ""}} {
-    variable default_path
-    if {$path eq ""} {
-        set path $default_path
-    }
-    if {![file isfile $path]} {
-        error "elr::corners: no file $path"
-    }
+    set path [elr::toml::limits_file $path elr::corners]
     set blocks [elr::toml::blocks $path corner elr::corners {corner}]
     set corners {}
     foreach block $blocks {
@@ -61,9 +52,7 @@ proc elr::corners::corner_label {corner start} {
 proc elr::corners::corner {name {path ""}} {
     set corners [table $path]
     if {![dict exists $corners $name]} {
-        if {$path eq ""} {
-            set path $elr::corners::default_path
-        }
+        set path [elr::toml::limits_file $path elr::corners]
         error "elr::corners: $path has no corner $name (it has: [join [dict keys $corners] {, }])"
     }
     return [dict get $corners $name]

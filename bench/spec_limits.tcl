@@ -7,23 +7,14 @@
 # rows for FIGURE, a row with no max or a max that is not a number is a Tcl error,
 # never a guess. bench/toml_blocks.tcl reads the blocks.
 
-namespace eval elr::spec {
-    variable default_path [file join [file dirname [file dirname [file normalize [info script]]]] \
-        signoff elramp.limits.toml]
-}
+namespace eval elr::spec {}
 
 if {[info commands ::elr::toml::blocks] eq ""} {
     source [file join [file dirname [file normalize [info script]]] toml_blocks.tcl]
 }
 
 proc elr::spec::rows {{path ""}} {
-    variable default_path
-    if {$path eq ""} {
-        set path $default_path
-    }
-    if {![file isfile $path]} {
-        error "elr::spec: no file $path"
-    }
+    set path [elr::toml::limits_file $path elr::spec]
     set blocks [elr::toml::blocks $path spec elr::spec {spec row}]
     set rows {}
     foreach block $blocks {
@@ -55,11 +46,8 @@ proc elr::spec::rows {{path ""}} {
 }
 
 proc elr::spec::max {figure {path ""}} {
-    variable default_path
     set rows [rows $path]
-    if {$path eq ""} {
-        set path $default_path
-    }
+    set path [elr::toml::limits_file $path elr::spec]
     set found [dict filter $rows script {name row} {expr {[dict get $row figure] eq $figure}}]
     if {[dict size $found] == 0} {
         error "elr::spec: $path has no spec row for $figure"

@@ -2,14 +2,30 @@
 # in the small TOML subset that file is written in: one 'key = value' a line, values a
 # quoted string with no escapes or a bare word, '#' comments. Used by bench/corners.tcl
 # and bench/spec_limits.tcl.
+#   elr::toml::limits_file PATH WHO        -> PATH, or the project's signoff/elramp.limits.toml
+#                                             when PATH is empty; an error if there is no file
 #   elr::toml::blocks PATH TABLE WHO WHAT -> list of {start_line {key {line value} ...}}
 # WHO starts each error message, WHAT names a block in it ("corner", "spec row"). A line
 # of a wanted block that is not 'key = value', or a key given twice, is an error.
 
-namespace eval elr::toml {}
+namespace eval elr::toml {
+    variable limits_path [file join [file dirname [file dirname [file normalize [info script]]]] \
+        signoff elramp.limits.toml]
+}
 
 if {[info commands ::read_text] eq ""} {
     source [file join [file dirname [file normalize [info script]]] text_files.tcl]
+}
+
+proc elr::toml::limits_file {path who} {
+    variable limits_path
+    if {$path eq ""} {
+        set path $limits_path
+    }
+    if {![file isfile $path]} {
+        error "$who: no file $path"
+    }
+    return $path
 }
 
 proc elr::toml::blocks {path table who what} {

@@ -4,6 +4,7 @@
 # of bench/ngspice.tcl, and:
 #   run_folder NAME                -> build/tests/NAME, emptied, with tcltest's own tmpdir
 #   queue_deck NAME DIR SCRIPT     -> writes SCRIPT's result as DIR/deck.spice and queues it
+#   run_logged DIR LOG CMD ...     -> {exit_status log_text}: CMD run in DIR, output in DIR/LOG
 #   op_deck CELL NETLIST PORTS CORNER WHAT -> a .op deck of one cell (text)
 #   op_faults RESULT PORTS         -> what went wrong in an op_deck run; empty = none
 package require tcltest 2
@@ -34,6 +35,23 @@ proc queue_deck {name dir script} {
     file mkdir $dir
     write_text [file join $dir deck.spice] $text
     elr::ngspice::queue $name $dir deck.spice
+}
+
+# Runs a command in dir with its standard and error output in dir/log and no terminal
+# input. A tool that is not on PATH or cannot start is an error; a non-zero exit is not.
+proc run_logged {dir log args} {
+    if {[auto_execok [lindex $args 0]] eq ""} { error "[lindex $args 0] is not on PATH" }
+    set path [file join $dir $log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec {*}$args < /dev/null > $path 2>@1} result options]
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error "[lindex $args 0] did not run: $result" }
+        set status [lindex $code 2]
+    }
+    return [list $status [read_text $path]]
 }
 
 # A .op deck of one cell on sources, ports in the order given. PHI sits at 0 V as in Wait:

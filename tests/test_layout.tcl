@@ -44,41 +44,25 @@ proc magicrc {} {
 # its views into out and Magic's output into out/magic.log, run from out so that nothing
 # lands elsewhere. Returns {exit_status log_text}.
 proc magic_build {source_tree cell out} {
-    if {[auto_execok magic] eq ""} { error "magic is not on PATH" }
     file mkdir $out
-    set log [file join $out magic.log]
-    set here [pwd]
-    cd $out
     set ::env(ELR_CELL) $cell
     set ::env(ELR_BUILD) $out
     # No terminal input: a Magic that stops at its prompt meets end of file and leaves.
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile [magicrc] \
-            [file join $source_tree layout build.tcl] < /dev/null > $log 2>@1
-    } result options]
-    unset ::env(ELR_CELL) ::env(ELR_BUILD)
-    cd $here
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { error "magic did not run: $result" }
-        set status [lindex $code 2]
+    try {
+        return [run_logged $out magic.log magic -dnull -noconsole -rcfile [magicrc] \
+            [file join $source_tree layout build.tcl]]
+    } finally {
+        unset ::env(ELR_CELL) ::env(ELR_BUILD)
     }
-    return [list $status [read_text $log]]
 }
 
 # Runs tests/gds_report.py on a GDS file. Returns {exit_status output}; the output holds
 # the report, or the script's message when it failed.
 proc gds_report_run {gds} {
     if {![info exists ::env(PYTHON_EXE)]} { error "PYTHON_EXE is not set" }
-    set status [catch {
-        exec $::env(PYTHON_EXE) [file join $::root tests gds_report.py] $gds
-    } output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { error "gds_report.py did not run: $output" }
-        set status [lindex $code 2]
-    }
-    return [list $status $output]
+    set dir [file join $::run gds_report]
+    file mkdir $dir
+    run_logged $dir [file tail $gds].txt $::env(PYTHON_EXE) [file join $::root tests gds_report.py] $gds
 }
 
 # The report of a GDS file as a dict: top (name), layer (L/D -> box), polygon (L/D ->

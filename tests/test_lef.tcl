@@ -26,7 +26,6 @@ proc tech_lef {} {
 # holds: each site, each macro, each pin's type and layers, each macro's OBS layers.
 # Returns {exit_status log_text}. By hand: cd DIR && openroad -no_init -no_splash -exit read.tcl
 proc openroad_read {dir lefs} {
-    if {[auto_execok openroad] eq ""} { error "openroad is not on PATH" }
     file mkdir $dir
     set script ""
     foreach lef [list [tech_lef] [file join $::root tech elr_site.lef] {*}$lefs] {
@@ -56,17 +55,7 @@ foreach lib [[ord::get_db] getLibs] {
 puts elr-read-done
 }
     write_text [file join $dir read.tcl] $script
-    set log [file join $dir openroad.log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec openroad -no_init -no_splash -exit read.tcl > $log 2>@1} result options]
-    cd $here
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { error "openroad did not run: $result" }
-        set status [lindex $code 2]
-    }
-    return [list $status [read_text $log]]
+    run_logged $dir openroad.log openroad -no_init -no_splash -exit read.tcl
 }
 
 # What is wrong with one OpenROAD read of lefs: a non-zero exit, a line that is a warning

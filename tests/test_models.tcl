@@ -6,22 +6,6 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cells [file join $root cells]
 set run [run_folder models]
 
-# Runs a tool in dir with its output in dir/log; returns the exit status.
-proc tool {dir log args} {
-    if {[auto_execok [lindex $args 0]] eq ""} {
-        error "[lindex $args 0] is not on PATH"
-    }
-    set here [pwd]
-    cd $dir
-    set status 0
-    if {[catch {exec {*}$args >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    cd $here
-    return $status
-}
-
 # Complaint for a model that iverilog refuses, naming its first error lines.
 proc rejected {model log} {
     set lines [lrange [split [string trim [read_text $log]] \n] 0 2]
@@ -31,7 +15,7 @@ proc rejected {model log} {
 # The model's ports in order, each as {name direction}, as iverilog reads them.
 proc model_ports {cell model dir} {
     file mkdir $dir
-    if {[tool $dir iverilog.log iverilog -g2012 -s $cell -o ports.vvp $model] != 0} {
+    if {[lindex [run_logged $dir iverilog.log iverilog -g2012 -s $cell -o ports.vvp $model] 0] != 0} {
         error [rejected $model [file join $dir iverilog.log]]
     }
     set ports {}
