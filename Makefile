@@ -53,7 +53,8 @@ pending:
 # the own tests' cases plus signoff's verdict as one more (SIGNOFF PASS, or SIGNOFF OPEN with
 # every failing item pending, passes; anything else fails); tests/total.tcl writes it.
 test: all
-	@tclsh tests/all.tcl > build/log/own-tests.log 2>&1; \
+	@mkdir -p build/log; \
+	tclsh tests/all.tcl > build/log/own-tests.log 2>&1; \
 	cat build/log/own-tests.log; \
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/log/signoff.log; \
 	signoff_exit=$${PIPESTATUS[0]}; \
