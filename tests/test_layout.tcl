@@ -285,6 +285,32 @@ dict for {cell spec} $cells {
     } -result {{{DIRECTION INOUT ;}} {{DIRECTION INOUT ;}}}
 }
 
+# --- the rail and well checks on made-up reports ----------------------------------
+
+# A buf_1-sized report (1.38 x 5.44 um) with three met1 rails, one edited.
+proc fake_rail_report {vpwr_box} {
+    set met1 [dict get $::gds_layer met1_drawing]
+    dict create polygon [dict create $met1 [list \
+        {0 -0.24 1.38 0.24 box} [list {*}$vpwr_box box] {0 5.2 1.38 5.68 box} {0.115 1.74 1.31 2.02 box}]]
+}
+set fake_rails {{0 -0.24 1.38 0.24} {0 2.48 1.38 2.96} {0 5.2 1.38 5.68}}
+
+test rails-exact "made-up rails exactly on the template's boxes are found" -body {
+    rails_found [fake_rail_report {0 2.48 1.38 2.96}] $fake_rails
+} -result {1 1 1}
+
+test rails-narrow "a VPWR rail 0.005 um narrower is not the template's rail" -body {
+    rails_found [fake_rail_report {0 2.485 1.38 2.96}] $fake_rails
+} -result {1 0 1}
+
+test rails-short "a VPWR rail 0.005 um short of the cell's right side is not the template's rail" -body {
+    rails_found [fake_rail_report {0 2.48 1.375 2.96}] $fake_rails
+} -result {1 0 1}
+
+test rails-missing "a report with no met1 at all finds no rail" -body {
+    rails_found [dict create polygon {}] $fake_rails
+} -result {0 0 0}
+
 # --- d. broken copies: each in its own run folder, from a copy of tech/ and layout/ ----
 
 # A copy of the generator's sources under dir/src, one file edited by a regsub that
