@@ -14,10 +14,15 @@ LAYOUT_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/pfal
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# Each PFAL gate's correctness bench (architecture section 7.1), run by signoff, not by make.
+GATES := $(filter elr_pfal_%,$(CELLS))
+DECKS := $(GATES:elr_pfal_%=build/bench/correct_%.spice)
+DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
+	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v
 
-.PHONY: all layout extract views test own-tests signoff pending clean
+.PHONY: all layout extract decks views test own-tests signoff pending clean
 
-all: layout extract
+all: layout extract decks
 
 layout: $(GDS) $(LEF)
 
@@ -34,6 +39,12 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) $(SIGNOFF_CONFIG)
 	@mkdir -p build/log
 	signoff extract $(SIGNOFF_CONFIG) > build/log/extract.log 2>&1 || { tail -20 build/log/extract.log; exit 1; }
 	@for f in $(EXTRACTED); do test -s $$f || { echo "missing $$f"; exit 1; }; done
+
+# The deck, the Verilog testbench and the expected outputs (iverilog on the models) of a gate.
+decks: $(DECKS)
+build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
+	@mkdir -p build/bench
+	tclsh bench/gen_correct.tcl build/bench elr_pfal_$*
 
 # The committed LEF views, compared with fresh ones by signoff's rebuilt check.
 views: $(LEF)

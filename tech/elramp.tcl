@@ -36,6 +36,24 @@ namespace eval elr {
     ]
 }
 
+# The correctness bench of architecture section 7.1 (bench/gen_correct.tcl, whose judge is
+# bench/judge_correct.tcl). Times in ns.
+namespace eval elr {
+    variable bench [dict create \
+        f_clk_mhz           100 \
+        input_switch_ns     1.0 \
+        source_edge_ns      0.1 \
+        tran_step_ns        0.01 \
+        hold_window         0.8 \
+    ]
+}
+
+# f_clk_mhz: every power-clock's frequency; Evaluate, Hold, Recovery and Wait take a
+# quarter period each. input_switch_ns: when the ideal sources switch in each cycle, inside
+# PHI1's Wait (its first quarter), so the first buffer stage never sees an input move
+# while PHI1 is up. hold_window: the middle share of Hold over which the rail due low is
+# judged for residual_pct (architecture 7.1: the middle 80 %).
+
 # out_pin_offset_max: how far an output pin's grid point may sit from its li1 spine's
 # centre line, so that the pin's 0.17 um pad still overlaps the spine by 0.12 um.
 # phase_bus_tracks: the met3 phase buses' centre lines from a row's base (architecture
@@ -96,4 +114,17 @@ proc elr::phi_bar_misses {y1 y2} {
         if {$track - $reach < $y1 - 1e-6 || $track + $reach > $y2 + 1e-6} { lappend missed $track }
     }
     return $missed
+}
+
+# Value of one bench entry, as elr::tech.
+proc elr::bench_number {key} {
+    variable bench
+    if {![dict exists $bench $key]} {
+        error "elramp bench: no entry '$key' in tech/elramp.tcl"
+    }
+    set value [dict get $bench $key]
+    if {![string is double -strict $value]} {
+        error "elramp bench: entry '$key' is not a number: '$value'"
+    }
+    return $value
 }

@@ -1,0 +1,268 @@
+# The judge of the correctness bench (architecture section 7.1): reads the expected outputs
+# that bench/gen_correct.tcl wrote and the waveform that the deck wrote, and prints
+#   wrong = N          output pairs, over the judged cycles, whose rail due high is below
+#                      VCLK/2 or whose rail due low is above VCLK/2 at the middle of Hold
+#   residual_pct = X   the highest level of a rail due low over the middle hold_window share
+#                      of Hold (tech/elramp.tcl), as % of VCLK
+#   pairs = N          distinct ordered pairs (previous, this) of input combinations judged
+#   vectors = N        distinct input combinations judged
+#   delay_ps = X       the longest time, over the right cycles, from the gate's PHI rising
+#                      through VCLK/2 in Evaluate to the rail due high rising through VCLK/2
+#                      (Evaluate lasts hold_ns, as every quarter of the trapezoid); with no
+#                      right cycle it is not printed, and a note says so
+# Cycle 0 settles and is not judged. A missing, truncated or garbled file is an error: the
+# judge prints no figure and exits 1.
+# Run: tclsh bench/judge_correct.tcl EXPECTED WAVE VCLK
+#   elr::judge::read_expected PATH      -> dict: period_ns hold_start_ns hold_ns phi outputs rows
+#   elr::judge::read_wave PATH COLUMNS  -> dict: time, and each column's values
+#   elr::judge::judge EXPECTED WAVE VCLK -> dict: wrong residual_pct pairs vectors delay_ps notes
+#     (notes: a line per judged cycle and output, the worst residual's cycle, the count of
+#     each kind of change; the command prints them above the figures)
+
+namespace eval elr::judge {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+foreach {command file} {::elr::tech tech/elramp.tcl ::read_text bench/text_files.tcl} {
+    if {[info commands $command] eq ""} { source [file join $elr::judge::root $file] }
+}
+
+proc elr::judge::positive {value} {
+    return [expr {[string is double -strict $value] && $value > 0}]
+}
+
+proc elr::judge::read_expected {path} {
+    if {![file isfile $path]} { error "no expected-output file $path" }
+    set expected {}
+    set rows {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        if {$key in {period_ns hold_start_ns hold_ns}} {
+            if {[llength $words] != 2 || ![positive [lindex $words 1]]} {
+                error "$path:$number: $key needs one positive number: '$line'"
+            }
+        } elseif {$key eq "phi"} {
+            if {[llength $words] != 2 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $words 1]]} {
+                error "$path:$number: phi needs one node name: '$line'"
+            }
+        } elseif {$key eq "outputs"} {
+            if {[llength $words] < 2 || [lsearch -not -regexp [lrange $words 1 end] {^[a-z][a-z0-9_]*$}] >= 0} {
+                error "$path:$number: outputs needs one or more node names: '$line'"
+            }
+        } elseif {[string is integer -strict $key]} {
+            if {![dict exists $expected outputs]} {
+                error "$path:$number: a cycle before the outputs line"
+            }
+            set count [llength [dict get $expected outputs]]
+            if {[llength $words] != 2 + $count || ![string is integer -strict [lindex $words 1]]
+                    || [lindex $words 1] < 0 || [lsearch -not -regexp [lrange $words 2 end] {^[01]$}] >= 0} {
+                error "$path:$number: a cycle line is 'cycle combination' and $count value(s) of 0 or 1: '$line'"
+            }
+            if {$key != [llength $rows]} {
+                error "$path:$number: cycle $key where cycle [llength $rows] was due"
+            }
+            lappend rows [lrange $words 1 end]
+            continue
+        } else {
+            error "$path:$number: unknown line '$line'"
+        }
+        if {[dict exists $expected $key]} { error "$path:$number: a second $key line" }
+        dict set expected $key [lrange $words 1 end]
+    }
+    foreach key {period_ns hold_start_ns hold_ns phi outputs} {
+        if {![dict exists $expected $key]} { error "$path: no $key line" }
+    }
+    if {[dict get $expected hold_ns] > [dict get $expected period_ns]} {
+        error "$path: hold_ns is longer than period_ns"
+    }
+    if {[llength $rows] < 2} { error "$path: fewer than two cycles (cycle 0 only settles)" }
+    dict set expected rows $rows
+    return $expected
+}
+
+# The waveform as ngspice's wrdata writes it with wr_singlescale and wr_vecnames: a header
+# 'time COLUMN...', then one line of numbers per time point, time rising.
+proc elr::judge::read_wave {path columns} {
+    if {![file isfile $path]} { error "no waveform file $path" }
+    set lines [split [string trim [read_text $path]] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne [list time {*}$columns]} {
+        error "$path: header '[join $header { }]' is not 'time [join $columns { }]'"
+    }
+    set width [expr {[llength $columns] + 1}]
+    set times {}
+    set values [lrepeat [llength $columns] {}]
+    set previous -Inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $width} {
+            error "$path:$number: [llength $words] fields where $width are due"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word]
+                    || [string match -nocase *inf* $word]} {
+                error "$path:$number: '$word' is not a number"
+            }
+        }
+        set t [lindex $words 0]
+        if {$t < $previous} { error "$path:$number: time $t goes back" }
+        set previous $t
+        lappend times $t
+        foreach value [lrange $words 1 end] i [lsearch -all $columns *] {
+            lset values $i end+1 $value
+        }
+    }
+    if {[llength $times] < 2} { error "$path: fewer than two time points" }
+    set wave [dict create time $times]
+    foreach column $columns list $values { dict set wave $column $list }
+    return $wave
+}
+
+# Value of a column at time t (s), linear between the points around it.
+proc elr::judge::at {times list t} {
+    set i [lsearch -sorted -real -bisect $times $t]
+    if {$i < 0 || $i >= [llength $times] - 1} { error "time $t s lies outside the waveform" }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $list $i]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ([lindex $list $i+1] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# The first time in [from, to] (s) at which a column rises through level, between points;
+# empty if it does not.
+proc elr::judge::rise_time {times list from to level} {
+    set i [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]
+    while {$i < [llength $times] - 1 && [lindex $times $i] <= $to} {
+        set v0 [lindex $list $i]
+        set v1 [lindex $list $i+1]
+        if {$v0 < $level && $v1 >= $level} {
+            set t0 [lindex $times $i]
+            set t [expr {$t0 + ([lindex $times $i+1] - $t0) * ($level - $v0) / ($v1 - $v0)}]
+            if {$t >= $from && $t <= $to} { return $t }
+        }
+        incr i
+    }
+    return ""
+}
+
+# Highest value of a column over [from, to] (s), the ends taken between points.
+proc elr::judge::highest {times list from to} {
+    set high [expr {max([at $times $list $from], [at $times $list $to])}]
+    set i [expr {[lsearch -sorted -real -bisect $times $from] + 1}]
+    while {$i < [llength $times] && [lindex $times $i] < $to} {
+        set high [expr {max($high, [lindex $list $i])}]
+        incr i
+    }
+    return $high
+}
+
+proc elr::judge::judge {expected_path wave_path vclk} {
+    if {![positive $vclk]} { error "VCLK must be a positive number of volts, not '$vclk'" }
+    set expected [read_expected $expected_path]
+    set outputs [dict get $expected outputs]
+    set columns {}
+    foreach output $outputs { lappend columns v($output) v(${output}_n) }
+    set phi [dict get $expected phi]
+    lappend columns v($phi)
+    set wave [read_wave $wave_path $columns]
+    set times [dict get $wave time]
+    set ns 1e-9
+    set period [expr {[dict get $expected period_ns] * $ns}]
+    set hold [expr {[dict get $expected hold_ns] * $ns}]
+    set share [elr::bench_number hold_window]
+    set rows [dict get $expected rows]
+    set last_end [expr {([llength $rows] - 1) * $period + [dict get $expected hold_start_ns] * $ns + $hold}]
+    if {[lindex $times end] < $last_end} {
+        error "$wave_path ends at [lindex $times end] s, before the last cycle's Hold ends at $last_end s"
+    }
+    set half [expr {$vclk / 2.0}]
+    set wrong 0
+    set residual 0.0
+    set worst ""
+    set delay_ps ""
+    set pairs {}
+    set vectors {}
+    set notes {}
+    # Per output and kind of change: {judged failed}.
+    set changes {}
+    for {set n 1} {$n < [llength $rows]} {incr n} {
+        set previous [lindex $rows $n-1]
+        set row [lindex $rows $n]
+        dict set pairs [list [lindex $previous 0] [lindex $row 0]] 1
+        dict set vectors [lindex $row 0] 1
+        set start [expr {$n * $period + [dict get $expected hold_start_ns] * $ns}]
+        set mid [expr {$start + $hold / 2}]
+        set from [expr {$start + $hold * (1 - $share) / 2}]
+        set to [expr {$start + $hold * (1 + $share) / 2}]
+        set phi_rise [rise_time $times [dict get $wave v($phi)] [expr {$start - $hold}] $start $half]
+        if {$phi_rise eq ""} {
+            error "$wave_path: $phi does not rise through VCLK/2 in cycle $n's Evaluate"
+        }
+        foreach output $outputs due [lrange $row 1 end] was [lrange $previous 1 end] {
+            set true [dict get $wave v($output)]
+            set complement [dict get $wave v(${output}_n)]
+            lassign [expr {$due ? [list $true $complement] : [list $complement $true]}] high low
+            set high_mid [at $times $high $mid]
+            set low_mid [at $times $low $mid]
+            set low_peak [highest $times $low $from $to]
+            set failed [expr {$high_mid < $half || $low_mid > $half}]
+            set delay ""
+            if {!$failed} {
+                set high_rise [rise_time $times $high [expr {$start - $hold}] $mid $half]
+                if {$high_rise eq ""} {
+                    error "$wave_path: cycle $n's rail due high is above VCLK/2 at mid-Hold but does not rise through it"
+                }
+                set delay [expr {($high_rise - $phi_rise) * 1e12}]
+                if {$delay_ps eq "" || $delay > $delay_ps} { set delay_ps $delay }
+            }
+            set pct [expr {100.0 * $low_peak / $vclk}]
+            set kind "$output $was->$due"
+            dict incr changes $kind
+            set line [format "cycle %d (%d -> %d): %s due %d, mid-Hold %s %.3f V, %s_n %.3f V, rail due low peaks at %.3f V (%.1f %%)%s" \
+                $n [lindex $previous 0] [lindex $row 0] $output $due $output \
+                [at $times $true $mid] $output [at $times $complement $mid] $low_peak $pct \
+                [expr {$delay eq "" ? "" : [format ", PHI to rail due high %.1f ps" $delay]}]]
+            dict lappend notes cycles [expr {$failed ? "wrong: $line" : "right: $line"}]
+            incr wrong $failed
+            if {$pct > $residual || $worst eq ""} {
+                set residual $pct
+                set worst [format "cycle %d (%d -> %d): %s due %d, rail due low peaks at %.3f V in Hold" \
+                    $n [lindex $previous 0] [lindex $row 0] $output $due $low_peak]
+            }
+        }
+    }
+    dict set notes worst $worst
+    dict set notes changes $changes
+    if {$delay_ps ne ""} { set delay_ps [format %.1f $delay_ps] }
+    return [dict create wrong $wrong residual_pct [format %.3f $residual] \
+        pairs [dict size $pairs] vectors [dict size $vectors] delay_ps $delay_ps notes $notes]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh bench/judge_correct.tcl EXPECTED WAVE VCLK"
+        exit 2
+    }
+    if {[catch {elr::judge::judge {*}$argv} result]} {
+        puts stderr "judge_correct: $result"
+        exit 1
+    }
+    set notes [dict get $result notes]
+    puts "judged changes per output (output previous->due: cycles): [dict get $notes changes]"
+    foreach line [dict get $notes cycles] { puts $line }
+    puts "highest residual in [dict get $notes worst]"
+    if {[dict get $result delay_ps] eq ""} {
+        puts "delay_ps: no right cycle to time"
+        set result [dict remove $result delay_ps]
+    }
+    foreach figure {wrong residual_pct pairs vectors delay_ps} {
+        if {[dict exists $result $figure]} { puts "$figure = [dict get $result $figure]" }
+    }
+}

@@ -1,0 +1,359 @@
+# The correctness bench's own parts (architecture section 7.1): the input order
+# (bench/de_bruijn.tcl), the deck and expected-output generator (bench/gen_correct.tcl)
+# and the judge (bench/judge_correct.tcl). The judge runs on made-up waveforms with one
+# rail just past each threshold; signoff runs the real decks at every corner.
+# Run: tclsh tests/test_correct.tcl   (the generator's cases need iverilog and vvp)
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+set run [run_folder correct]
+source [file join $root bench gen_correct.tcl]
+source [file join $root bench judge_correct.tcl]
+set cases [file join $root tests cases correct]
+
+# --- input order ---
+
+test de-bruijn-every-pair "the order holds every ordered pair once, for 2, 4 and 16 combinations" -body {
+    lmap k {2 4 16} {
+        set seq [elr::de_bruijn::pairs $k]
+        list [llength $seq] [elr::de_bruijn::missing $seq $k]
+    }
+} -result {{5 {}} {17 {}} {257 {}}}
+
+test de-bruijn-cut-short "an order cut one step short misses its last pair" -body {
+    set seq [elr::de_bruijn::pairs 4]
+    elr::de_bruijn::missing [lrange $seq 0 end-1] 4
+} -result {{3 0}}
+
+test de-bruijn-bad-k "a number of combinations that is not a whole number is an error" -body {
+    elr::de_bruijn::pairs 2.5
+} -returnCodes error -match glob -result {*whole number of at least 1, not '2.5'}
+
+# --- generator ---
+
+# Each cell's bench, written once into the run folder.
+set generated {}
+foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1} {
+    set dir [file join $run generated]
+    if {[catch {elr::correct::write $dir $cell} message]} {
+        dict set generated $cell "not written: $message"
+    } else {
+        dict set generated $cell [file join $dir [elr::correct::bench_name $cell]]
+    }
+}
+proc generated {cell suffix} {
+    set base [dict get $::generated $cell]
+    if {[string match "not written:*" $base]} { error $base }
+    return [read_text $base$suffix]
+}
+
+# Each judged row of an expected file as {combination value}.
+proc expected_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\d+) (\d+) ([01])$} $line - cycle c value] && $cycle > 0} {
+            lappend rows [list $c $value]
+        }
+    }
+    return $rows
+}
+
+# The models' answer must be the gate's function of the same cycle's combination (first
+# input most significant): a latency off by one cycle gives another combination's value.
+foreach {cell function} {elr_pfal_buf_1 {$c} elr_pfal_and2_1 {$c == 3} elr_pfal_xor2_1 {$c == 1 || $c == 2}} {
+    test expected-$cell "$cell: the models' expected OUT is F of the same cycle's combination" -body {
+        set rows [expected_rows [generated $cell .expected.txt]]
+        set misses [lmap row $rows {
+            lassign $row c value
+            if {$value == [expr $function]} continue
+            set row
+        }]
+        list [llength $rows] $misses
+    } -result [list [expr {$cell eq "elr_pfal_buf_1" ? 4 : 16}] {}]
+}
+
+# The gate's instance line: each port of its model meets the node the arrangement
+# means (inputs from the second buffer stage, PHI3, the outputs that the judge reads).
+test deck-gate-ports "the deck joins each and2 port to its node, in the model's order" -body {
+    regexp -line {^Xdut (.*) elr_pfal_and2_1$} [generated elr_pfal_and2_1 .spice] - nodes
+    set nodes
+} -result {a2 a2_n b2 b2_n phi3 out out_n vpwr vgnd}
+
+test deck-saves-outputs "the deck writes the waveform the judge reads, with the columns it reads" -body {
+    regexp -line {^wrdata (.*)$} [generated elr_pfal_xor2_1 .spice] - saved
+    set saved
+} -result {correct_xor2_1.wave.txt v(out) v(out_n) v(phi3)}
+
+test deck-no-corner "signoff's deck has no cells, models, temperature or vdd of its own" -body {
+    regexp -all -line {^\.(lib|temp|param|include)\M} [generated elr_pfal_buf_1 .spice]
+} -result 0
+
+test deck-hand-corner "a deck for a run by hand at ss has the ss models, 100 C, 1.6 V and both cells" -body {
+    set seq [elr::de_bruijn::pairs 2]
+    set text [string map [list [elr::ngspice::library ss] PDK] [elr::correct::deck_text elr_pfal_buf_1 $seq ss]]
+    list [regexp -all -line -inline {^\.(?:lib \S+ ss|temp 100|param vdd=1.6)$} $text] \
+        [regexp -all -line {^\.include "\S+/build/extracted/elr_pfal_buf_1.spice"$} $text]
+} -result {{{.lib "PDK" ss} {.temp 100} {.param vdd=1.6}} 1}
+
+test deck-runs-to-last-hold "the transient runs a quarter past the last cycle's Hold (cycle 4 ends at 52.5 ns)" -body {
+    regexp -line {^tran \S+ (\S+)$} [generated elr_pfal_buf_1 .spice] - stop
+    set stop
+} -result 55n
+
+test generator-unpaired "a model whose inputs are not dual-rail pairs is an error" -body {
+    elr::correct::pins elr_pfal_unpaired_1 [file join $cases elr_pfal_unpaired_1.v]
+} -returnCodes error -result {elr::correct: elr_pfal_unpaired_1's inputs (A A_N B) are not dual-rail pairs X X_N}
+
+test generator-no-module "a model without the cell's module line is an error" -body {
+    elr::correct::pins elr_pfal_and2_1 [file join $cases elr_pfal_unpaired_1.v]
+} -returnCodes error -match glob -result {elr::correct: *elr_pfal_unpaired_1.v has no 'module elr_pfal_and2_1 (PORTS);' line}
+
+test generator-stuck-model "a model whose outputs are x gives no expected file" -body {
+    set dir [file join $run stuck]
+    file mkdir $dir
+    set seq [elr::de_bruijn::pairs 4]
+    write_text [file join $dir correct_and2_1.tb.v] [elr::correct::testbench_text elr_pfal_and2_1 $seq]
+    elr::correct::expected_text elr_pfal_and2_1 $seq $dir \
+        [list [file join $cases elr_pfal_and2_1_stuck.v] [file join $root cells elr_pfal_buf_1.v]]
+} -returnCodes error -result {elr::correct: the models give OUT = x, OUT_N = x in cycle 0 of elr_pfal_and2_1}
+
+# --- judge ---
+
+set vclk 1.8
+set expected [file join $cases buf.expected.txt]
+
+# Value at t of a piecewise-linear wave given as sorted {t v} points (flat beyond its ends).
+proc pwl_at {points t} {
+    lassign [lindex $points 0] t0 v0
+    if {$t <= $t0} { return $v0 }
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$t <= $t1} {
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        lassign $point t0 v0
+    }
+    return $v0
+}
+
+# A made-up waveform for buf.expected.txt (times in ns; cycle n's Hold from 10 n + 10,
+# 2.5 long). phi3 rises over the 2.5 ns before each Hold, holds, and falls over the next
+# 2.5 ns. The rail due high rises from 0 V to VCLK as PHI does, delay ns behind it, holds
+# to the end of Hold and falls with PHI; the rail due low stays at 0 V.
+#   levels: cycle -> {out V out_n V}, the two rails' Hold levels in that cycle in place of
+#           VCLK and 0 V (a raised low rail steps up at Hold's start)
+#   delays: cycle -> ns behind PHI (default 0.1)
+#   spikes: {cycle rail share V}, a 20 ps wide peak on a rail at that share of Hold
+proc fake_wave {name {levels {}} {spikes {}} {header {time v(out) v(out_n) v(phi3)}} {delays {}}} {
+    set phi {{0 0}}
+    set rails [dict create out {{0 0}} out_n {{0 0}}]
+    foreach {n due} {0 0 1 0 2 1 3 1 4 0} {
+        set s [expr {10.0 * $n + 10}]
+        lappend phi [list [expr {$s - 2.5}] 0] [list $s $::vclk] [list [expr {$s + 2.5}] $::vclk] [list [expr {$s + 5}] 0]
+        set high [expr {$due ? "out" : "out_n"}]
+        set low [expr {$due ? "out_n" : "out"}]
+        set level [dict create $high $::vclk $low 0]
+        if {[dict exists $levels $n]} { set level [dict get $levels $n] }
+        set d [expr {[dict exists $delays $n] ? [dict get $delays $n] : 0.1}]
+        dict lappend rails $high [list [expr {$s - 2.5 + $d}] 0] [list [expr {$s + $d}] [dict get $level $high]] \
+            [list [expr {$s + 2.5}] [dict get $level $high]] [list [expr {$s + 5}] 0]
+        if {[dict get $level $low] != 0} {
+            dict lappend rails $low [list [expr {$s - 0.01}] 0] [list $s [dict get $level $low]] \
+                [list [expr {$s + 2.5}] [dict get $level $low]] [list [expr {$s + 2.51}] 0]
+        }
+    }
+    lappend phi {60 0}
+    dict for {rail points} $rails { dict set rails $rail [lsort -real -index 0 [lappend points {60 0}]] }
+    foreach spike $spikes {
+        lassign $spike cycle rail share peak
+        set t [expr {10.0 * $cycle + 10 + 2.5 * $share}]
+        set points [dict get $rails $rail]
+        set before [pwl_at $points [expr {$t - 0.01}]]
+        set after [pwl_at $points [expr {$t + 0.01}]]
+        lappend points [list [expr {$t - 0.01}] $before] [list $t $peak] [list [expr {$t + 0.01}] $after]
+        dict set rails $rail [lsort -real -index 0 $points]
+    }
+    set times {}
+    foreach points [list $phi {*}[dict values $rails]] {
+        foreach point $points { lappend times [lindex $point 0] }
+    }
+    set lines [list " [join $header {  }]"]
+    foreach t [lsort -real -unique $times] {
+        lappend lines [format " %.7e  %.7e  %.7e  %.7e" [expr {$t * 1e-9}] \
+            [pwl_at [dict get $rails out] $t] [pwl_at [dict get $rails out_n] $t] [pwl_at $phi $t]]
+    }
+    set path [file join $::run $name.wave.txt]
+    write_text $path [join $lines \n]\n
+    return $path
+}
+proc judged {wave {expected_path ""}} {
+    if {$expected_path eq ""} { set expected_path $::expected }
+    set result [elr::judge::judge $expected_path $wave $::vclk]
+    dict remove $result notes
+}
+set half [expr {$vclk / 2}]
+
+test judge-right "right rails everywhere: nothing wrong, no residual, 4 pairs of 2 combinations" -body {
+    judged [fake_wave right]
+} -result {wrong 0 residual_pct 0.000 pairs 4 vectors 2 delay_ps 100.0}
+
+foreach {case rail cycle level result} [list \
+        out-high-just-low out 2 [expr {$half - 0.001}] 1 \
+        out-high-just-high out 2 [expr {$half + 0.001}] 0 \
+        out_n-high-just-low out_n 4 [expr {$half - 0.001}] 1 \
+        out_n-high-just-high out_n 4 [expr {$half + 0.001}] 0] {
+    test judge-$case "the rail due high ($rail, cycle $cycle) at [format %.3f $level] V at mid-Hold: wrong = $result" -body {
+        set levels [expr {$rail eq "out" ? [list out $level out_n 0] : [list out 0 out_n $level]}]
+        dict get [judged [fake_wave $case [dict create $cycle $levels]]] wrong
+    } -result $result
+}
+
+foreach {case rail cycle level result} [list \
+        out-low-just-high out 4 [expr {$half + 0.001}] 1 \
+        out-low-just-low out 4 [expr {$half - 0.001}] 0 \
+        out_n-low-just-high out_n 2 [expr {$half + 0.001}] 1 \
+        out_n-low-just-low out_n 2 [expr {$half - 0.001}] 0] {
+    test judge-$case "the rail due low ($rail, cycle $cycle) at [format %.3f $level] V at mid-Hold: wrong = $result" -body {
+        set levels [expr {$rail eq "out" ? [list out $level out_n $::vclk] : [list out $::vclk out_n $level]}]
+        dict get [judged [fake_wave $case [dict create $cycle $levels]]] wrong
+    } -result $result
+}
+
+# 5 % of 1.8 V is 0.09 V: a point 1 mV either side reads 5.056 or 4.944 %.
+foreach {case rail cycle level result} {
+        out-residual-past out 4 0.091 5.056
+        out-residual-under out 4 0.089 4.944
+        out_n-residual-past out_n 2 0.091 5.056
+        out_n-residual-under out_n 2 0.089 4.944} {
+    test judge-$case "the rail due low ($rail, cycle $cycle) peaks at $level V inside Hold: residual_pct $result" -body {
+        dict get [judged [fake_wave $case {} [list [list $cycle $rail 0.2 $level]]]] residual_pct
+    } -result $result
+}
+
+test judge-residual-outside-window "a peak in Hold's first 10 % (outside the judged middle 80 %) is not residual" -body {
+    dict get [judged [fake_wave early-peak {} {{3 out 0.05 0.9}}]] residual_pct
+} -result 0.000
+
+foreach {case spikes} {
+        higher-later {{2 out_n 0.5 0.054} {4 out 0.5 0.072}}
+        higher-first {{2 out_n 0.5 0.072} {4 out 0.5 0.054}}} {
+    test judge-residual-$case "unequal residuals in two cycles ($case): the higher one, 4 %, is the figure" -body {
+        dict get [judged [fake_wave residual-$case {} $spikes]] residual_pct
+    } -result 4.000
+}
+
+test judge-worst-named "the note names the cycle of the highest residual" -body {
+    set result [elr::judge::judge $expected [fake_wave worst {} {{2 out_n 0.5 0.054} {4 out 0.5 0.072}}] $vclk]
+    dict get $result notes worst
+} -match glob -result {cycle 4 (1 -> 0): out due 0, rail due low peaks at 0.072 V in Hold}
+
+test judge-swapped-columns "a waveform whose header names the rails in the other order is an error" -body {
+    judged [fake_wave swapped-header {} {} {time v(out_n) v(out) v(phi3)}]
+} -returnCodes error -match glob -result {*header 'time v(out_n) v(out) v(phi3)' is not 'time v(out) v(out_n) v(phi3)'}
+
+test judge-rails-inverted "rails that each hold the other's level are wrong in all four judged cycles" -body {
+    set levels {}
+    foreach {n value} {1 0 2 1 3 1 4 0} {
+        dict set levels $n [expr {$value ? [list out 0 out_n $::vclk] : [list out $::vclk out_n 0]}]
+    }
+    judged [fake_wave inverted $levels]
+} -result {wrong 4 residual_pct 100.000 pairs 4 vectors 2 delay_ps {}}
+
+# PHI crosses VCLK/2 1.25 ns before Hold; a rail delay ns behind it crosses delay later.
+test judge-delay "a rail 0.3 ns behind PHI in every cycle: delay_ps 300.0" -body {
+    dict get [judged [fake_wave delay-300 {} {} {time v(out) v(out_n) v(phi3)} {1 0.3 2 0.3 3 0.3 4 0.3}]] delay_ps
+} -result 300.0
+
+foreach {case delays} {
+        longer-later {1 0.2 4 0.45}
+        longer-first {1 0.45 4 0.2}} {
+    test judge-delay-$case "unequal delays in two cycles ($case): the longer one, 450 ps, is the figure" -body {
+        dict get [judged [fake_wave delay-$case {} {} {time v(out) v(out_n) v(phi3)} $delays]] delay_ps
+    } -result 450.0
+}
+
+test judge-delay-wrong-cycle "a wrong cycle's late rail is not a delay: only right cycles are timed" -body {
+    set result [judged [fake_wave delay-wrong [dict create 2 [list out 0.8 out_n 0]] {} \
+        {time v(out) v(out_n) v(phi3)} {2 2.0}]]
+    list [dict get $result wrong] [dict get $result delay_ps]
+} -result {1 100.0}
+
+test judge-no-phi-rise "a waveform whose PHI never rises is an error" -body {
+    set path [fake_wave flat-phi]
+    set lines [lmap line [split [string trim [read_text $path]] \n] {
+        if {[string match *time* $line]} { set line } else { lreplace $line end end 0 }
+    }]
+    write_text $path [join $lines \n]\n
+    judged $path
+} -returnCodes error -match glob -result {*phi3 does not rise through VCLK/2 in cycle 1's Evaluate}
+
+test judge-cut-short "an order cut one step short judges 3 of the 4 pairs" -body {
+    dict get [judged [fake_wave cut] [file join $cases buf_cut_short.expected.txt]] pairs
+} -result 3
+
+test judge-no-wave "a missing waveform is an error" -body {
+    judged [file join $run nothing.wave.txt]
+} -returnCodes error -match glob -result {no waveform file *}
+
+test judge-truncated-wave "a waveform that stops before the last Hold ends is an error" -body {
+    set path [fake_wave truncated]
+    set lines [split [string trim [read_text $path]] \n]
+    write_text $path [join [lrange $lines 0 end-3] \n]\n
+    judged $path
+} -returnCodes error -match glob -result {*before the last cycle's Hold ends at 5.25e-8 s}
+
+test judge-garbled-wave "a waveform with a word for a number is an error" -body {
+    set path [fake_wave garbled]
+    write_text $path [string map {" 1.8000000e+00" " 1.8O00000e+00"} [read_text $path]]
+    judged $path
+} -returnCodes error -match glob -result {*'1.8O00000e+00' is not a number}
+
+test judge-short-row "a waveform row with a field missing is an error" -body {
+    set path [fake_wave short-row]
+    set lines [split [read_text $path] \n]
+    lset lines 5 [lrange [lindex $lines 5] 0 1]
+    write_text $path [join $lines \n]
+    judged $path
+} -returnCodes error -match glob -result {*:6: 2 fields where 4 are due}
+
+test judge-time-back "a waveform whose time goes back is an error" -body {
+    set path [fake_wave back]
+    set lines [split [read_text $path] \n]
+    lset lines 4 [lindex $lines 2]
+    write_text $path [join $lines \n]
+    judged $path
+} -returnCodes error -match glob -result {*:5: time * goes back}
+
+foreach {case file message} {
+        skipped-cycle buf_skipped_cycle.expected.txt {*cycle 3 where cycle 2 was due}
+        bad-value buf_bad_value.expected.txt {*a cycle line is 'cycle combination' and 1 value(s) of 0 or 1: '3 1 x'}
+        no-outputs buf_no_outputs.expected.txt {*a cycle before the outputs line}
+        no-phi buf_no_phi.expected.txt {*: no phi line}
+        missing no_such.expected.txt {no expected-output file *}} {
+    test judge-expected-$case "a garbled or missing expected file ($case) is an error" -body {
+        judged [fake_wave expected-$case] [file join $cases $file]
+    } -returnCodes error -match glob -result $message
+}
+
+test judge-bad-vclk "a VCLK that is not a positive number is an error" -body {
+    elr::judge::judge $expected [fake_wave vclk] 0
+} -returnCodes error -result {VCLK must be a positive number of volts, not '0'}
+
+# The command line, as signoff's post step calls it: figures on a good pair of files,
+# none and exit 1 on a bad one.
+test judge-command-figures "the command prints the four figures as 'name = number'" -body {
+    lassign [run_logged $run judge-good.log tclsh [file join $root bench judge_correct.tcl] \
+        $expected [fake_wave command] $vclk] status log
+    list $status [regexp -all -line -inline {^\w+ = \S+$} $log]
+} -result {0 {{wrong = 0} {residual_pct = 0.000} {pairs = 4} {vectors = 2} {delay_ps = 100.0}}}
+
+test judge-command-fails "on a truncated waveform the command prints no figure and exits 1" -body {
+    set path [fake_wave command-bad]
+    write_text $path [join [lrange [split [read_text $path] \n] 0 3] \n]\n
+    lassign [run_logged $run judge-bad.log tclsh [file join $root bench judge_correct.tcl] \
+        $expected $path $vclk] status log
+    list $status [regexp -all -line {^\w+ = } $log]
+} -result {1 0}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
