@@ -5,10 +5,10 @@
 # The gate's inputs come from two elr_pfal_buf_1 stages on PHI1 and PHI2, fed by ideal
 # dual-rail sources; the gate is on PHI3; each output pair drives one elr_pfal_buf_1 on PHI4.
 # Input combinations follow a de Bruijn order, so that every ordered pair occurs.
-# Run: tclsh bench/gen_correct.tcl OUTDIR CELL ?CORNER?
-# Without CORNER the deck has no cells, models, temperature or vdd: signoff puts in the
+# Run: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--ground-ff C?
+# Without --corner the deck has no cells, models, temperature or vdd: signoff puts in the
 # extracted cells and each corner's. With one (a run by hand) it includes the corner's and
-# the cells that `make` extracted.
+# the cells that `make` extracted. --ground-ff adds C fF from each output rail to ground.
 # Then by hand: cd OUTDIR && ngspice -b correct_NAME.spice
 #               tclsh bench/judge_correct.tcl OUTDIR/correct_NAME.expected.txt \
 #                   OUTDIR/correct_NAME.wave.txt VDD
@@ -104,7 +104,10 @@ proc elr::correct::rail_source {name node levels} {
     return "$name $node 0 PWL([join $points { }])"
 }
 
-proc elr::correct::deck_text {cell seq corner_name} {
+# corner_name: empty for signoff's deck, else a corner of the limits file (a run by hand).
+# ground_ff: capacitance added from each of the gate's output rails to ground, beyond its
+# fan-out (0: none; the locked rows are judged at fan-out 1 alone).
+proc elr::correct::deck_text {cell seq corner_name {ground_ff 0}} {
     variable phase
     set name [bench_name $cell]
     set pins [pins $cell]
@@ -120,7 +123,7 @@ proc elr::correct::deck_text {cell seq corner_name} {
         "* cycle n+1's first quarter. bench/judge_correct.tcl reads $name.wave.txt."]
     if {$corner_name eq ""} {
         lappend lines "* signoff supplies the extracted cells and each corner's models, temperature and" \
-            "* vdd; for a run by hand, tclsh bench/gen_correct.tcl DIR $cell CORNER writes them in."
+            "* vdd; for a run by hand, tclsh bench/gen_correct.tcl DIR $cell --corner NAME writes them in."
     } else {
         set corner [elr::corners::corner $corner_name]
         set process [dict get $corner process]
@@ -157,6 +160,12 @@ proc elr::correct::deck_text {cell seq corner_name} {
         lappend dut_nodes $node ${node}_n
         lappend saved v($node) v(${node}_n)
         lappend loads "Xload_$node $node ${node}_n phi[dict get $phase load] load_$node load_${node}_n vpwr vgnd elr_pfal_buf_1"
+        if {$ground_ff != 0} {
+            lappend loads "Cground_$node $node 0 ${ground_ff}f" "Cground_${node}_n ${node}_n 0 ${ground_ff}f"
+        }
+    }
+    if {![string is double -strict $ground_ff] || $ground_ff < 0} {
+        error "elr::correct: an added ground load is a number of fF of at least 0, not '$ground_ff'"
     }
     lappend saved v(phi[dict get $phase dut])
     lappend lines "" "Xdut $dut_nodes vpwr vgnd $cell" {*}$loads "" \
@@ -275,7 +284,7 @@ proc elr::correct::expected_text {cell seq dir {models ""}} {
 }
 
 # Writes the three files of one gate's bench into dir.
-proc elr::correct::write {dir cell {corner ""}} {
+proc elr::correct::write {dir cell {corner ""} {ground_ff 0}} {
     set name [bench_name $cell]
     set n [llength [dict get [pins $cell] inputs]]
     set k [expr {1 << $n}]
@@ -283,18 +292,25 @@ proc elr::correct::write {dir cell {corner ""}} {
     set missing [elr::de_bruijn::missing $seq $k]
     if {[llength $missing]} { error "elr::correct: the input order of $cell misses pairs $missing" }
     file mkdir $dir
-    write_text [file join $dir $name.spice] [deck_text $cell $seq $corner]
+    write_text [file join $dir $name.spice] [deck_text $cell $seq $corner $ground_ff]
     write_text [file join $dir $name.tb.v] [testbench_text $cell $seq]
     write_text [file join $dir $name.expected.txt] [expected_text $cell $seq $dir]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 2 || [llength $argv] > 3} {
-        puts stderr "usage: tclsh bench/gen_correct.tcl OUTDIR CELL ?CORNER?"
-        exit 2
+    set usage "usage: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--ground-ff C?"
+    set options [lassign $argv dir cell]
+    if {$cell eq "" || [llength $options] % 2} { puts stderr $usage; exit 2 }
+    set corner ""
+    set ground_ff 0
+    foreach {option value} $options {
+        switch -- $option {
+            --corner    { set corner $value }
+            --ground-ff { set ground_ff $value }
+            default     { puts stderr $usage; exit 2 }
+        }
     }
-    lassign $argv dir cell corner
-    if {[catch {elr::correct::write $dir $cell $corner} message]} {
+    if {[catch {elr::correct::write $dir $cell $corner $ground_ff} message]} {
         puts stderr $message
         exit 1
     }
