@@ -164,6 +164,9 @@ proc elr::netlist::read_subckt {path cell} {
 # Findings of the .subckt cell in path against an expectation dict:
 #   transistors N   (required) the transistor count
 #   ports {...}     (optional) the port order
+#   widened {KEY {INSTANCE ...}} (optional) devices whose W is the template entry KEY
+#                   in place of the template's nfet or pfet width (a widening that
+#                   docs/sizing.md records)
 # Every transistor must be the template's nfet or pfet at its width, all at
 # gate_length; numbers come from tech/elramp.tcl. Empty list = pass.
 proc elr::netlist::check {path cell expectation} {
@@ -185,11 +188,21 @@ proc elr::netlist::check {path cell expectation} {
         [dict get $template_models nfet] [elr::tech nfet_width] \
         [dict get $template_models pfet] [elr::tech pfet_width]]
     set length [elr::tech gate_length]
+    set widened {}
+    if {[dict exists $expectation widened]} {
+        foreach {key instances} [dict get $expectation widened] {
+            foreach instance $instances { dict set widened $instance [elr::tech $key] }
+        }
+    }
     foreach device $transistors {
         set instance [dict get $device instance]
         set model [dict get $device model]
         if {[dict exists $widths $model]} {
             set want_w [dict get $widths $model]
+            if {[dict exists $widened $instance]} {
+                set want_w [dict get $widened $instance]
+                dict unset widened $instance
+            }
         } elseif {[string match *nfet* $model]} {
             lappend findings "$instance is $model, the template's nfet is [dict get $template_models nfet]"
         } elseif {[string match *pfet* $model]} {
@@ -213,6 +226,9 @@ proc elr::netlist::check {path cell expectation} {
                 }
             }
         }
+    }
+    foreach instance [dict keys $widened] {
+        lappend findings "$instance is named as widened but is not a template device of $cell"
     }
     foreach other [dict get $subckt others] {
         lassign $other instance kind text

@@ -9,6 +9,7 @@ set xor2_lower {
     nodes   {VGND OUT - PHI - OUT}
     gates   {OUT_N B_N A B A_N}
     self    OUT
+    strip_width xor2_nfet_width
     inputs  {{B_N below 0 2} {A through} {B below 0 3} {A_N below 0.11 5}}
     out_pin {1 3}
 }
@@ -16,6 +17,7 @@ set xor2_upper {
     nodes   {VGND OUT_N - PHI - OUT_N}
     gates   {OUT B A B_N A_N}
     self    OUT_N
+    strip_width xor2_nfet_width
     inputs  {{B through} {A below 0 2} {B_N through} {A_N below 0.11 5}}
     out_pin {1 3}
 }

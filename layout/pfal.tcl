@@ -17,6 +17,13 @@
 #           the pin on grid column pin_kx, in the half's own frame;
 #           or {name through}: the gate only, carried on by the cell's own poly
 #   out_pin {pin_kx pin_ky}: where the output's label sits on its li1 spine
+#   strip_width (optional) the template entry of the nfet strip's W where a cell widens
+#           it (docs/sizing.md): the strip grows downward, its top staying at the n-well
+#           spacing (diff/tap.9), and the contacts of the row below drop as far, keeping
+#           their spacing to the strip (licon.14); their pins stay on the grid row, joined
+#           by li1. The whole strip, N1 too: a step in its edge between N1 and the tree
+#           cannot keep both the tree gate's diffusion overhang (poly.7) and N1's poly
+#           spacing to diffusion (poly.4)
 #   phi_bar x of the met2 PHI bar, in the lower half's frame: a met2 track, [grid_x k]
 
 namespace eval elr {}
@@ -49,9 +56,15 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     }
     set bar_x [expr {$frame eq "upper" ? $cell_w - $phi_bar_x : $phi_bar_x}]
     set enc_diff 0.125 ;# half cut plus 0.04 um diffusion enclosure
-    set ny1 [tech nfet_y_bottom]
-    set ny2 [expr {$ny1 + [tech nfet_width]}]
-    set nyc [expr {($ny1 + $ny2) / 2.0}]
+    set ny2 [expr {[tech nfet_y_bottom] + [tech nfet_width]}]
+    set strip_w [tech [expr {[dict exists $half strip_width] ? [dict get $half strip_width] : "nfet_width"}]]
+    if {$strip_w < [tech nfet_width]} {
+        error "elramp layout: a strip W of $strip_w um is below the template's [tech nfet_width]"
+    }
+    set ny1 [expr {$ny2 - $strip_w}]
+    set drop [expr {[tech nfet_y_bottom] - $ny1}]
+    # Contacts stay on the template strip's centre line, where the straps and spines meet them.
+    set nyc [expr {[tech nfet_y_bottom] + [tech nfet_width] / 2.0}]
     set py1 [tech pfet_y_bottom]
     set py2 [expr {$py1 + [tech pfet_width]}]
     set pyc [expr {($py1 + $py2) / 2.0}]
@@ -116,7 +129,8 @@ proc elr::draw_half {frame_name half phi_bar_x} {
             continue
         }
         set cx [expr {$gx + $dx}]
-        set cy [tech input_row_$side]
+        set pin_y [tech input_row_$side]
+        set cy [expr {$side eq "below" ? $pin_y - $drop : $pin_y}]
         if {$side eq "below"} {
             gate n $gx $ny1 $ny2 [expr {$cy - $hl}] [expr {$ny2 + $poly_endcap}]
         } else {
@@ -126,10 +140,10 @@ proc elr::draw_half {frame_name half phi_bar_x} {
         poly_line [expr {min($gx, $cx) - $hl}] [expr {$cy - $cut/2 - 0.08}] [expr {max($gx, $cx) + $hl}] [expr {$cy + $cut/2 + 0.08}]
         poly_contact $cx $cy
         set px [grid_x $kx]
-        rect locali [expr {min($cx - $cut/2 - 0.08, $px - $cut/2)}] [expr {$cy - $cut/2}] \
-            [expr {max($cx + $cut/2 + 0.08, $px + $cut/2)}] [expr {$cy + $cut/2}]
-        if {![on_pin_grid $px $cy]} { error "elramp layout: pin $name at ($px, $cy) is off the routing grid" }
-        lappend pins [list $name $px $cy]
+        rect locali [expr {min($cx - $cut/2 - 0.08, $px - $cut/2)}] [expr {min($cy, $pin_y) - $cut/2}] \
+            [expr {max($cx + $cut/2 + 0.08, $px + $cut/2)}] [expr {max($cy, $pin_y) + $cut/2}]
+        if {![on_pin_grid $px $pin_y]} { error "elramp layout: pin $name at ($px, $pin_y) is off the routing grid" }
+        lappend pins [list $name $px $pin_y]
     }
     # Series devices share a gate line per input; every gate must have been drawn.
     for {set gi 0} {$gi < $n - 1} {incr gi} {

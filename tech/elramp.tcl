@@ -16,6 +16,7 @@ namespace eval elr {
         mfg_grid            0.005 \
         gate_length         0.15 \
         nfet_width          0.36 \
+        xor2_nfet_width     0.385 \
         pfet_width          0.42 \
         contacted_pitch     0.43 \
         nfet_y_bottom       0.79 \
@@ -54,6 +55,9 @@ namespace eval elr {
 # while PHI1 is up. hold_window: the middle share of Hold over which the rail due low is
 # judged for residual_pct (architecture 7.1: the middle 80 %).
 
+# xor2_nfet_width: the nfet strips of elr_pfal_xor2_1 (tree and latch nfets), widened by
+# the least 0.005 um step at which its correctness bench passes at ss (docs/sizing.md);
+# still sky130_fd_pr__special_nfet_01v8, whose bins reach 0.42 um.
 # out_pin_offset_max: how far an output pin's grid point may sit from its li1 spine's
 # centre line, so that the pin's 0.17 um pad still overlaps the spine by 0.12 um.
 # phase_bus_tracks: the met3 phase buses' centre lines from a row's base (architecture

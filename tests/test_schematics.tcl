@@ -15,7 +15,8 @@ source [file join $root bench corners.tcl]
 set schematics {
     elr_pfal_buf_1  {ports {A A_N PHI OUT OUT_N VPWR VGND}         transistors 6}
     elr_pfal_and2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}   transistors 8}
-    elr_pfal_xor2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}   transistors 12}
+    elr_pfal_xor2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}   transistors 12
+                     widened {xor2_nfet_width {XN1 XN2 XF_A XF_B_N XF_B XF_A_N XFB_A XFB_B XFB_B_N XFB_A_N}}}
     elr_tap_2       {ports {VPWR VGND}                             transistors 0}
 }
 
@@ -55,6 +56,23 @@ test missized-nfet "a copy with its nfets at W 0.3 um fails: below R5 and no mod
         [lindex [elr::netlist::check $missized_schematic elr_pfal_buf_1 {transistors 6}] 0] \
         [join [elr::ngspice::faults [elr::ngspice::result missized]] \n]
 } -match glob -result {4 {XN1 (sky130_fd_pr__special_nfet_01v8) W=0.3 um, the template has 0.36} {ngspice exited with *could not find a valid modelname*}}
+
+# The xor2's nfets are widened (docs/sizing.md): unnamed, or named with one left at the
+# template's W, the check fails.
+test widened-undeclared "the xor2 schematic checked with no widening named: its 10 nfets are off the template" -body {
+    llength [elr::netlist::check [file join $cells elr_pfal_xor2_1.spice] elr_pfal_xor2_1 {transistors 12}]
+} -result 10
+
+test widened-one-left "a copy with XN1 back at 0.36 um fails against the named widening" -body {
+    set copy [file join $run widened elr_pfal_xor2_1.spice]
+    file mkdir [file dirname $copy]
+    write_text $copy [regsub -line {^(XN1 .* w=)\S+} [read_text [file join $cells elr_pfal_xor2_1.spice]] {\1360000u}]
+    elr::netlist::check $copy elr_pfal_xor2_1 [dict remove [dict get $schematics elr_pfal_xor2_1] ports]
+} -result {{XN1 (sky130_fd_pr__special_nfet_01v8) W=0.36 um, the template has 0.385}}
+
+test widened-unknown "a widening that names a device the cell does not have fails" -body {
+    elr::netlist::check [file join $cells elr_pfal_buf_1.spice] elr_pfal_buf_1 {transistors 6 widened {xor2_nfet_width {XF_Z}}}
+} -result {{XF_Z is named as widened but is not a template device of elr_pfal_buf_1}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
