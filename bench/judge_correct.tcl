@@ -10,12 +10,17 @@
 #                      through VCLK/2 in Evaluate to the rail due high rising through VCLK/2
 #                      (Evaluate lasts hold_ns, as every quarter of the trapezoid); with no
 #                      right cycle it is not printed, and a note says so
+#   plateau_v = X      the highest level, over the right cycles, of the rail that was due
+#                      high while PHI is low after that cycle's Recovery (its Wait): the
+#                      |Vth,p| plateau that the models read as 0 (not printed with no right
+#                      cycle either)
 # Cycle 0 settles and is not judged. A missing, truncated or garbled file is an error: the
 # judge prints no figure and exits 1.
 # Run: tclsh bench/judge_correct.tcl EXPECTED WAVE VCLK
 #   elr::judge::read_expected PATH      -> dict: period_ns hold_start_ns hold_ns phi outputs rows
 #   elr::judge::read_wave PATH COLUMNS  -> dict: time, and each column's values
-#   elr::judge::judge EXPECTED WAVE VCLK -> dict: wrong residual_pct pairs vectors delay_ps notes
+#   elr::judge::judge EXPECTED WAVE VCLK -> dict: wrong residual_pct pairs vectors delay_ps
+#                                          plateau_v notes
 #     (notes: a line per judged cycle and output, the worst residual's cycle, the count of
 #     each kind of change; the command prints them above the figures)
 
@@ -178,15 +183,17 @@ proc elr::judge::judge {expected_path wave_path vclk} {
     set hold [expr {[dict get $expected hold_ns] * $ns}]
     set share [elr::bench_number hold_window]
     set rows [dict get $expected rows]
-    set last_end [expr {([llength $rows] - 1) * $period + [dict get $expected hold_start_ns] * $ns + $hold}]
+    # Hold, Recovery and Wait each last hold_ns (the trapezoid's quarters).
+    set last_end [expr {([llength $rows] - 1) * $period + [dict get $expected hold_start_ns] * $ns + 3 * $hold}]
     if {[lindex $times end] < $last_end} {
-        error "$wave_path ends at [lindex $times end] s, before the last cycle's Hold ends at $last_end s"
+        error "$wave_path ends at [lindex $times end] s, before the last cycle's Wait ends at $last_end s"
     }
     set half [expr {$vclk / 2.0}]
     set wrong 0
     set residual 0.0
     set worst ""
     set delay_ps ""
+    set plateau_v ""
     set pairs {}
     set vectors {}
     set notes {}
@@ -214,6 +221,7 @@ proc elr::judge::judge {expected_path wave_path vclk} {
             set low_peak [highest $times $low $from $to]
             set failed [expr {$high_mid < $half || $low_mid > $half}]
             set delay ""
+            set plateau ""
             if {!$failed} {
                 set high_rise [rise_time $times $high [expr {$start - $hold}] $mid $half]
                 if {$high_rise eq ""} {
@@ -221,6 +229,8 @@ proc elr::judge::judge {expected_path wave_path vclk} {
                 }
                 set delay [expr {($high_rise - $phi_rise) * 1e12}]
                 if {$delay_ps eq "" || $delay > $delay_ps} { set delay_ps $delay }
+                set plateau [highest $times $high [expr {$start + 2 * $hold}] [expr {$start + 3 * $hold}]]
+                if {$plateau_v eq "" || $plateau > $plateau_v} { set plateau_v $plateau }
             }
             set pct [expr {100.0 * $low_peak / $vclk}]
             set kind "$output $was->$due"
@@ -228,7 +238,7 @@ proc elr::judge::judge {expected_path wave_path vclk} {
             set line [format "cycle %d (%d -> %d): %s due %d, mid-Hold %s %.3f V, %s_n %.3f V, rail due low peaks at %.3f V (%.1f %%)%s" \
                 $n [lindex $previous 0] [lindex $row 0] $output $due $output \
                 [at $times $true $mid] $output [at $times $complement $mid] $low_peak $pct \
-                [expr {$delay eq "" ? "" : [format ", PHI to rail due high %.1f ps" $delay]}]]
+                [expr {$delay eq "" ? "" : [format ", PHI to rail due high %.1f ps, its Wait plateau %.3f V" $delay $plateau]}]]
             dict lappend notes cycles [expr {$failed ? "wrong: $line" : "right: $line"}]
             incr wrong $failed
             if {$pct > $residual || $worst eq ""} {
@@ -240,9 +250,13 @@ proc elr::judge::judge {expected_path wave_path vclk} {
     }
     dict set notes worst $worst
     dict set notes changes $changes
-    if {$delay_ps ne ""} { set delay_ps [format %.1f $delay_ps] }
+    if {$delay_ps ne ""} {
+        set delay_ps [format %.1f $delay_ps]
+        set plateau_v [format %.3f $plateau_v]
+    }
     return [dict create wrong $wrong residual_pct [format %.3f $residual] \
-        pairs [dict size $pairs] vectors [dict size $vectors] delay_ps $delay_ps notes $notes]
+        pairs [dict size $pairs] vectors [dict size $vectors] delay_ps $delay_ps \
+        plateau_v $plateau_v notes $notes]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -259,10 +273,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach line [dict get $notes cycles] { puts $line }
     puts "highest residual in [dict get $notes worst]"
     if {[dict get $result delay_ps] eq ""} {
-        puts "delay_ps: no right cycle to time"
-        set result [dict remove $result delay_ps]
+        puts "delay_ps and plateau_v: no right cycle to read them in"
+        set result [dict remove $result delay_ps plateau_v]
     }
-    foreach figure {wrong residual_pct pairs vectors delay_ps} {
+    foreach figure {wrong residual_pct pairs vectors delay_ps plateau_v} {
         if {[dict exists $result $figure]} { puts "$figure = [dict get $result $figure]" }
     }
 }

@@ -1,5 +1,5 @@
-* second_measure_buf_1: residual_pct and the PHI-to-OUT delay of the extracted elr_pfal_buf_1,
-* measured by ngspice's own .meas, as a second measure of the correctness bench's judge
+* second_measure_buf_1: residual_pct, the PHI-to-OUT delay and the Wait plateau of the
+* extracted elr_pfal_buf_1, measured by ngspice's own .meas, as a second measure of the correctness bench's judge
 * (bench/judge_correct.tcl). Written apart from bench/gen_correct.tcl: the same arrangement
 * (architecture 7.1) at one operating point, the ss corner with 5 fF added from each output
 * rail to ground, where the residual is far from 0 (about a third of VCLK).
@@ -43,8 +43,14 @@ meas tran up1 when v(out_n)=0.8 rise=1 td=17.5n
 meas tran up2 when v(out)=0.8 rise=1 td=27.5n
 meas tran up3 when v(out)=0.8 rise=1 td=37.5n
 meas tran up4 when v(out_n)=0.8 rise=1 td=47.5n
+* Wait after cycle n's Recovery: from (n+1)*10 + 5 to + 7.5 ns, on the rail that was due high.
+meas tran wait1 max v(out_n) from=25n to=27.5n
+meas tran wait2 max v(out) from=35n to=37.5n
+meas tran wait3 max v(out) from=45n to=47.5n
+meas tran wait4 max v(out_n) from=55n to=57.5n
 let residual_pct = 100 * max(max(low1, low2), max(low3, low4)) / 1.6
 let delay_ps = 1e12 * max(max(up1 - 18.75e-9, up2 - 28.75e-9), max(up3 - 38.75e-9, up4 - 48.75e-9))
-print phi_half residual_pct delay_ps
+let plateau_v = max(max(wait1, wait2), max(wait3, wait4))
+print phi_half residual_pct delay_ps plateau_v
 .endc
 .end

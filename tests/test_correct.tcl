@@ -93,10 +93,10 @@ test deck-hand-corner "a deck for a run by hand at ss has the ss models, 100 C, 
         [regexp -all -line {^\.include "\S+/build/extracted/elr_pfal_buf_1.spice"$} $text]
 } -result {{{.lib "PDK" ss} {.temp 100} {.param vdd=1.6}} 1}
 
-test deck-runs-to-last-hold "the transient runs a quarter past the last cycle's Hold (cycle 4 ends at 52.5 ns)" -body {
+test deck-runs-to-last-wait "the transient runs a quarter past the last cycle's Wait (cycle 4's ends at 57.5 ns)" -body {
     regexp -line {^tran \S+ (\S+)$} [generated elr_pfal_buf_1 .spice] - stop
     set stop
-} -result 55n
+} -result 60n
 
 test generator-unpaired "a model whose inputs are not dual-rail pairs is an error" -body {
     elr::correct::pins elr_pfal_unpaired_1 [file join $cases elr_pfal_unpaired_1.v]
@@ -139,11 +139,16 @@ proc pwl_at {points t} {
 # 2.5 long). phi3 rises over the 2.5 ns before each Hold, holds, and falls over the next
 # 2.5 ns. The rail due high rises from 0 V to VCLK as PHI does, delay ns behind it, holds
 # to the end of Hold and falls with PHI; the rail due low stays at 0 V.
-#   levels: cycle -> {out V out_n V}, the two rails' Hold levels in that cycle in place of
+#   -levels: cycle -> {out V out_n V}, the two rails' Hold levels in that cycle in place of
 #           VCLK and 0 V (a raised low rail steps up at Hold's start)
-#   delays: cycle -> ns behind PHI (default 0.1)
-#   spikes: {cycle rail share V}, a 20 ps wide peak on a rail at that share of Hold
-proc fake_wave {name {levels {}} {spikes {}} {header {time v(out) v(out_n) v(phi3)}} {delays {}}} {
+#   -delays: cycle -> ns behind PHI (default 0.1)
+#   -spikes: {cycle rail share V}, a 20 ps wide peak on a rail at that share of Hold
+#   -plateaus: cycle -> V, the rail due high holding that level through the Wait after
+#           its Recovery (from 5 to 7.5 ns after Hold starts) in place of 0 V
+#   -header: the waveform's header words
+proc fake_wave {name args} {
+    set options [dict merge {-levels {} -spikes {} -header {time v(out) v(out_n) v(phi3)} -delays {} -plateaus {}} $args]
+    foreach key {levels spikes header delays plateaus} { set $key [dict get $options -$key] }
     set phi {{0 0}}
     set rails [dict create out {{0 0}} out_n {{0 0}}]
     foreach {n due} {0 0 1 0 2 1 3 1 4 0} {
@@ -154,8 +159,10 @@ proc fake_wave {name {levels {}} {spikes {}} {header {time v(out) v(out_n) v(phi
         set level [dict create $high $::vclk $low 0]
         if {[dict exists $levels $n]} { set level [dict get $levels $n] }
         set d [expr {[dict exists $delays $n] ? [dict get $delays $n] : 0.1}]
+        set wait_level [expr {[dict exists $plateaus $n] ? [dict get $plateaus $n] : 0}]
         dict lappend rails $high [list [expr {$s - 2.5 + $d}] 0] [list [expr {$s + $d}] [dict get $level $high]] \
-            [list [expr {$s + 2.5}] [dict get $level $high]] [list [expr {$s + 5}] 0]
+            [list [expr {$s + 2.5}] [dict get $level $high]] [list [expr {$s + 5}] $wait_level] \
+            [list [expr {$s + 7.5}] $wait_level] [list [expr {$s + 7.51}] 0]
         if {[dict get $level $low] != 0} {
             dict lappend rails $low [list [expr {$s - 0.01}] 0] [list $s [dict get $level $low]] \
                 [list [expr {$s + 2.5}] [dict get $level $low]] [list [expr {$s + 2.51}] 0]
@@ -194,7 +201,7 @@ set half [expr {$vclk / 2}]
 
 test judge-right "right rails everywhere: nothing wrong, no residual, 4 pairs of 2 combinations" -body {
     judged [fake_wave right]
-} -result {wrong 0 residual_pct 0.000 pairs 4 vectors 2 delay_ps 100.0}
+} -result {wrong 0 residual_pct 0.000 pairs 4 vectors 2 delay_ps 100.0 plateau_v 0.000}
 
 foreach {case rail cycle level result} [list \
         out-high-just-low out 2 [expr {$half - 0.001}] 1 \
@@ -203,7 +210,7 @@ foreach {case rail cycle level result} [list \
         out_n-high-just-high out_n 4 [expr {$half + 0.001}] 0] {
     test judge-$case "the rail due high ($rail, cycle $cycle) at [format %.3f $level] V at mid-Hold: wrong = $result" -body {
         set levels [expr {$rail eq "out" ? [list out $level out_n 0] : [list out 0 out_n $level]}]
-        dict get [judged [fake_wave $case [dict create $cycle $levels]]] wrong
+        dict get [judged [fake_wave $case -levels [dict create $cycle $levels]]] wrong
     } -result $result
 }
 
@@ -214,7 +221,7 @@ foreach {case rail cycle level result} [list \
         out_n-low-just-low out_n 2 [expr {$half - 0.001}] 0] {
     test judge-$case "the rail due low ($rail, cycle $cycle) at [format %.3f $level] V at mid-Hold: wrong = $result" -body {
         set levels [expr {$rail eq "out" ? [list out $level out_n $::vclk] : [list out $::vclk out_n $level]}]
-        dict get [judged [fake_wave $case [dict create $cycle $levels]]] wrong
+        dict get [judged [fake_wave $case -levels [dict create $cycle $levels]]] wrong
     } -result $result
 }
 
@@ -225,29 +232,29 @@ foreach {case rail cycle level result} {
         out_n-residual-past out_n 2 0.091 5.056
         out_n-residual-under out_n 2 0.089 4.944} {
     test judge-$case "the rail due low ($rail, cycle $cycle) peaks at $level V inside Hold: residual_pct $result" -body {
-        dict get [judged [fake_wave $case {} [list [list $cycle $rail 0.2 $level]]]] residual_pct
+        dict get [judged [fake_wave $case -spikes [list [list $cycle $rail 0.2 $level]]]] residual_pct
     } -result $result
 }
 
 test judge-residual-outside-window "a peak in Hold's first 10 % (outside the judged middle 80 %) is not residual" -body {
-    dict get [judged [fake_wave early-peak {} {{3 out 0.05 0.9}}]] residual_pct
+    dict get [judged [fake_wave early-peak -spikes {{3 out 0.05 0.9}}]] residual_pct
 } -result 0.000
 
 foreach {case spikes} {
         higher-later {{2 out_n 0.5 0.054} {4 out 0.5 0.072}}
         higher-first {{2 out_n 0.5 0.072} {4 out 0.5 0.054}}} {
     test judge-residual-$case "unequal residuals in two cycles ($case): the higher one, 4 %, is the figure" -body {
-        dict get [judged [fake_wave residual-$case {} $spikes]] residual_pct
+        dict get [judged [fake_wave residual-$case -spikes $spikes]] residual_pct
     } -result 4.000
 }
 
 test judge-worst-named "the note names the cycle of the highest residual" -body {
-    set result [elr::judge::judge $expected [fake_wave worst {} {{2 out_n 0.5 0.054} {4 out 0.5 0.072}}] $vclk]
+    set result [elr::judge::judge $expected [fake_wave worst -spikes {{2 out_n 0.5 0.054} {4 out 0.5 0.072}}] $vclk]
     dict get $result notes worst
 } -match glob -result {cycle 4 (1 -> 0): out due 0, rail due low peaks at 0.072 V in Hold}
 
 test judge-swapped-columns "a waveform whose header names the rails in the other order is an error" -body {
-    judged [fake_wave swapped-header {} {} {time v(out_n) v(out) v(phi3)}]
+    judged [fake_wave swapped-header -header {time v(out_n) v(out) v(phi3)}]
 } -returnCodes error -match glob -result {*header 'time v(out_n) v(out) v(phi3)' is not 'time v(out) v(out_n) v(phi3)'}
 
 test judge-rails-inverted "rails that each hold the other's level are wrong in all four judged cycles" -body {
@@ -255,27 +262,44 @@ test judge-rails-inverted "rails that each hold the other's level are wrong in a
     foreach {n value} {1 0 2 1 3 1 4 0} {
         dict set levels $n [expr {$value ? [list out 0 out_n $::vclk] : [list out $::vclk out_n 0]}]
     }
-    judged [fake_wave inverted $levels]
-} -result {wrong 4 residual_pct 100.000 pairs 4 vectors 2 delay_ps {}}
+    judged [fake_wave inverted -levels $levels]
+} -result {wrong 4 residual_pct 100.000 pairs 4 vectors 2 delay_ps {} plateau_v {}}
 
 # PHI crosses VCLK/2 1.25 ns before Hold; a rail delay ns behind it crosses delay later.
 test judge-delay "a rail 0.3 ns behind PHI in every cycle: delay_ps 300.0" -body {
-    dict get [judged [fake_wave delay-300 {} {} {time v(out) v(out_n) v(phi3)} {1 0.3 2 0.3 3 0.3 4 0.3}]] delay_ps
+    dict get [judged [fake_wave delay-300 -delays {1 0.3 2 0.3 3 0.3 4 0.3}]] delay_ps
 } -result 300.0
 
 foreach {case delays} {
         longer-later {1 0.2 4 0.45}
         longer-first {1 0.45 4 0.2}} {
     test judge-delay-$case "unequal delays in two cycles ($case): the longer one, 450 ps, is the figure" -body {
-        dict get [judged [fake_wave delay-$case {} {} {time v(out) v(out_n) v(phi3)} $delays]] delay_ps
+        dict get [judged [fake_wave delay-$case -delays $delays]] delay_ps
     } -result 450.0
 }
 
 test judge-delay-wrong-cycle "a wrong cycle's late rail is not a delay: only right cycles are timed" -body {
-    set result [judged [fake_wave delay-wrong [dict create 2 [list out 0.8 out_n 0]] {} \
-        {time v(out) v(out_n) v(phi3)} {2 2.0}]]
+    set result [judged [fake_wave delay-wrong -levels [dict create 2 [list out 0.8 out_n 0]] -delays {2 2.0}]]
     list [dict get $result wrong] [dict get $result delay_ps]
 } -result {1 100.0}
+
+# The plateau: the rail due high in a right cycle, read over the Wait after its Recovery.
+test judge-plateau "a rail left at 0.700 V through its Wait in cycle 2: plateau_v 0.700" -body {
+    dict get [judged [fake_wave plateau -plateaus {2 0.7}]] plateau_v
+} -result 0.700
+
+foreach {case plateaus} {
+        higher-later {1 0.62 4 0.69}
+        higher-first {1 0.69 4 0.62}} {
+    test judge-plateau-$case "unequal plateaus in two cycles ($case): the higher one, 0.690 V, is the figure" -body {
+        dict get [judged [fake_wave plateau-$case -plateaus $plateaus]] plateau_v
+    } -result 0.690
+}
+
+test judge-plateau-wrong-cycle "a wrong cycle's Wait is not read for the plateau" -body {
+    set result [judged [fake_wave plateau-wrong -levels [dict create 3 [list out 0.85 out_n 0]] -plateaus {3 1.2 2 0.6}]]
+    list [dict get $result wrong] [dict get $result plateau_v]
+} -result {1 0.600}
 
 test judge-no-phi-rise "a waveform whose PHI never rises is an error" -body {
     set path [fake_wave flat-phi]
@@ -294,12 +318,12 @@ test judge-no-wave "a missing waveform is an error" -body {
     judged [file join $run nothing.wave.txt]
 } -returnCodes error -match glob -result {no waveform file *}
 
-test judge-truncated-wave "a waveform that stops before the last Hold ends is an error" -body {
+test judge-truncated-wave "a waveform that stops before the last Wait ends is an error" -body {
     set path [fake_wave truncated]
     set lines [split [string trim [read_text $path]] \n]
     write_text $path [join [lrange $lines 0 end-3] \n]\n
     judged $path
-} -returnCodes error -match glob -result {*before the last cycle's Hold ends at 5.25e-8 s}
+} -returnCodes error -match glob -result {*before the last cycle's Wait ends at 5.75e-8 s}
 
 test judge-garbled-wave "a waveform with a word for a number is an error" -body {
     set path [fake_wave garbled]
@@ -340,11 +364,11 @@ test judge-bad-vclk "a VCLK that is not a positive number is an error" -body {
 
 # The command line, as signoff's post step calls it: figures on a good pair of files,
 # none and exit 1 on a bad one.
-test judge-command-figures "the command prints the four figures as 'name = number'" -body {
+test judge-command-figures "the command prints the six figures as 'name = number'" -body {
     lassign [run_logged $run judge-good.log tclsh [file join $root bench judge_correct.tcl] \
         $expected [fake_wave command] $vclk] status log
     list $status [regexp -all -line -inline {^\w+ = \S+$} $log]
-} -result {0 {{wrong = 0} {residual_pct = 0.000} {pairs = 4} {vectors = 2} {delay_ps = 100.0}}}
+} -result {0 {{wrong = 0} {residual_pct = 0.000} {pairs = 4} {vectors = 2} {delay_ps = 100.0} {plateau_v = 0.000}}}
 
 test judge-command-fails "on a truncated waveform the command prints no figure and exits 1" -body {
     set path [fake_wave command-bad]

@@ -1,10 +1,10 @@
-# Second measure of the correctness bench's judge (architecture section 12): residual_pct
-# and delay_ps of the extracted elr_pfal_buf_1 at one operating point, from the generated
+# Second measure of the correctness bench's judge (architecture section 12): residual_pct,
+# delay_ps and plateau_v of the extracted elr_pfal_buf_1 at one operating point, from the generated
 # deck and bench/judge_correct.tcl, against bench/second_measure_buf_1.sp, a deck written
 # apart that measures them with ngspice's .meas. The point is the ss corner with a ground
 # load on each output rail, where the residual is about a third of VCLK; within 5 %, which
-# a factor of 2, a swapped rail (residual near 0 or near 100 %) or a delay taken from the
-# wrong edge would break.
+# a factor of 2, a swapped rail (residual near 0 or near 100 %), a delay taken from the
+# wrong edge or a plateau read in the wrong quarter (0 V or VCLK there) would break.
 # Run: tclsh tests/test_second_measure.tcl   (needs PDK_ROOT, ngspice, iverilog, `make all`)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder second_measure]
@@ -80,6 +80,10 @@ test second-residual "residual_pct: the judge and the written-apart deck within 
 
 test second-delay "delay_ps: the judge and the written-apart deck within 5 %" -body {
     agree [dict get [judged_generated] delay_ps] [measured_apart delay_ps]
+} -result agree
+
+test second-plateau "plateau_v: the judge and the written-apart deck within 5 %" -body {
+    agree [dict get [judged_generated] plateau_v] [measured_apart plateau_v]
 } -result agree
 
 test second-right "at this point the generated deck is judged right in all 4 cycles, all 4 pairs" -body {

@@ -30,8 +30,21 @@ routed block. Its last line is the verdict: only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means every failing item is on the pending list (signoff/pending), and
 SIGNOFF FAIL means something failed that is not.
 
+## Benches
+
+Each PFAL gate has a correctness bench (architecture section 7.1): `make` writes its deck,
+a Verilog testbench of the models and the expected outputs under build/bench/
+(bench/gen_correct.tcl, with iverilog); `signoff run` simulates the deck at tt and ss on the
+extracted netlists and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `pairs`,
+`vectors` and `delay_ps`. For a run by hand at a corner:
+
+    tclsh bench/gen_correct.tcl DIR elr_pfal_xor2_1 --corner ss
+    (cd DIR && ngspice -b correct_xor2_1.spice)
+    tclsh bench/judge_correct.tcl DIR/correct_xor2_1.expected.txt DIR/correct_xor2_1.wave.txt 1.6
+
 ## Open now
 
 signoff/pending lists every open item with its reason, and every cell, slice, figure and
-fault of the plan not built yet; `make test` prints it. At this point the drawn checks pass
-for all four cells; the correctness bench, Liberty, the routed block and the study are open.
+fault of the plan not built yet; `make test` prints it. At this point the drawn checks, the
+logic check and the nine correctness rows of the three gates pass at tt and ss; Liberty,
+load limits, the slices, the routed block and the study are open.

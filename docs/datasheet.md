@@ -1,24 +1,25 @@
 # Elramp datasheet
 
-Figures come from these runs at commit 2838277, 2026-12-20, on the 8-core machine of that
-session (the extracted netlists and the GDS are the same as at d9cf561, where the cells were
-first drawn: issue 8 compared them byte for byte and by a KLayout XOR of every layer):
+Figures come from these runs, each on this session's machine on 2026-12-20:
 
-- area and wiring capacitance: `signoff run signoff/elramp.toml` (figures CELL.area_um2 and
-  CELL.wiring_fF in build/signoff/elramp/report.json);
-- transistor counts: the same run's lvs check, which printed `N devices and M ports match`
-  for each cell on build/extracted/ from `make` (`signoff extract`); the ngspice load at tt:
-  `tclsh tests/test_extracted.tcl`.
+- area, wiring capacitance and transistor counts: `signoff run signoff/elramp.toml` at
+  commit 9c3a5f3 (figures CELL.area_um2 and CELL.wiring_fF in
+  build/signoff/elramp/report.json; its lvs check printed `N devices and M ports match` for
+  each cell on build/extracted/ from `make` (`signoff extract`)). buf_1, and2_1 and the tap
+  are unchanged since commit d9cf561, where they were first drawn (issue 8 compared them
+  byte for byte; issue 3 compared the extracted buf_1 and and2_1 again); xor2_1's nfets
+  were widened at 9c3a5f3 (docs/sizing.md);
+- correctness, delay and the Wait plateau: see those sections.
 
 All cells are 5.44 um high (double height, site `elr_site` 0.46 x 5.44 um). Devices: nfets
-sky130_fd_pr__special_nfet_01v8 W 0.36 um, latch pfets sky130_fd_pr__pfet_01v8 W 0.42 um,
-all L 0.15 um.
+sky130_fd_pr__special_nfet_01v8 W 0.36 um (elr_pfal_xor2_1: W 0.385 um, docs/sizing.md),
+latch pfets sky130_fd_pr__pfet_01v8 W 0.42 um, all L 0.15 um.
 
 | cell | function | sites | width (um) | area (um2) | transistors (extracted) | wiring C (fF, extracted) | nearest kit cell, area (um2) |
 |---|---|---|---|---|---|---|---|
 | elr_pfal_buf_1 | OUT = A | 3 | 1.38 | 7.5072 | 6 | 2.96 | sky130_fd_sc_hd__buf_1, 3.7536 |
 | elr_pfal_and2_1 | OUT = A & B (OR/NOR with pairs swapped) | 4 | 1.84 | 10.0096 | 8 | 3.76 | sky130_fd_sc_hd__and2_1, 6.2560 |
-| elr_pfal_xor2_1 | OUT = A ^ B | 6 | 2.76 | 15.0144 | 12 | 6.80 | sky130_fd_sc_hd__xor2_1, 8.7584 |
+| elr_pfal_xor2_1 | OUT = A ^ B | 6 | 2.76 | 15.0144 | 12 | 6.83 | sky130_fd_sc_hd__xor2_1, 8.7584 |
 | elr_tap_2 | n-well and substrate taps | 2 | 0.92 | 5.0048 | 0 | 0.54 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 (single height; from its LEF SIZE) |
 
 Each PFAL gate is also a pipeline stage (a latch clocked by its power-clock), so the kit's
@@ -55,9 +56,70 @@ sides needs 0.51 um. On the right, the upper half's PHI tap (li1 x 2.37 to 2.54 
 3.725 um) also stands in the corridor, and the 0.46 um of met1 between VPWR and the upper PHI
 strap (y 3.42 um) hold no mcon pad (0.23 um) with 0.14 um spacing (met1.2) on both sides.
 
+## Correctness (architecture 7.1)
+
+`signoff run signoff/elramp.toml` at commit 9c3a5f3 ran each gate's bench (decks from
+bench/gen_correct.tcl, judged by bench/judge_correct.tcl) on the extracted netlists: the
+gate's inputs through two elr_pfal_buf_1 stages on PHI1 and PHI2, the gate on PHI3, one
+elr_pfal_buf_1 on PHI4 as its load, four trapezoidal power-clocks at 100 MHz (2.5 ns per
+quarter), VCLK = VPWR = vdd, input combinations in a de Bruijn order. Limits (locked):
+wrong 0, residual_pct at most 5, pairs all (4, 16, 16).
+
+| gate | corner | wrong | residual_pct (% of VCLK) | pairs | PHI to rail due high, slowest (ps) |
+|---|---|---|---|---|---|
+| elr_pfal_buf_1 | tt (1.8 V, 25 C) | 0 | 0.011 | 4 | 82.3 |
+| elr_pfal_buf_1 | ss (1.6 V, 100 C) | 0 | 0.024 | 4 | 744.1 |
+| elr_pfal_and2_1 | tt | 0 | 0.011 | 16 | 159.9 |
+| elr_pfal_and2_1 | ss | 0 | 0.025 | 16 | 952.5 |
+| elr_pfal_xor2_1 | tt | 0 | 0.008 | 16 | 299.8 |
+| elr_pfal_xor2_1 | ss | 0 | 2.557 | 16 | 1169.7 |
+
+The delay is the bench's `delay_ps`: the longest time over the right cycles from the gate's
+PHI rising through VCLK/2 in Evaluate to the rail due high rising through VCLK/2. It is a
+figure at fan-out 1, not a Liberty table. Before its widening elr_pfal_xor2_1 failed at ss
+(3 wrong cycles, residual 100.152 %): docs/sizing.md.
+
+Second measure: bench/second_measure_buf_1.sp, a deck written apart that measures the same
+figures by ngspice's `.meas`, against the generated deck and judge at one operating point
+(elr_pfal_buf_1 at ss with 5 fF added on each output rail). `tclsh
+tests/test_second_measure.tcl` at commit 8b978c0 gave residual_pct 37.277 (judge) against
+36.936 (written apart) and delay_ps 1182.6 against 1182.57; the test holds them within 5 %.
+The residual differs by 0.9 %: the judge reads the rail at the window's first instant,
+between time points, where `.meas` starts at the first time point inside it.
+
+## Wait plateau and logic levels
+
+While PHI is low, the rail that was high floats on the |Vth,p| plateau; the other is held at
+VGND. The correctness benches print it as `plateau_v`: the highest level, over the right
+cycles, of the rail that was due high, read in the Wait after its Recovery. From the same
+`signoff run` as the correctness table (extracted netlists, 100 MHz, fan-out 1), the higher
+of each gate's two outputs:
+
+| gate | tt (V) | ss (V) |
+|---|---|---|
+| elr_pfal_buf_1 | 0.751 | 0.671 |
+| elr_pfal_and2_1 | 0.753 | 0.675 |
+| elr_pfal_xor2_1 | 0.763 | 0.690 |
+
+A deck written apart (bench/plateau_wait.sp of commit 41a8853, all three gates in one deck,
+ngspice's `.meas`, run by hand on the extracted netlists of 9c3a5f3) gave the same figures to
+the mV for every output (buf_1 OUT 0.749 / OUT_N 0.751 V at tt, 0.670 / 0.671 V at ss;
+and2_1 0.753 / 0.750 and 0.669 / 0.675 V; xor2_1 0.763 / 0.762 and 0.690 / 0.689 V); it was
+then removed, tests/test_second_measure.tcl keeping one such comparison in CI.
+
+signoff's logic check states each output's highest 0 as 0.44 x vdd (signoff/elramp.toml,
+`levels`): 0.792 V at tt and 0.704 V at ss, a margin of at least 0.029 V at tt and 0.014 V
+at ss (xor2_1) over the plateau above. The lowest 1 is signoff's default, 0.9 x vdd. Its
+`vectors` drive the four-phase protocol: inputs set while PHI is low, PHI up, inputs back to
+0 while PHI is high, PHI down, combinations in the same de Bruijn order; `step_ns = 300`
+gives PHI a 2.5 ns linear ramp (signoff's edge takes step/200 from 20 to 80 %), so each phase
+lasts 300 ns: the logic check shows the function at the protocol's edge rate, and correctness
+at 100 MHz is the bench's above. The same run at 9c3a5f3 passed logic for all three gates at
+tt and ss.
+
 ## Open
 
-Correctness at tt and ss (wrong, residual_pct, pairs), the Wait plateau, load limits, Liberty
-timing and energy are not measured yet: see signoff/pending. A probe on the extracted
-elr_pfal_buf_1 found that at ss it holds its value at 100 MHz only up to 3 fF of added load on
-each output (docs/review.md, second review, case 1); no max_capacitance is stated yet.
+Load limits, Liberty timing and energy are not measured yet: see signoff/pending. A probe
+on the extracted elr_pfal_buf_1 found that at ss it holds its value at 100 MHz only up to
+3 fF of added load on each output (docs/review.md, second review, case 1); no
+max_capacitance is stated yet. elr_pfal_xor2_1 after its widening holds less (docs/sizing.md).

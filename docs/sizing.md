@@ -1,0 +1,99 @@
+# Sizing record
+
+Each device widened beyond the template's R5 sizes (nfets W 0.36 um, latch pfets W 0.42 um,
+all L 0.15 um), with the run that failed and the run that passed. The rule (issue 3,
+architecture sections 7.1 and 7.2): widen only the device whose failure the waveforms show,
+by the least step that passes, in schematic and layout together; the bench, its frequency
+and its limits stay as they are.
+
+## elr_pfal_xor2_1: nfet strips 0.36 to 0.385 um
+
+**Failing run.** `signoff run signoff/elramp.toml` at commit 7316659, 2026-12-20, this
+session's machine: correct_xor2_1 at ss (1.6 V, 100 C, 100 MHz) gave `wrong = 3`,
+`residual_pct = 100.152`. The judge's lines (build/signoff/elramp/spec/correct_xor2_1/ss/post.log
+of that run) name the cycles: 11 (combination 1 -> 3), 14 (2 -> 3) and 15 (3 -> 3) hold OUT
+at 1.601 V where 0 is due; cycle 4 (0 -> 2) is right at mid-Hold but its old rail is still
+at 0.808 V when the judged window opens (50.5 % of VCLK). At tt the same deck passed
+(`residual_pct = 0.008`). buf_1 and and2_1 passed at both corners.
+
+**What the waveforms show.** A study run on copies of the extracted netlist of commit
+9ca08df (the same xor2 layout as 7316659), the section 7.1 arrangement at ss with the
+gate's inner nodes probed; its decks stayed in a scratch folder and are not committed.
+E0 is the start of PHI3's Evaluate, H0 the start of its Hold.
+
+- The inputs are not the cause: a2, a2_n, b2 and b2_n stand at 1.39 to 1.57 V at E0 and
+  at 1.60 V from E0 + 0.25 ns to H0, in failing cycles as in passing ones.
+- The new high rail comes through two 0.36 um tree nfets in series, acting as a source
+  follower: the inner node f_a reaches 0.74 V when PHI3 is at 1.28 V and 0.81 V at H0,
+  and OUT follows about 0.04 V below it.
+- The old high rail starts from its Wait plateau (0.59 V at E0) and coupling lifts it to
+  0.71 V in the failing cycles (every change into A = 1: 0 -> 2, 1 -> 3, 2 -> 3), 0.67 V in
+  the others. So the latch starts Hold balanced:
+
+| cycle | new high rail at H0 (V) | old high rail at H0 (V) | outcome |
+|---|---|---|---|
+| 4 (0 -> 2) | 0.806 | 0.802 | resolves 2.31 ns into Evaluate; old rail below 5 % only 0.61 ns into Hold |
+| 11 (1 -> 3) | 0.798 | 0.809 | old value kept |
+| 14 (2 -> 3) | 0.791 | 0.817 | old value kept |
+| passing cycles | 0.98 | 0.60 | settled 0.12 to 0.17 ns into Hold |
+
+**One group at a time.** The same study, each device group's W edited in a copy of the
+extracted netlist (ad, as, pd, ps scaled with it), every cycle judged at ss:
+
+| group widened | W (um) | ss: wrong, worst residual | tt |
+|---|---|---|---|
+| none | 0.36 | 3, 100 % | passes |
+| the eight tree nfets | 0.38 | 0, 3.9 % | passes |
+| the eight tree nfets | 0.40 / 0.42 / 0.48 | 0, 0.7 / 0.5 / 0.0 % | passes (0.42, 0.48) |
+| tree nfets on the PHI side only | 0.42 / 0.48 | 0, 16.7 % / 0, 0.2 % | |
+| tree nfets on the output side only | 0.42 / 0.48 | 0, 11.3 % / 0, 4.5 % | |
+| latch nfets (the waveforms do not point there) | 0.42 / 0.48 / 0.54 / 0.64 | 4 / 4 / 5 / 8 wrong | |
+| the PHI2 input buffers, every device | 0.42 / 0.48 / 0.54 | 5 wrong each | |
+| latch pfets | 0.48 / 0.54 / 0.64 / 0.84 | 0, 0.3 / 0.0 / 0.0 / 0.0 % | passes (0.48) |
+
+Widening the latch nfets or the input buffers makes it worse, which confirms that neither is
+the cause. Wider latch pfets also pass, but the waveforms show the tree's slow rise as what
+fails, so the tree is the device widened.
+
+**Least step.** Runs of this session on copies of the extracted netlist of commit 8b978c0
+(tree W edited, the generated deck at ss by hand: `tclsh bench/gen_correct.tcl DIR
+elr_pfal_xor2_1 --corner ss`, its include pointed at the copy, then bench/judge_correct.tcl),
+on the 0.005 um manufacturing grid:
+
+| eight tree nfets | 0.37 | 0.375 | 0.38 |
+|---|---|---|---|
+| ss residual_pct (wrong = 0 in each) | 30.483 | 12.277 | 4.109 |
+
+**What can be drawn.** The tree's devices share one diffusion strip with the latch nfet
+N1. A strip whose edge steps between N1 and the tree cannot keep both rules at the step: the
+first tree gate needs 0.25 um of diffusion beyond it (poly.7), which reaches within
+0.03 um of N1's poly endcap, where poly.4 asks 0.075 um. A first layout with the tree
+alone at 0.38 um failed signoff's drc on poly.7 at exactly that step. So the whole strip is
+widened, N1 with it. The strip's top already sits at the n-well spacing limit (diff/tap.9),
+so it grows downward, and the poly contacts of the row below the strip drop by the same
+amount to keep licon.14; their li1 reaches up to the pins, which stay on the routing grid.
+The cell stays 6 sites wide.
+
+| whole nfet strip (tree and latch nfets) | 0.38 | 0.385 | 0.39 |
+|---|---|---|---|
+| ss residual_pct, extracted netlist of 8b978c0 with W edited | 6.013 | 2.034 | 0.955 |
+| ss residual_pct, drawn and extracted | 7.319 | **2.557** | |
+
+The drawn 0.38 um strip is a trial of commit 9c3a5f3 with `xor2_nfet_width` set to 0.38 in
+tech/elramp.tcl and the schematic to match (`make all`, then
+`signoff sim signoff/elramp.toml correct_xor2_1 --corner ss`); it failed (wrong = 0,
+residual 7.319 %).
+
+**Passing run.** `signoff run signoff/elramp.toml` at commit 9c3a5f3, 2026-12-20, this
+session's machine: drc, abutment, lvs, pex, lef and logic pass for all cells, and
+correct_xor2_1 gives `wrong = 0`, `residual_pct = 2.557`, `pairs = 16` at ss and
+`wrong = 0`, `residual_pct = 0.008` at tt; delay_ps 1169.7 at ss, 299.8 at tt. The 10
+nfets of the cell extract as sky130_fd_pr__special_nfet_01v8 W 0.385 um (its bins reach
+0.42 um; Magic extracts 0.42 um itself as sky130_fd_pr__nfet_01v8, whose ss model
+warns of a negative Eta0 from 0.42 to 0.46 um, a reason to stay below 0.42 um).
+
+**What it leaves.** At 0.385 um the gate holds little added load at ss: in the study,
+the tree at 0.38 to 0.42 um failed with 1 fF more on each output, and only a whole strip at
+0.48 um (a wider device, sky130_fd_pr__nfet_01v8, with the n-well moved up in every cell)
+held 3 fF, as elr_pfal_buf_1 does. The load limits of each output are issue 9's
+(brief:figure:max_capacitance); a stronger xor2 is a _2 drive, not this cell.
