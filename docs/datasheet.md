@@ -9,7 +9,8 @@ Figures come from these runs, each on this session's machine on 2026-12-20:
   are unchanged since commit d9cf561, where they were first drawn (issue 8 compared them
   byte for byte; issue 3 compared the extracted buf_1 and and2_1 again); xor2_1's nfets
   were widened at 9c3a5f3 (docs/sizing.md);
-- correctness, delay and the Wait plateau: see those sections.
+- correctness, delay, the Wait plateau and logic: `signoff run` at commit cf39edd (the
+  sections below).
 
 All cells are 5.44 um high (double height, site `elr_site` 0.46 x 5.44 um). Devices: nfets
 sky130_fd_pr__special_nfet_01v8 W 0.36 um (elr_pfal_xor2_1: W 0.385 um, docs/sizing.md),
@@ -58,7 +59,7 @@ strap (y 3.42 um) hold no mcon pad (0.23 um) with 0.14 um spacing (met1.2) on bo
 
 ## Correctness (architecture 7.1)
 
-`signoff run signoff/elramp.toml` at commit 9c3a5f3 ran each gate's bench (decks from
+`signoff run signoff/elramp.toml` at commit cf39edd (2026-12-20, this session's machine) ran each gate's bench (decks from
 bench/gen_correct.tcl, judged by bench/judge_correct.tcl) on the extracted netlists: the
 gate's inputs through two elr_pfal_buf_1 stages on PHI1 and PHI2, the gate on PHI3, one
 elr_pfal_buf_1 on PHI4 as its load, four trapezoidal power-clocks at 100 MHz (2.5 ns per
@@ -83,7 +84,8 @@ Second measure: bench/second_measure_buf_1.sp, a deck written apart that measure
 figures by ngspice's `.meas`, against the generated deck and judge at one operating point
 (elr_pfal_buf_1 at ss with 5 fF added on each output rail). `tclsh
 tests/test_second_measure.tcl` at commit 8b978c0 gave residual_pct 37.277 (judge) against
-36.936 (written apart) and delay_ps 1182.6 against 1182.57; the test holds them within 5 %.
+36.936 (written apart) and delay_ps 1182.6 against 1182.57, and at cf39edd the same again
+with plateau_v 0.773 against 0.7727 V; the test holds each within 5 %.
 The residual differs by 0.9 %: the judge reads the rail at the window's first instant,
 between time points, where `.meas` starts at the first time point inside it.
 
@@ -114,7 +116,7 @@ at ss (xor2_1) over the plateau above. The lowest 1 is signoff's default, 0.9 x 
 0 while PHI is high, PHI down, combinations in the same de Bruijn order; `step_ns = 300`
 gives PHI a 2.5 ns linear ramp (signoff's edge takes step/200 from 20 to 80 %), so each phase
 lasts 300 ns: the logic check shows the function at the protocol's edge rate, and correctness
-at 100 MHz is the bench's above. The same run at 9c3a5f3 passed logic for all three gates at
+at 100 MHz is the bench's above. The same run at cf39edd passed logic for all three gates at
 tt and ss.
 
 ## Open
