@@ -109,6 +109,9 @@ proc elr::correct::rail_source {name node levels} {
 # fan-out (0: none; the locked rows are judged at fan-out 1 alone).
 proc elr::correct::deck_text {cell seq corner_name {ground_ff 0}} {
     variable phase
+    if {![string is double -strict $ground_ff] || $ground_ff < 0} {
+        error "elr::correct: an added ground load is a number of fF of at least 0, not '$ground_ff'"
+    }
     set name [bench_name $cell]
     set pins [pins $cell]
     set inputs [dict get $pins inputs]
@@ -165,9 +168,7 @@ proc elr::correct::deck_text {cell seq corner_name {ground_ff 0}} {
             lappend loads "Cground_$node $node 0 ${ground_ff}f" "Cground_${node}_n ${node}_n 0 ${ground_ff}f"
         }
     }
-    if {![string is double -strict $ground_ff] || $ground_ff < 0} {
-        error "elr::correct: an added ground load is a number of fF of at least 0, not '$ground_ff'"
-    }
+
     lappend saved v(phi[dict get $phase dut])
     lappend lines "" "Xdut $dut_nodes vpwr vgnd $cell" {*}$loads "" \
         ".control" "set num_threads=1" \

@@ -98,6 +98,10 @@ test deck-runs-to-last-wait "the transient runs a quarter past the last cycle's 
     set stop
 } -result 60n
 
+test generator-bad-load "an added ground load below 0 fF is an error" -body {
+    elr::correct::deck_text elr_pfal_buf_1 [elr::de_bruijn::pairs 2] "" -1
+} -returnCodes error -result {elr::correct: an added ground load is a number of fF of at least 0, not '-1'}
+
 test generator-unpaired "a model whose inputs are not dual-rail pairs is an error" -body {
     elr::correct::pins elr_pfal_unpaired_1 [file join $cases elr_pfal_unpaired_1.v]
 } -returnCodes error -result {elr::correct: elr_pfal_unpaired_1's inputs (A A_N B) are not dual-rail pairs X X_N}

@@ -365,6 +365,12 @@ test fault-no-nfet-width "a tech file without nfet_width stops the build, naming
     broken_build fault-no-nfet-width elr_pfal_buf_1 tech/elramp.tcl {^\s*nfet_width\s.*\n} "" {'nfet_width'}
 } -result {1 1 0}
 
+# xor2 widens its nfet strips (docs/sizing.md); a strip narrower than the template's is refused.
+test fault-strip-narrow "an nfet strip 0.005 um below the template's W stops the build" -body {
+    broken_build fault-strip-narrow elr_pfal_xor2_1 tech/elramp.tcl \
+        {xor2_nfet_width     0.385} {xor2_nfet_width     0.355} {a strip W of 0.355 um is below the template's 0.36}
+} -result {1 1 0}
+
 test fault-gate-count "a half with one gate too few stops the build, naming the count" -body {
     broken_build fault-gate-count elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
         {gates   \{OUT_N A\}} {gates   {OUT_N}} {3 nodes need 2 gates, got 1}
