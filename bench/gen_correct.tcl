@@ -168,7 +168,6 @@ proc elr::correct::deck_text {cell seq corner_name {ground_ff 0}} {
             lappend loads "Cground_$node $node 0 ${ground_ff}f" "Cground_${node}_n ${node}_n 0 ${ground_ff}f"
         }
     }
-
     lappend saved v(phi[dict get $phase dut])
     lappend lines "" "Xdut $dut_nodes vpwr vgnd $cell" {*}$loads "" \
         ".control" "set num_threads=1" \

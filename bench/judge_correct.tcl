@@ -197,7 +197,7 @@ proc elr::judge::judge {expected_path wave_path vclk} {
     set pairs {}
     set vectors {}
     set notes {}
-    # Per output and kind of change: {judged failed}.
+    # Per output and kind of change ("out 0->1"): how many cycles were judged.
     set changes {}
     for {set n 1} {$n < [llength $rows]} {incr n} {
         set previous [lindex $rows $n-1]
