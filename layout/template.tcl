@@ -159,3 +159,15 @@ proc elr::finish_cell {name builddir {marker ""}} {
     # that a router reaches PHI only where a phase bus's via2 lands.
     lef_rewrite $builddir/lef/$name.lef PHI met2
 }
+
+# A fill cell of the given sites: the template's n-well band, rails and supply pins, and
+# nothing else, so that a gap between row cells keeps one well and whole rails. No
+# diffusion, so no implant: nsdm and psdm only enclose diffusion. No device either, so the
+# marker comes from the mask hint.
+proc elr::fill_cell {name sites builddir} {
+    begin_cell $name $sites
+    draw_nwell
+    draw_rails
+    supply_pins 1 2
+    finish_cell $name $builddir marker
+}
