@@ -11,12 +11,15 @@ set run [run_folder layout]
 
 source [file join $root tech elramp.tcl]
 
-# Sites of each cell, as its layout file draws it, and its ports in the order of architecture section 2.
+# Sites of each cell, as its layout file draws it, and its ports in the order of architecture
+# section 2; "fill 1" marks a fill, which holds the template's frame and nothing else.
 set cells {
     elr_pfal_buf_1  {sites 3 ports {A A_N PHI OUT OUT_N VPWR VGND}}
     elr_pfal_and2_1 {sites 4 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
     elr_pfal_xor2_1 {sites 6 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
     elr_tap_2       {sites 2 ports {VPWR VGND}}
+    elr_fill_1      {sites 1 ports {VPWR VGND} fill 1}
+    elr_fill_2      {sites 2 ports {VPWR VGND} fill 1}
 }
 set supplies {VPWR VGND}
 # GDS layers (layer/datatype) of sky130.
@@ -24,7 +27,11 @@ set gds_layer {
     prboundary      235/4
     areaid_sc       81/4
     nwell_drawing   64/20
+    li1_drawing     67/20
+    mcon_drawing    67/44
     met1_drawing    68/20
+    met1_label      68/5
+    met1_pin        68/16
     li1_label       67/5
     met2_drawing    69/20
     met2_label      69/5
@@ -110,6 +117,32 @@ proc rails_found {report rail_boxes} {
         }
         set hit
     }
+}
+
+# For each wanted centre {x y}, 1 if an mcon cut (a rectangle) is centred there, else 0.
+proc mcons_found {report centres} {
+    set cuts [polygons_on $report [dict get $::gds_layer mcon_drawing]]
+    lmap want $centres {
+        lassign $want x y
+        set hit 0
+        foreach p $cuts {
+            lassign $p x1 y1 x2 y2 shape
+            if {$shape eq "box" && [same_um [expr {($x1 + $x2) / 2.0}] $x] && [same_um [expr {($y1 + $y2) / 2.0}] $y]} {
+                set hit 1
+            }
+        }
+        set hit
+    }
+}
+
+# A fill's frame: the boundary, marker, n-well band, li1 rail strips, mcons and met1 rails
+# with their port labels and pins (template.tcl), so no diffusion, tap, poly or implant.
+set fill_layers [lsort [lmap key {prboundary areaid_sc nwell_drawing li1_drawing mcon_drawing met1_drawing met1_label met1_pin} {
+    dict get $gds_layer $key}]]
+
+# The layers of a report that are not among allowed, sorted.
+proc layers_beyond {report allowed} {
+    lmap ld [lsort [dict keys [dict get $report layer]]] {if {$ld in $allowed} continue; set ld}
 }
 
 proc box_is {box want} {
@@ -201,6 +234,17 @@ dict for {cell spec} $cells {
         rails_found [report_of $cell] $rail_boxes
     } -result {1 1 1}
 
+    # An mcon on every site's column on both VGND rails, so that abutting and flipped cells
+    # put theirs on the same spots.
+    set mcon_centres {}
+    for {set k 0} {$k < $sites} {incr k} {
+        set x [expr {[elr::tech pin_grid_x0] + $k * [elr::tech site_width]}]
+        lappend mcon_centres [list $x 0.0] [list $x $height]
+    }
+    test gds-rail-mcons-$cell "$cell: an mcon centred on each of its $sites site columns on both VGND rails" -body {
+        lsort -unique [mcons_found [report_of $cell] $mcon_centres]
+    } -result 1
+
     set ov [elr::tech nwell_overhang]
     set yb [elr::tech nwell_y_bottom]
     set well_box [list [expr {-$ov}] $yb [expr {$width + $ov}] [expr {$height - $yb}]]
@@ -268,6 +312,12 @@ dict for {cell spec} $cells {
         } -result {}
     }
 
+    if {[dict exists $spec fill]} {
+        test gds-fill-layers-$cell "$cell: only the template's frame is drawn: $fill_layers" -body {
+            layers_beyond [report_of $cell] $fill_layers
+        } -result {}
+    }
+
     # c. LEF: the library's port order (architecture section 2) and the supplies' use.
     test lef-pins-$cell "$cell: LEF pins in the library's order: [dict get $spec ports]" -body {
         dict get [lef_macro [lef_of $cell]] pins
@@ -310,6 +360,19 @@ test rails-short "a VPWR rail 0.005 um short of the cell's right side is not the
 test rails-missing "a report with no met1 at all finds no rail" -body {
     rails_found [dict create polygon {}] $fake_rails
 } -result {0 0 0}
+
+# A report with the frame's layers and one made-up diffusion rectangle (65/20).
+test fill-layers-diffusion "a made-up fill report with diffusion has it beyond the frame's layers" -body {
+    set layers {}
+    foreach ld [list {*}$fill_layers 65/20] { dict set layers $ld {0 0 0.46 5.44} }
+    layers_beyond [dict create layer $layers] $fill_layers
+} -result 65/20
+
+# Made-up mcons of a 2-site cell's lower rail: one in place, one 0.005 um off its column.
+test mcons-off-column "an mcon 0.005 um off its site column is not found" -body {
+    set cuts [list {0.145 -0.085 0.315 0.085 box} {0.610 -0.085 0.780 0.085 box}]
+    mcons_found [dict create polygon [dict create [dict get $gds_layer mcon_drawing] $cuts]] {{0.23 0.0} {0.69 0.0}}
+} -result {1 0}
 
 # --- d. broken copies: each in its own run folder, from a copy of tech/ and layout/ ----
 
