@@ -8,7 +8,8 @@ trapezoidal power-clocks PHI1..PHI4. Cells are double height (5.44 um, site `elr
 rail, signal pins on li1 on the kit's routing grid and PHI on a met2 bar.
 
 Cells now: `elr_pfal_buf_1`, `elr_pfal_and2_1` (AND/NAND, and OR/NOR with the input
-pairs swapped), `elr_pfal_xor2_1`, `elr_tap_2`. See docs/datasheet.md.
+pairs swapped), `elr_pfal_xor2_1`, `elr_tap_2`, and the fills `elr_fill_1` and `elr_fill_2`.
+See docs/datasheet.md.
 
 ## Commands
 

@@ -8,7 +8,9 @@ Figures come from these runs, each on this session's machine on 2026-12-20:
   each cell on build/extracted/ from `make` (`signoff extract`)). buf_1, and2_1 and the tap
   are unchanged since commit d9cf561, where they were first drawn (issue 8 compared them
   byte for byte; issue 3 compared the extracted buf_1 and and2_1 again); xor2_1's nfets
-  were widened at 9c3a5f3 (docs/sizing.md);
+  were widened at 9c3a5f3 (docs/sizing.md); the fills' figures from `signoff run
+  signoff/elramp.toml --only drc,lvs,lef,abutment,original,pex,rebuilt` at commit 36e0aa5,
+  where the other cells' figures agreed with those below;
 - correctness, delay, the Wait plateau and logic: `signoff run` at commit cf39edd (the
   sections below).
 
@@ -22,11 +24,15 @@ latch pfets sky130_fd_pr__pfet_01v8 W 0.42 um, all L 0.15 um.
 | elr_pfal_and2_1 | OUT = A & B (OR/NOR with pairs swapped) | 4 | 1.84 | 10.0096 | 8 | 3.76 | sky130_fd_sc_hd__and2_1, 6.2560 |
 | elr_pfal_xor2_1 | OUT = A ^ B | 6 | 2.76 | 15.0144 | 12 | 6.83 | sky130_fd_sc_hd__xor2_1, 8.7584 |
 | elr_tap_2 | n-well and substrate taps | 2 | 0.92 | 5.0048 | 0 | 0.54 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 (single height; from its LEF SIZE) |
+| elr_fill_1 | fill: n-well band and rails only | 1 | 0.46 | 2.5024 | 0 | 0.57 | sky130_fd_sc_hd__fill_1, 1.2512 (single height; from its LEF SIZE) |
+| elr_fill_2 | fill: n-well band and rails only | 2 | 0.92 | 5.0048 | 0 | 0.89 | sky130_fd_sc_hd__fill_2, 2.5024 (single height; from its LEF SIZE) |
 
 Each PFAL gate is also a pipeline stage (a latch clocked by its power-clock), so the kit's
 transparent latch sky130_fd_sc_hd__dlxtp_1 (15.0144 um2) is the fairer comparison for a gate
 with its register: buf_1 is half of it, and2_1 two thirds, xor2_1 equal. Kit areas are
-from sky130_fd_sc_hd__tt_025C_1v80.lib, the tap's from sky130_fd_sc_hd.lef.
+from sky130_fd_sc_hd__tt_025C_1v80.lib, the tap's and the fills' from sky130_fd_sc_hd.lef.
+The fills close gaps of one to three sites between row cells (elr_fill_1 and elr_fill_2, or
+both), whose n-well bands would otherwise stand closer than the 1.27 um n-well spacing.
 
 ## Widths
 
