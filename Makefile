@@ -20,9 +20,9 @@ DECKS := $(GATES:elr_pfal_%=build/bench/correct_%.spice)
 DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
 	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v
 
-.PHONY: all layout extract decks views test own-tests signoff pending clean
+.PHONY: all layout extract decks block phase-check views test own-tests signoff pending clean
 
-all: layout extract decks
+all: layout extract decks block phase-check
 
 layout: $(GDS) $(LEF)
 
@@ -45,6 +45,34 @@ decks: $(DECKS)
 build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$*
+
+# The routed block (architecture section 8): OpenROAD stages, each reading the one before
+# from build/block/ (one thread, so that a run repeats exactly), then Magic writes the GDS
+# with the cells' own GDS in it. Each stage's log stays in build/block/.
+BLOCK_DIR := build/block
+BLOCK_LIB := block/block_lib.tcl block/rails.tcl block/phase_buses.tcl tech/elramp.tcl
+OPENROAD := openroad -no_init -threads 1 -exit
+block_stage = $(OPENROAD) block/$(1).tcl > $(BLOCK_DIR)/$(1).log 2>&1 || { tail -20 $(BLOCK_DIR)/$(1).log; exit 1; }
+
+block: $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/report.txt
+
+$(BLOCK_DIR)/2_floorplan.odb: block/floorplan.tcl block/mul2x2.v $(BLOCK_LIB) $(wildcard lef/*.lef) tech/elr_site.lef
+	@mkdir -p $(BLOCK_DIR)
+	$(call block_stage,floorplan)
+$(BLOCK_DIR)/3_place.odb: block/place.tcl $(BLOCK_DIR)/2_floorplan.odb $(BLOCK_LIB)
+	$(call block_stage,place)
+$(BLOCK_DIR)/6_final.odb: block/route.tcl $(BLOCK_DIR)/3_place.odb $(BLOCK_LIB)
+	$(call block_stage,route)
+$(BLOCK_DIR)/report.txt: block/report.tcl $(BLOCK_DIR)/6_final.odb $(BLOCK_LIB)
+	$(call block_stage,report)
+$(BLOCK_DIR)/6_final.gds: block/gds.tcl $(BLOCK_DIR)/6_final.odb $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl < /dev/null > $(BLOCK_DIR)/gds.log 2>&1 \
+		|| { tail -20 $(BLOCK_DIR)/gds.log; exit 1; }
+	@test -s $@
+
+# Requirement R18 on the routed block: every gate fed only from the phase before its own.
+phase-check: $(BLOCK_DIR)/6_final.odb block/phase_check.tcl block/mul2x2_port_phases.txt
+	ELR_ODB=$(BLOCK_DIR)/6_final.odb ELR_PORT_PHASES=block/mul2x2_port_phases.txt $(OPENROAD) block/phase_check.tcl
 
 # The committed LEF views, compared with fresh ones by signoff's rebuilt check.
 views: $(LEF)

@@ -65,6 +65,42 @@ namespace eval elr {
 # via2.4 (met2 enclosure, every side) and via2.5 (met2 enclosure of two opposite edges,
 # here the bar's length: its 0.28 um width leaves only via2.4's 0.04 um at the sides).
 
+# The routed block (architecture section 8, block/). Lengths in um, from the die's origin.
+# routing_tracks: the kit's tracks {x_offset x_pitch y_offset y_pitch} per layer, as its
+# sky130hd platform sets them (the technology LEF has none). The core's origin lies on the
+# li1, met2 and met4 x grids and on the met3 y grid, so that cell pins and the phase-bus
+# tracks of every row sit on tracks. core_x leaves room left of the core for the four met4
+# phase stripes; tapcell_distance spaces tap columns 20 sites apart, so that the block has
+# at least two (VGND's strap lands in one, VPWR's in the next) and every cell lies within
+# tap_distance of a tap. bus_width: the met3 tracks' 0.30 um widened so that a via2's
+# 0.33 um met3 pad lies inside the bus. supply_pad_met3: met3 pad {width height} of a supply
+# via stack, for met3's 0.24 um2 least area. strap_width: a via3's 0.33 um met4 pad;
+# strap_gap: met4's spacing; two straps per tap column, so 0.96 um, overhang its 0.92 um.
+# supply_via_inset: a stack's via1 and via2 sit this far either side of the tap column's
+# centre, so that their 0.28 um met2 pads keep 0.18 um from a neighbour's PHI bar, which
+# lies 0.09 um in from its side (met2.2 asks 0.14 um); the met3 pad jogs to the strap.
+namespace eval elr {
+    variable block [dict create \
+        rows                4 \
+        row_sites           24 \
+        core_x              4.60 \
+        core_y              1.36 \
+        margin_right        0.92 \
+        margin_top          1.36 \
+        tapcell_distance    5.0 \
+        placement_density   0.6 \
+        phase_stripe_x      {0.46 1.38 2.30 3.22} \
+        stripe_width        0.48 \
+        bus_width           0.34 \
+        supply_pad_met3     {0.38 0.64} \
+        strap_width         0.33 \
+        strap_gap           0.30 \
+        supply_via_inset    0.23 \
+        pin_length          0.96 \
+        routing_tracks      {li1 {0.23 0.46 0.17 0.34} met1 {0.17 0.34 0.17 0.34} met2 {0.23 0.46 0.23 0.46} met3 {0.34 0.68 0.34 0.68} met4 {0.46 0.92 0.46 0.92} met5 {1.70 3.40 1.70 3.40}} \
+    ]
+}
+
 # Value of one template entry; a missing or non-numeric entry stops the build with its name.
 proc elr::tech {key} {
     variable tech
@@ -131,4 +167,34 @@ proc elr::bench_number {key} {
         error "elramp bench: entry '$key' is not a number: '$value'"
     }
     return $value
+}
+
+# Value of one block entry: a number or a list of numbers; routing_tracks is a dict of
+# layer names to four numbers each.
+proc elr::block_value {key} {
+    variable block
+    if {![dict exists $block $key]} {
+        error "elramp block: no entry '$key' in tech/elramp.tcl"
+    }
+    set value [dict get $block $key]
+    set numbers $value
+    if {$key eq "routing_tracks"} {
+        set numbers {}
+        dict for {layer four} $value {
+            if {[llength $four] != 4} { error "elramp block: routing_tracks $layer wants 4 numbers: '$four'" }
+            lappend numbers {*}$four
+        }
+    }
+    foreach word $numbers {
+        if {![string is double -strict $word]} {
+            error "elramp block: entry '$key' is not a number list: '$value'"
+        }
+    }
+    return $value
+}
+
+# True when x (um, from the die's origin) lies on a track of the given offset and pitch.
+proc elr::on_track {x offset pitch} {
+    set k [expr {($x - $offset) / $pitch}]
+    return [expr {abs($k - round($k)) < 1e-6}]
 }

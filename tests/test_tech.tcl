@@ -246,6 +246,68 @@ foreach bad {0 -1 1.5 x {}} {
     } -returnCodes error -match glob -result "*whole number of sites*'$bad'"
 }
 
+# --- the routed block's numbers ----------------------------------------------
+
+# Off-track places of the block (tech/elramp.tcl, architecture section 8): each cell pin
+# column on the li1 and met2 x tracks, each pin row on the li1 and met1 y tracks, every
+# row's phase-bus tracks on met3's y tracks, and the phase stripes on met4's x tracks.
+set block_off_tracks {
+    set tracks [elr::block_value routing_tracks]
+    set off {}
+    foreach layer {li1 met2} {
+        lassign [dict get $tracks $layer] xo xp
+        set x [expr {[elr::block_value core_x] + [elr::tech pin_grid_x0]}]
+        if {![elr::on_track $x $xo $xp]} { lappend off "pin column $layer" }
+    }
+    foreach layer {li1 met1} {
+        lassign [dict get $tracks $layer] - - yo yp
+        set y [expr {[elr::block_value core_y] + [elr::tech pin_grid_y0]}]
+        if {![elr::on_track $y $yo $yp]} { lappend off "pin row $layer" }
+    }
+    lassign [dict get $tracks met3] - - yo yp
+    for {set r 0} {$r < [elr::block_value rows]} {incr r} {
+        foreach track [elr::tech phase_bus_tracks] {
+            set y [expr {[elr::block_value core_y] + $r * [elr::tech cell_height] + $track}]
+            if {![elr::on_track $y $yo $yp]} { lappend off "bus row $r $track" }
+        }
+    }
+    lassign [dict get $tracks met4] xo xp
+    foreach x [elr::block_value phase_stripe_x] {
+        if {![elr::on_track $x $xo $xp]} { lappend off "stripe $x" }
+    }
+    set off
+}
+
+test block-on-tracks "the block's core, bus tracks and phase stripes lie on the kit's tracks" -body $block_off_tracks -result {}
+
+test block-core-y-off "a core 0.34 um higher puts every bus off met3's tracks (the pin rows stay on)" -body {
+    lindex [in_copy "dict set elr::block core_y 1.70; $block_off_tracks"] 1
+} -result {{bus row 0 1.02} {bus row 0 1.70} {bus row 0 3.74} {bus row 0 4.42} {bus row 1 1.02} {bus row 1 1.70} {bus row 1 3.74} {bus row 1 4.42} {bus row 2 1.02} {bus row 2 1.70} {bus row 2 3.74} {bus row 2 4.42} {bus row 3 1.02} {bus row 3 1.70} {bus row 3 3.74} {bus row 3 4.42}}
+
+test block-core-x-off "a core 0.23 um to the right puts the pin columns off li1's and met2's tracks" -body {
+    lindex [in_copy "dict set elr::block core_x 4.83; $block_off_tracks"] 1
+} -result {{pin column li1} {pin column met2}}
+
+test block-stripe-off "a phase stripe 0.46 um off met4's pitch is named" -body {
+    lindex [in_copy "dict set elr::block phase_stripe_x {0.46 1.84 2.30 3.22}; $block_off_tracks"] 1
+} -result {{stripe 1.84}}
+
+test on-track-near "0.001 um either side of a track is off it; the track itself is on" -body {
+    list [elr::on_track 1.019 0.34 0.68] [elr::on_track 1.02 0.34 0.68] [elr::on_track 1.021 0.34 0.68]
+} -result {0 1 0}
+
+test block-value-missing "a missing block entry fails naming it" -body {
+    elr::block_value no_such_entry
+} -returnCodes error -result "elramp block: no entry 'no_such_entry' in tech/elramp.tcl"
+
+test block-value-garbled "a garbled number in a block list fails naming the entry" -body {
+    lindex [in_copy {dict set elr::block phase_stripe_x {0.46 1.38 x 3.22}; elr::block_value phase_stripe_x}] 1
+} -result "elramp block: entry 'phase_stripe_x' is not a number list: '0.46 1.38 x 3.22'"
+
+test block-tracks-short "a routing_tracks layer with three numbers fails naming it" -body {
+    lindex [in_copy {dict set elr::block routing_tracks {met1 {0.17 0.34 0.17}}; elr::block_value routing_tracks}] 1
+} -result "elramp block: routing_tracks met1 wants 4 numbers: '0.17 0.34 0.17'"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
