@@ -96,15 +96,11 @@ proc elr::phase_check::is_supply {type} {
     return [expr {$type in {POWER GROUND}}]
 }
 
-proc elr::phase_check::net_name {net} {
-    return [expr {$net eq "NULL" ? "" : [$net getName]}]
-}
-
 proc elr::phase_check::pin_name {iterm} {
     return "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]"
 }
 
-# A net's drivers as {iterm|port object}, sorted by name: outputs (and inouts) of instances
+# A net's drivers, each {iterm OBJECT} or {port OBJECT}, sorted by name: outputs (and inouts) of instances
 # other than supply pins, and block ports that bring a signal in.
 proc elr::phase_check::drivers {net} {
     set found {}
