@@ -66,19 +66,21 @@ namespace eval elr {
 # here the bar's length: its 0.28 um width leaves only via2.4's 0.04 um at the sides).
 
 # The routed block (architecture section 8, block/). Lengths in um, from the die's origin.
-# routing_tracks: the kit's tracks {x_offset x_pitch y_offset y_pitch} per layer, as its
-# sky130hd platform sets them (the technology LEF has none). The core's origin lies on the
-# li1, met2 and met4 x grids and on the met3 y grid, so that cell pins and the phase-bus
-# tracks of every row sit on tracks. core_x leaves room left of the core for the four met4
-# phase stripes; tapcell_distance spaces tap columns 20 sites apart, so that the block has
-# at least two (VGND's strap lands in one, VPWR's in the next) and every cell lies within
-# tap_distance of a tap. bus_width: the met3 tracks' 0.30 um widened so that a via2's
-# 0.33 um met3 pad lies inside the bus. supply_pad_met3: met3 pad {width height} of a supply
-# via stack, for met3's 0.24 um2 least area. strap_width: a via3's 0.33 um met4 pad;
-# strap_gap: met4's spacing; two straps per tap column, so 0.96 um, overhang its 0.92 um.
+# rows, row_sites: 4 rows of 24 sites, so that the die is three of the global router's 6.9 um
+# cells high (a 2-row die left it no vertical capacity, and detailed routing took 2 minutes
+# in place of 9 s). routing_tracks: the kit's tracks {x_offset x_pitch y_offset y_pitch} per
+# layer, as its sky130hd platform sets them (the technology LEF has none). core_x, core_y:
+# the core's origin puts the cells' pin columns and rows on the li1, met1 and met2 tracks and
+# every row's phase-bus tracks on met3's; left of it lie the four met4 phase stripes.
+# tapcell_distance 5 puts tap columns 10 sites apart (OpenROAD 26Q2 tapcell: every column in
+# the top and bottom rows, alternate ones between), so every cell lies within tap_distance of
+# a tap in its row (docs/block.md). bus_width: the met3 track's 0.30 um widened so that a
+# via2's 0.33 um met3 pad lies inside the bus. supply_pad_met3: met3 pad {width height} of a
+# supply via stack, for met3's 0.24 um2 least area. strap_width: a via3's 0.33 um met4 pad;
+# strap_gap: met4's spacing; two straps per tap column, 0.96 um, overhang its 0.92 um.
 # supply_via_inset: a stack's via1 and via2 sit this far either side of the tap column's
-# centre, so that their 0.28 um met2 pads keep 0.18 um from a neighbour's PHI bar, which
-# lies 0.09 um in from its side (met2.2 asks 0.14 um); the met3 pad jogs to the strap.
+# centre, so that their 0.28 um met2 pads keep 0.18 um from a neighbour's PHI bar, which lies
+# 0.09 um in from its side (met2.2 asks 0.14 um); the met3 pad jogs to the strap.
 namespace eval elr {
     variable block [dict create \
         rows                4 \

@@ -13,17 +13,27 @@ See docs/datasheet.md.
 
 ## Commands
 
-    make          # build every view under build/: GDS and LEF from layout/, and the
-                  # extracted netlists (signoff extract)
+    make          # build every view under build/: GDS and LEF from layout/, the
+                  # extracted netlists (signoff extract), the bench decks, the routed
+                  # block and its phase check
     make test     # the project's own tests, the build, then `signoff run` whole; the last
                   # line "N passed, N failed" counts the own tests and signoff's verdict
 
 `make views` refreshes the committed LEF in lef/ from build/lef/.
 
+## Routed block
+
+`make block` places and routes the 2x2 multiplier's gates (block/mul2x2.v) with OpenROAD in
+elr_site rows: explicit met1 rails, VGND and VPWR straps over the tap columns, four met3
+phase buses per row with a via2 from every gate's PHI bar to the bus of its phase, and the
+GDS written by Magic with the cells' own GDS in it (build/block/6_final.{odb,gds}).
+`make phase-check` fails unless every gate is fed only from the phase before its own
+(block/phase_check.tcl). See docs/block.md.
+
 ## Tools it needs
 
 Magic, netgen, ngspice, Icarus Verilog, KLayout (with its Python module at $PYTHON_EXE),
-OpenROAD (the LEF test reads every cell with it), tclsh (Tcl 8.6, whose tcltest package the
+OpenROAD (the block, the phase check and the LEF test), tclsh (Tcl 8.6, whose tcltest package the
 tests use), GNU make, the sky130A kit under $PDK_ROOT, and **`signoff`**, the machine's
 sign-off command. `signoff run signoff/elramp.toml` judges drawn layouts
 (DRC, abutment, LVS, extraction, LEF, originality), models, the specification rows and the
@@ -47,5 +57,6 @@ extracted netlists and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `
 
 signoff/pending lists every open item with its reason, and every cell, slice, figure and
 fault of the plan not built yet; `make test` prints it. At this point the drawn checks, the
-logic check and the nine correctness rows of the three gates pass at tt and ss; Liberty,
-load limits, the slices, the routed block and the study are open.
+logic check, the nine correctness rows of the three gates at tt and ss, the routed block and
+both faults pass; Liberty, load limits, the slices, the block's own bench and the study are
+open.

@@ -6,18 +6,18 @@ its state now. "Open" rows are on signoff/pending with their reasons.
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| O1 / L4 | The middle VPWR rail cannot be strapped by pdngen followpins; a VPWR via stack at mid-row would sit beside buses at 2.38/3.06 | Template side: cells carry no met3 and no VPWR via. tech/elramp.tcl holds the four bus tracks (1.02, 1.70, 3.74, 4.42 um) once and computes from them and the kit's via2 rules (via2.1a size 0.20 um, via2.5 met2 end enclosure 0.085 um) the span a PHI bar must cover, 0.835 to 4.605 um; the bar is drawn from 0.80 to 4.64 um. tests/test_tech.tcl: the span by hand, a bar 0.005 um short at either end, a moved track, the bar's width against via2.4, the tracks' symmetry about VPWR; tests/test_layout.tcl: every built gate's bar, and a broken build whose bar is 0.005 um short stops naming both outer tracks. elr_tap_2 holds no met2 at all (same test), so via stacks can land in tap columns. Block side: signoff routed on the first block (issue 4) | template done; block open (elramp:routed) |
+| O1 / L4 | The middle VPWR rail cannot be strapped by pdngen followpins; a VPWR via stack at mid-row would sit beside buses at 2.38/3.06 | Template side: cells carry no met3 and no VPWR via. tech/elramp.tcl holds the four bus tracks (1.02, 1.70, 3.74, 4.42 um) once and computes from them and the kit's via2 rules (via2.1a size 0.20 um, via2.5 met2 end enclosure 0.085 um) the span a PHI bar must cover, 0.835 to 4.605 um; the bar is drawn from 0.80 to 4.64 um. tests/test_tech.tcl: the span by hand, a bar 0.005 um short at either end, a moved track, the bar's width against via2.4, the tracks' symmetry about VPWR; tests/test_layout.tcl: every built gate's bar, and a broken build whose bar is 0.005 um short stops naming both outer tracks. elr_tap_2 holds no met2 at all (same test), so via stacks can land in tap columns. Block side (docs/block.md): the row rails are explicit met1 stripes (block/rails.tcl), VGND on every row edge and VPWR at each row's middle, with no pdngen; VGND and VPWR reach met4 straps only through via stacks inside elr_tap_2 columns, their via1 and via2 0.23 um from the column's centre, clear of a neighbour's PHI bar (a first placement under the straps failed signoff's met2.2 by 0.045 um); the four met3 buses per row lie at 1.02, 1.70, 3.74 and 4.42 um (block/phase_buses.tcl), tracks 2.38 and 3.06 stay free beside the VPWR stacks; tests/test_tech.tcl: the block's core, bus tracks and stripes on the kit's tracks, with cases just off them | done: signoff routed passed (LVS 66 devices, Magic and KLayout DRC clean, every row cell used) in `signoff run` at commit 70f2361, 2026-12-20, this session's machine, with no pending row under it |
 | O2 | Both outputs three-state in Wait is not what the circuit does | signoff logic at tt and ss on the extracted cells: `legal` dual-rail pairs, `levels` with each output's highest 0 at 0.44 x vdd over the Wait plateau that the correctness benches measure (`plateau_v`, at most 0.763 V at tt, 0.690 V at ss; a deck written apart agreed to the mV), and `vectors` that drive the four-phase protocol (inputs set while PHI is low, back to 0 while PHI is high) with `step_ns = 300` for a 2.5 ns PHI ramp; the models are OUT = q & PHI, OUT_N = !q & PHI (docs/datasheet.md, Wait plateau and logic levels) | done: logic passed 13 of 13 items in `signoff run` at commit cf39edd, 2026-12-20, this session's machine. Its phases last 300 ns, so it shows function at the protocol's edge rate; the 100 MHz protocol is the 7.1 bench's (L2) |
 | O3 / L1a | The Liberty transition index was the full ramp, not the 20-80 % time | signoff arcs; one hand-run deck per arc kind | open (no Liberty yet; brief:views:liberty) |
 | O4 | PHI energy was to be a `tool:` row | `[models] differs` for energy and capacitance; the project's own PHI energy check | open (no Liberty yet) |
 | L1b / B4 | The Liberty index covered ramps where the gates fail, and stopped short of 1 MHz | characteriser tests; signoff arcs at ss | open (no characteriser yet) |
 | L2 | The correctness bench judged few transitions | bench/gen_correct.tcl orders each gate's inputs in a de Bruijn sequence (every ordered pair of combinations, repeats included) and takes the expected outputs from the Verilog models by iverilog in the deck's own arrangement; bench/judge_correct.tcl judges every cycle after the first; the locked rows `*_pairs` (4, 16, 16); tests/test_correct.tcl: the order for 2, 4 and 16 combinations, an order cut one step short (missing pair; the judge counts 3 of 4 pairs), expected outputs equal to F of the same cycle, the judge just past VCLK/2 and 5 % both ways, unequal residuals and delays in both orders, missing, truncated and garbled files; tests/test_second_measure.tcl; the AND2 swap [[fault]] | done: `signoff run` at commit cf39edd met all nine rows at tt and ss (docs/datasheet.md, Correctness), after elr_pfal_xor2_1's nfets were widened (docs/sizing.md); the AND2 swap (tests/faults/and2_swap_a_bn.patch) is caught by and2_1_wrong (4 wrong at each corner) |
-| L3 | A gate on the wrong phase passes every check | block/phase_check.tcl and its tests; its [[fault]] | open (brief:check:phase_check, brief:fault:rephase) |
+| L3 | A gate on the wrong phase passes every check | block/phase_check.tcl (R18) reads the routed odb: every gate input driven by exactly one gate one phase earlier, or a block input declared one phase earlier (block/mul2x2_port_phases.txt), or a declared tie; declared outputs driven from their phase; phase nets only on PHI pins, PHI pins only on phase nets; any other cell with signal pins fails. `make phase-check` runs it on the block in every build. tests/test_phase_check.tcl: PHI1->PHI1, PHI1->PHI3, PHI1->PHI4, PHI2->PHI1 and PHI4->PHI3 fail, PHI4->PHI1, PHI1->PHI2, PHI2->PHI3 and PHI3->PHI4 pass; declared ports, two drivers in both orders, ties, a kit buffer, missing and garbled odb and declarations. The re-phase [[fault]] (tests/faults/rephase_m3_and.patch) | done: the block passes (8 gates, 30 inputs judged); the fault was caught in `signoff run` at commit 70f2361 (the check printed m3_and/A on PHI3 driven from PHI1, needs PHI2) |
 | L5 | eta could be published where the circuit is wrong | study decks print `wrong` and `residual_pct`; eta only where both designs are correct | open (brief:study:*) |
 | B1 | The 256-pair study does not fit CI and would run three times | CI gates only A-against-B agreement and correctness at 100 MHz at tt; `make` runs no bench | holds so far: `make` runs no bench (Makefile); study open |
 | B2 | Characterisation would take about 21 minutes per corner | docs/ci-budget.md times | open (no characteriser yet) |
 | B3 | The CI budget had 3 minutes of margin and left costs out | docs/ci-budget.md: each stage measured on 2 cores with taskset | stages built so far measured (docs/ci-budget.md) |
-| B5 | Work order and item sizes did not fit | issues filed in the planned order | holds: issues 2, 3, 4 follow architecture section 13 |
+| B5 | Work order and item sizes did not fit | issues filed in the planned order | holds: issues 2, 3, 4 follow architecture section 13; issue 4 also built elr_fill_1 and elr_fill_2 (planned for step 8), since the block's gaps need them |
 
 ## Second review (issue 6)
 
