@@ -105,17 +105,28 @@ namespace eval elr {
 
 # Value of one template entry; a missing or non-numeric entry stops the build with its name.
 proc elr::tech {key} {
-    variable tech
-    if {![dict exists $tech $key]} {
-        error "elramp template: no entry '$key' in tech/elramp.tcl"
+    set value [entry tech template $key]
+    if {$key ne "site_name"} { numbers template $key $value $value }
+    return $value
+}
+
+# One entry of a table of this file (tech, bench or block); a missing one is an error naming
+# the table's title and the key.
+proc elr::entry {table title key} {
+    variable $table
+    if {![dict exists [set $table] $key]} {
+        error "elramp $title: no entry '$key' in tech/elramp.tcl"
     }
-    set value [dict get $tech $key]
-    foreach word $value {
-        if {$key ne "site_name" && ![string is double -strict $word]} {
-            error "elramp template: entry '$key' is not a number list: '$value'"
+    return [dict get [set $table] $key]
+}
+
+# Fails, naming the entry and its value, unless every word is a number.
+proc elr::numbers {title key value words} {
+    foreach word $words {
+        if {![string is double -strict $word]} {
+            error "elramp $title: entry '$key' is not a number list: '$value'"
         }
     }
-    return $value
 }
 
 # True when x (um) lies on the manufacturing grid.
@@ -160,11 +171,7 @@ proc elr::phi_bar_misses {y1 y2} {
 
 # Value of one bench entry, as elr::tech.
 proc elr::bench_number {key} {
-    variable bench
-    if {![dict exists $bench $key]} {
-        error "elramp bench: no entry '$key' in tech/elramp.tcl"
-    }
-    set value [dict get $bench $key]
+    set value [entry bench bench $key]
     if {![string is double -strict $value]} {
         error "elramp bench: entry '$key' is not a number: '$value'"
     }
@@ -174,24 +181,16 @@ proc elr::bench_number {key} {
 # Value of one block entry: a number or a list of numbers; routing_tracks is a dict of
 # layer names to four numbers each.
 proc elr::block_value {key} {
-    variable block
-    if {![dict exists $block $key]} {
-        error "elramp block: no entry '$key' in tech/elramp.tcl"
-    }
-    set value [dict get $block $key]
-    set numbers $value
+    set value [entry block block $key]
+    set words $value
     if {$key eq "routing_tracks"} {
-        set numbers {}
+        set words {}
         dict for {layer four} $value {
             if {[llength $four] != 4} { error "elramp block: routing_tracks $layer wants 4 numbers: '$four'" }
-            lappend numbers {*}$four
+            lappend words {*}$four
         }
     }
-    foreach word $numbers {
-        if {![string is double -strict $word]} {
-            error "elramp block: entry '$key' is not a number list: '$value'"
-        }
-    }
+    numbers block $key $value $words
     return $value
 }
 

@@ -45,7 +45,8 @@ Numbers are in tech/elramp.tcl (`elr::block`); each stage is one Tcl file under 
   0.30 um apart, from the lowest rail to the die's top edge, where each carries its block pin.
   VGND gets a via stack (via1, via2, via3) on each row edge that a tap of the column touches;
   VPWR one at the middle of each row with a tap in the column. The via1 and via2 of a stack
-  sit 0.23 um from the column's centre, inside the tap, and a met3 pad jogs to the strap. A
+  sit 0.23 um from the column's centre, inside the tap, and a met3 pad jogs to the strap
+  (that pad overhangs the column's side by 0.045 um, the straps by 0.02 um; no via does). A
   first placement with them under the straps (0.315 um off centre) failed signoff's DRC on
   met2.2: the met2 pad came 0.095 um from a right neighbour's PHI bar. The top and bottom rows
   hold every column, so the straps join through their rails: one VGND and one VPWR net.
@@ -100,8 +101,11 @@ cell area 6 x 10.0096 + 15.0144 + 7.5072 + 6 x 5.0048 = 112.608 um2 (LEF sizes),
   violation. The block's timing, antennas and density are not checked there (signoff's note).
 - The phase check (block/phase_check.tcl, R18): `make phase-check` prints `phase_check: PASS
   (8 gates, 30 inputs judged)`. It also fails a phase net on any pin but PHI and a PHI pin on
-  any net but a phase, so no phase reaches a rail pin. Its tcltest cases are
+  any net but a phase, so in the netlist no phase reaches a rail pin. Its tcltest cases are
   tests/test_phase_check.tcl.
+- No PHI net touches a met1 rail, and VPWR and VGND are one net each: the phases are drawn
+  on met2 (the cells' bars), met3 and met4 only, and the LVS of the routed check matched the
+  layout's nets to the database's, where PHI1..PHI4, VPWR and VGND are six separate nets.
 - The re-phase fault (tests/faults/rephase_m3_and.patch, m3_and from PHI2 to PHI3) is caught:
   in the same signoff run, `make phase-check` on the patched copy exited non-zero and printed
   `phase_check: m3_and/A (PHI3) on net pp11: driver pp11_and/OUT on PHI1, needs PHI2`.
