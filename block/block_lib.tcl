@@ -41,6 +41,14 @@ proc elr::blk::tech_via {name} {
     return $via
 }
 
+# How far (um) a technology LEF via's shape on a layer reaches left of the via's centre.
+proc elr::blk::via_reach {via_name layer_name} {
+    foreach box [[tech_via $via_name] getBoxes] {
+        if {[[$box getTechLayer] getName] eq $layer_name} { return [um [expr {-[$box xMin]}]] }
+    }
+    error "block: via $via_name has no $layer_name shape"
+}
+
 # A special net of the block (found, or made with its signal type), with one routed swire.
 proc elr::blk::special_net {name sig_type} {
     set block [ord::get_db_block]

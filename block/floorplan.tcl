@@ -36,7 +36,6 @@ dict for {layer t} [elr::block_value routing_tracks] {
     make_tracks $layer -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp
 }
 
-
 tapcell -distance [elr::block_value tapcell_distance] -tapcell_master $elr::blk::tap_master
 
 # Supply pins of every instance on the block's VPWR and VGND.

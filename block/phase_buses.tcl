@@ -15,8 +15,8 @@ proc elr::blk::draw_phase_buses {} {
     }
     set bus_half [expr {[elr::block_value bus_width] / 2.0}]
     set stripe_half [expr {[elr::block_value stripe_width] / 2.0}]
-    # The via3's met3 pad reaches 0.19 um either side of the stripe's centre.
-    set via3_reach 0.19
+    # The bus reaches past the stripe's centre by the via3's met3 pad.
+    set via3_reach [via_reach M3M4_PR met3]
     set pin [elr::block_value pin_length]
     set rows [rows]
     set x_hi [lindex $rows 0 2]

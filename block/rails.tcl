@@ -2,8 +2,8 @@
 # row edge, VPWR at each row's middle, over the cells' own rails. pdngen's followpins put
 # power and ground on alternate row edges, which this template does not have (review O1/L4).
 # VGND and VPWR reach met4 only through via stacks in elr_tap_2 columns, which hold no PHI
-# bar and no bus via; tap columns alternate VGND, VPWR, VGND ... and each column's strap
-# carries its block pin at the die's top edge.
+# bar and no bus via; each column carries a VGND and a VPWR strap, each with its block pin
+# at the die's top edge.
 
 # Rows of the block, bottom to top, as {y_base x_lo x_hi} in um.
 proc elr::blk::rows {} {
