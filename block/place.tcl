@@ -7,7 +7,6 @@ source block/block_lib.tcl
 read_db $elr::blk::dir/2_floorplan.odb
 global_placement -density [elr::block_value placement_density]
 detailed_placement
-check_placement -verbose
 filler_placement $elr::blk::fill_masters
 check_placement -verbose
 puts "block: [elr::blk::strap_phi_bars] PHI bars strapped to their phase buses"
