@@ -20,7 +20,7 @@ DECKS := $(GATES:elr_pfal_%=build/bench/correct_%.spice)
 DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
 	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v
 
-.PHONY: all layout extract decks block phase-check views test own-tests signoff pending clean
+.PHONY: all layout extract decks block phase-check views loads test own-tests signoff pending clean
 
 all: layout extract decks block phase-check
 
@@ -45,6 +45,16 @@ decks: $(DECKS)
 build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$*
+
+# Load limits (architecture section 6), not part of `make` or CI: one sweep per gate, corner,
+# frequency and load class, each in its own folder with one ngspice session (make -j N loads).
+# bench/load_limits.tcl then writes tech/load_limits.txt and docs/loads.md's tables.
+LOAD_JOBS = $(shell tclsh bench/load_limits.tcl jobs)
+LOAD_LIB := bench/load_sweep.tcl $(DECK_LIB) bench/judge_correct.tcl
+loads: $(EXTRACTED) $(LOAD_JOBS)
+build/loads/%/result.txt: $(EXTRACTED) $(LOAD_LIB)
+	@mkdir -p $(@D)
+	tclsh bench/load_sweep.tcl $(@D) $(subst -, ,$(subst /, ,$*)) > $(@D)/sweep.log 2>&1 || { tail -5 $(@D)/sweep.log; exit 1; }
 
 # The routed block (architecture section 8): OpenROAD stages, each reading the one before
 # from build/block/ (one thread, so that a run repeats exactly), then Magic writes the GDS

@@ -3,6 +3,7 @@
 #   elr::de_bruijn::pairs K         -> K*K+1 symbols 0..K-1; (s[n-1], s[n]) for n = 1..K*K
 #                                      is each ordered pair exactly once, repeats included
 #   elr::de_bruijn::missing SEQ K   -> the ordered pairs {a b} that SEQ never steps through
+#   elr::de_bruijn::flips TRUTH     -> from 0, each ordered pair of combinations whose outputs differ
 # A K that is not a whole number of at least 1 is an error.
 
 namespace eval elr::de_bruijn {}
@@ -39,4 +40,38 @@ proc elr::de_bruijn::missing {seq k} {
         }
     }
     return $missing
+}
+
+# truth: each combination's outputs (a list, by combination). The order starts at
+# combination 0 and steps through each ordered pair whose outputs differ exactly once, an
+# Euler circuit of those pairs (Hierholzer's walk); they join up, since every combination
+# of one output value flips to every combination of another.
+proc elr::de_bruijn::flips {truth} {
+    set k [llength $truth]
+    check_k $k
+    set next {}
+    for {set a 0} {$a < $k} {incr a} {
+        set targets {}
+        for {set b 0} {$b < $k} {incr b} {
+            if {[lindex $truth $a] ne [lindex $truth $b]} { lappend targets $b }
+        }
+        dict set next $a $targets
+    }
+    if {![llength [dict get $next 0]]} {
+        error "elr::de_bruijn: no combination's outputs differ from combination 0's, so there is no flip to drive"
+    }
+    set stack {0}
+    set circuit {}
+    while {[llength $stack]} {
+        set a [lindex $stack end]
+        set targets [dict get $next $a]
+        if {[llength $targets]} {
+            dict set next $a [lrange $targets 1 end]
+            lappend stack [lindex $targets 0]
+        } else {
+            lappend circuit $a
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return [lreverse $circuit]
 }

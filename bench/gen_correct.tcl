@@ -1,17 +1,21 @@
 # Writes the correctness bench of architecture section 7.1 for one gate:
-#   OUTDIR/correct_NAME.spice         the plain ngspice deck (NAME: the cell less elr_pfal_)
-#   OUTDIR/correct_NAME.tb.v          the same arrangement of Verilog models, for iverilog
-#   OUTDIR/correct_NAME.expected.txt  the outputs the models give, read by the judge
+#   OUTDIR/NAME.spice         the plain ngspice deck (NAME: correct_ or load_, then the cell
+#                             less elr_pfal_)
+#   OUTDIR/NAME.tb.v          the same arrangement of Verilog models, for iverilog
+#   OUTDIR/NAME.expected.txt  the outputs the models give, read by the judge
 # The gate's inputs come from two elr_pfal_buf_1 stages on PHI1 and PHI2, fed by ideal
 # dual-rail sources; the gate is on PHI3; each output pair drives one elr_pfal_buf_1 on PHI4.
-# Input combinations follow a de Bruijn order, so that every ordered pair occurs.
-# Run: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--ground-ff C?
+# Input combinations follow a de Bruijn order, so that every ordered pair occurs; the load
+# deck (--bench load) follows the flips only, each ordered pair of combinations whose outputs
+# differ, and places one copy of the chain for each load class, every load a parameter.
+# Run: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--f-mhz F? ?--bench load?
+#                                  ?--load CLASS:RAIL:FF ...?
 # Without --corner the deck has no cells, models, temperature or vdd: signoff puts in the
 # extracted cells and each corner's. With one (a run by hand) it includes the corner's and
-# the cells that `make` extracted. --ground-ff adds C fF from each output rail to ground.
-# Then by hand: cd OUTDIR && ngspice -b correct_NAME.spice
-#               tclsh bench/judge_correct.tcl OUTDIR/correct_NAME.expected.txt \
-#                   OUTDIR/correct_NAME.wave.txt VDD
+# the cells that `make` extracted. Each --load adds a copy of the chain with that load
+# (classes in elr::correct::load_classes, RAIL OUT, OUT_N or both); one copy keeps the plain
+# node names. Then by hand: cd OUTDIR && ngspice -b NAME.spice
+#               tclsh bench/judge_correct.tcl OUTDIR/NAME.expected.txt OUTDIR/NAME.wave.txt VDD
 
 namespace eval elr::correct {
     variable here [file dirname [file normalize [info script]]]
@@ -26,11 +30,12 @@ foreach {command file} {::elr::tech tech/elramp.tcl
     if {[info commands $command] eq ""} { source [file join $elr::correct::root $file] }
 }
 
-proc elr::correct::bench_name {cell} {
+proc elr::correct::bench_name {cell {kind correct}} {
     if {![regexp {^elr_pfal_(\w+)$} $cell - name]} {
         error "elr::correct: $cell is not a PFAL gate (elr_pfal_NAME)"
     }
-    return correct_$name
+    if {$kind ni {correct load}} { error "elr::correct: a bench is correct or load, not '$kind'" }
+    return ${kind}_$name
 }
 
 # The gate's dual-rail input and output pairs, by their true rail, from the port order of
@@ -64,13 +69,19 @@ proc elr::correct::pins {cell {model ""}} {
     return $pins
 }
 
-# Times of the arrangement, in ns: period, quarter, and the start of the gate's first Hold.
-proc elr::correct::timing {} {
-    set period [expr {1000.0 / [elr::bench_number f_clk_mhz]}]
+# Times of the arrangement, in ns: period, quarter, the start of the gate's first Hold and
+# the transient's largest step. f_mhz: the power-clocks' frequency, by default the bench's.
+proc elr::correct::timing {{f_mhz ""}} {
+    if {$f_mhz eq ""} { set f_mhz [elr::bench_number f_clk_mhz] }
+    if {![string is double -strict $f_mhz] || $f_mhz <= 0} {
+        error "elr::correct: a frequency is a positive number of MHz, not '$f_mhz'"
+    }
+    set period [expr {1000.0 / $f_mhz}]
     set quarter [expr {$period / 4}]
     # PHIk rises over [k q, (k+1) q] and holds over [(k+1) q, (k+2) q].
     set hold_start [expr {([dict get $::elr::correct::phase dut] + 1) * $quarter}]
-    return [dict create period $period quarter $quarter hold_start $hold_start]
+    set step [expr {$period / [elr::bench_number tran_steps_per_period]}]
+    return [dict create period $period quarter $quarter hold_start $hold_start step $step]
 }
 
 # ns as a SPICE or Verilog time, without float noise.
@@ -85,8 +96,7 @@ proc elr::correct::bit {c i n} {
 
 # A PWL source for one rail of an ideal input: levels 0 or 1 per cycle (1 is {vdd}),
 # switching input_switch_ns into a cycle over source_edge_ns.
-proc elr::correct::rail_source {name node levels} {
-    set period [dict get [timing] period]
+proc elr::correct::rail_source {name node levels period} {
     set edge [elr::bench_number source_edge_ns]
     set level_of {0 0 1 {{vdd}}}
     set previous [lindex $levels 0]
@@ -104,27 +114,149 @@ proc elr::correct::rail_source {name node levels} {
     return "$name $node 0 PWL([join $points { }])"
 }
 
-# corner_name: empty for signoff's deck, else a corner of the limits file (a run by hand).
-# ground_ff: capacitance added from each of the gate's output rails to ground, beyond its
-# fan-out (0: none; the locked rows are judged at fan-out 1 alone).
-proc elr::correct::deck_text {cell seq corner_name {ground_ff 0}} {
-    variable phase
-    if {![string is double -strict $ground_ff] || $ground_ff < 0} {
-        error "elr::correct: an added ground load is a number of fF of at least 0, not '$ground_ff'"
+# Load classes of architecture section 6, each a capacitance added to the gate's output
+# rails beyond its fan-out: to ground, between the pair, to a power-clock (by its phase
+# after the gate's own), and to a signal of the stage before. RAIL is OUT or OUT_N for a
+# class on one rail, both for ground_both and pair.
+namespace eval elr::correct {
+    variable load_classes {
+        ground_both  both
+        ground       rail
+        pair         both
+        phi_own      {rail 0}
+        phi_next     {rail 1}
+        phi_opposite {rail 2}
+        phi_before   {rail 3}
+        stage_before rail
     }
-    set name [bench_name $cell]
+}
+
+# A load as the deck takes it: {class rail value}, value a number of fF of at least 0 or
+# the name of a deck parameter in fF. The copy's tag names its nodes.
+proc elr::correct::load_tag {load} {
+    variable load_classes
+    if {[llength $load] != 3} { error "elr::correct: a load is {class rail value}, not '$load'" }
+    lassign $load class rail value
+    if {![dict exists $load_classes $class]} {
+        error "elr::correct: no load class '$class' (classes: [join [dict keys $load_classes] {, }])"
+    }
+    set on [lindex [dict get $load_classes $class] 0]
+    if {$on eq "both" && $rail ne "both" || $on eq "rail" && $rail ni {OUT OUT_N}} {
+        error "elr::correct: a $class load is on [expr {$on eq "both" ? "both rails" : "OUT or OUT_N"}], not '$rail'"
+    }
+    if {!([string is double -strict $value] && $value >= 0) && ![regexp {^[a-z][a-z0-9_]*$} $value]} {
+        error "elr::correct: a load is a number of fF of at least 0 or a parameter name, not '$value'"
+    }
+    return [expr {$on eq "both" ? $class : "${class}_[dict get {OUT t OUT_N c} $rail]"}]
+}
+
+# Deck parameter of a load copy, in fF.
+proc elr::correct::load_parameter {tag} {
+    return load_$tag
+}
+
+# The value of a capacitor carrying a load.
+proc elr::correct::load_value {value} {
+    if {[string is double -strict $value]} { return ${value}f }
+    return "{$value*1e-15}"
+}
+
+# The lines of one load copy's capacitors: rails are the copy's {true complement} output
+# nodes; aggressor its stage-before node.
+proc elr::correct::load_lines {load tag rails aggressor} {
+    variable load_classes
+    variable phase
+    lassign $load class rail value
+    set c [load_value $value]
+    lassign $rails true complement
+    set victim [expr {$rail eq "OUT_N" ? $complement : $true}]
+    switch -glob -- $class {
+        ground_both  { return [list "Cground_$true $true 0 $c" "Cground_$complement $complement 0 $c"] }
+        ground       { return [list "Cground_$victim $victim 0 $c"] }
+        pair         { return [list "Cpair_$true $true $complement $c"] }
+        phi_*        {
+            set k [expr {([dict get $phase dut] - 1 + [lindex [dict get $load_classes $class] 1]) % 4 + 1}]
+            return [list "C${class}_$victim $victim phi$k $c"]
+        }
+        stage_before { return [list "Cstage_before_$victim $victim $aggressor $c"] }
+    }
+}
+
+# Options of a deck, with their defaults filled in and checked:
+#   bench   correct or load
+#   f_mhz   the power-clocks' frequency
+#   loads   one copy of the chain a load {class rail value}; none: one plain copy
+#   order   de_bruijn (every ordered pair), flips (each pair whose outputs differ, so that
+#           two flips follow each other) or de_bruijn_flips (the one, then the other)
+proc elr::correct::options {given} {
+    set options [dict create bench correct f_mhz [elr::bench_number f_clk_mhz] loads {} order de_bruijn]
+    dict for {key value} $given {
+        if {![dict exists $options $key]} { error "elr::correct: no option '$key'" }
+        dict set options $key $value
+    }
+    bench_name elr_pfal_x [dict get $options bench]
+    timing [dict get $options f_mhz]
+    if {[dict get $options order] ni {de_bruijn flips de_bruijn_flips}} {
+        error "elr::correct: an order is de_bruijn, flips or de_bruijn_flips, not '[dict get $options order]'"
+    }
+    set tags {}
+    foreach load [dict get $options loads] {
+        set tag [load_tag $load]
+        if {$tag in $tags} { error "elr::correct: two loads of the copy $tag" }
+        lappend tags $tag
+    }
+    return $options
+}
+
+# The copies of a deck: {tag load}; one copy keeps the plain node names (tag "").
+proc elr::correct::copies {loads} {
+    if {![llength $loads]} { return [list "" {}] }
+    if {[llength $loads] == 1} { return [list "" [lindex $loads 0]] }
+    set copies {}
+    foreach load $loads { lappend copies [load_tag $load] $load }
+    return $copies
+}
+
+# A node of a copy.
+proc elr::correct::node {name tag} {
+    if {$tag eq ""} { return $name }
+    if {[regexp {^(.*)_n$} $name - true]} { return ${true}_${tag}_n }
+    return ${name}_$tag
+}
+
+# The judged outputs of a deck, in the order the expected file and the waveform hold them.
+proc elr::correct::judged_outputs {cell loads} {
+    set judged {}
+    foreach {tag load} [copies $loads] {
+        foreach output [dict get [pins $cell] outputs] {
+            lappend judged [node [string tolower $output] $tag]
+        }
+    }
+    return $judged
+}
+
+# corner_name: empty for signoff's deck, else a corner of the limits file (a run by hand).
+proc elr::correct::deck_text {cell seq corner_name {given {}}} {
+    variable phase
+    set options [options $given]
+    set name [bench_name $cell [dict get $options bench]]
     set pins [pins $cell]
     set inputs [dict get $pins inputs]
     set n [llength $inputs]
-    set times [timing]
+    set times [timing [dict get $options f_mhz]]
     dict with times {}
+    set copies [copies [dict get $options loads]]
     # The last cycle's Hold, Recovery and Wait (where the judge reads the plateau).
     set last_wait_end [expr {([llength $seq] - 1) * $period + $hold_start + 3 * $quarter}]
     set lines [list "* $name: $cell (extracted) by architecture section 7.1, generated by bench/gen_correct.tcl" \
         "* Inputs from two elr_pfal_buf_1 stages (PHI1, PHI2) fed by ideal dual-rail sources; the" \
         "* gate on PHI3; each output pair loaded by one elr_pfal_buf_1 on PHI4. Cycle n's input" \
-        "* combination is the n-th of the de Bruijn order [join $seq { }]; its outputs hold in" \
+        "* combination is the n-th of the [dict get {de_bruijn {de Bruijn order} flips {order of flips} de_bruijn_flips {de Bruijn order and then the flips}} [dict get $options order]] [join $seq { }]; its outputs hold in" \
         "* cycle n+1's first quarter and wait in its third. bench/judge_correct.tcl reads $name.wave.txt."]
+    if {[llength $copies] > 2} {
+        lappend lines "* One copy of the chain for each load class (architecture 6), its nodes named by the" \
+            "* class; each load is a parameter in fF beyond the fan-out buffer."
+    }
     if {$corner_name eq ""} {
         lappend lines "* signoff supplies the extracted cells and each corner's models, temperature and" \
             "* vdd; for a run by hand, tclsh bench/gen_correct.tcl DIR $cell --corner NAME writes them in."
@@ -139,39 +271,65 @@ proc elr::correct::deck_text {cell seq corner_name {ground_ff 0}} {
             lappend lines ".include \"[file join $::elr::correct::root build extracted $netlist.spice]\""
         }
     }
+    set parameters {}
+    foreach {tag load} $copies {
+        set value [lindex $load 2]
+        if {$value ne "" && ![string is double -strict $value]} { lappend parameters "$value=0" }
+    }
+    if {[llength $parameters]} { lappend lines "" "* Loads, fF" ".param [join $parameters { }]" }
     lappend lines "" "* VCLK and VPWR are the corner's vdd." "VVPWR vpwr 0 {vdd}" "VVGND vgnd 0 0" \
         "* Power-clocks: Evaluate, Hold, Recovery, Wait of [ns $quarter] ns each; PHIk rises from k quarters."
     for {set k 1} {$k <= 4} {incr k} {
         set q [ns $quarter]
         lappend lines "VPHI$k phi$k 0 PULSE(0 {vdd} [ns [expr {$k * $quarter}]]n ${q}n ${q}n ${q}n [ns $period]n)"
     }
-    set dut_nodes {}
     foreach input $inputs i [lsearch -all $inputs *] {
         set node [string tolower $input]
         set bits [lmap c $seq {bit $c $i $n}]
-        lappend lines "" "* $input: ideal rails, then buffers on PHI[dict get $phase input1] and PHI[dict get $phase input2]" \
-            [rail_source V$node $node $bits] \
-            [rail_source V${node}_n ${node}_n [lmap b $bits {expr {1 - $b}}]] \
-            "X${node}1 $node ${node}_n phi[dict get $phase input1] ${node}1 ${node}1_n vpwr vgnd elr_pfal_buf_1" \
-            "X${node}2 ${node}1 ${node}1_n phi[dict get $phase input2] ${node}2 ${node}2_n vpwr vgnd elr_pfal_buf_1"
-        lappend dut_nodes ${node}2 ${node}2_n
+        lappend lines "" "* $input: ideal rails" \
+            [rail_source V$node $node $bits $period] \
+            [rail_source V${node}_n ${node}_n [lmap b $bits {expr {1 - $b}}] $period]
     }
-    lappend dut_nodes phi[dict get $phase dut]
+    if {"stage_before" in [lmap load [dict values $copies] {lindex $load 0}]} {
+        lappend lines "" "* Stage-before aggressor: held at 1, so its true rail rises in the gate's Wait and falls in its Hold" \
+            "Vaggressor aggressor 0 {vdd}" "Vaggressor_n aggressor_n 0 0"
+    }
     set saved {}
-    set loads {}
-    foreach output [dict get $pins outputs] {
-        set node [string tolower $output]
-        lappend dut_nodes $node ${node}_n
-        lappend saved v($node) v(${node}_n)
-        lappend loads "Xload_$node $node ${node}_n phi[dict get $phase load] load_$node load_${node}_n vpwr vgnd elr_pfal_buf_1"
-        if {$ground_ff != 0} {
-            lappend loads "Cground_$node $node 0 ${ground_ff}f" "Cground_${node}_n ${node}_n 0 ${ground_ff}f"
+    foreach {tag load} $copies {
+        set dut_nodes {}
+        lappend lines ""
+        if {$tag ne ""} { lappend lines "* Copy $tag: [join $load { }]" }
+        foreach input $inputs {
+            set node [string tolower $input]
+            set first [node ${node}1 $tag]
+            set second [node ${node}2 $tag]
+            lappend lines "* $input: buffers on PHI[dict get $phase input1] and PHI[dict get $phase input2]" \
+                "X[node ${node}1 $tag] $node ${node}_n phi[dict get $phase input1] $first [node ${node}1_n $tag] vpwr vgnd elr_pfal_buf_1" \
+                "X[node ${node}2 $tag] $first [node ${node}1_n $tag] phi[dict get $phase input2] $second [node ${node}2_n $tag] vpwr vgnd elr_pfal_buf_1"
+            lappend dut_nodes $second [node ${node}2_n $tag]
         }
+        lappend dut_nodes phi[dict get $phase dut]
+        set aggressor [node aggressor2 $tag]
+        if {[lindex $load 0] eq "stage_before"} {
+            set first [node aggressor1 $tag]
+            lappend lines "X$first aggressor aggressor_n phi[dict get $phase input1] $first [node aggressor1_n $tag] vpwr vgnd elr_pfal_buf_1" \
+                "X$aggressor $first [node aggressor1_n $tag] phi[dict get $phase input2] $aggressor [node aggressor2_n $tag] vpwr vgnd elr_pfal_buf_1" \
+                "X[node aggressor3 $tag] $aggressor [node aggressor2_n $tag] phi[dict get $phase dut] [node aggressor3 $tag] [node aggressor3_n $tag] vpwr vgnd elr_pfal_buf_1"
+        }
+        set loads {}
+        foreach output [dict get $pins outputs] {
+            set true [node [string tolower $output] $tag]
+            set complement [node [string tolower $output]_n $tag]
+            lappend dut_nodes $true $complement
+            lappend saved v($true) v($complement)
+            lappend loads "X[node load_[string tolower $output] $tag] $true $complement phi[dict get $phase load] [node load_[string tolower $output] $tag] [node load_[string tolower $output]_n $tag] vpwr vgnd elr_pfal_buf_1"
+            if {[llength $load]} { lappend loads {*}[load_lines $load $tag [list $true $complement] $aggressor] }
+        }
+        lappend lines "X[node dut $tag] $dut_nodes vpwr vgnd $cell" {*}$loads
     }
     lappend saved v(phi[dict get $phase dut])
-    lappend lines "" "Xdut $dut_nodes vpwr vgnd $cell" {*}$loads "" \
-        ".control" "set num_threads=1" \
-        "tran [ns [elr::bench_number tran_step_ns]]n [ns [expr {$last_wait_end + $quarter}]]n" \
+    lappend lines "" ".control" "set num_threads=1" \
+        "tran [ns $step]n [ns [expr {$last_wait_end + $quarter}]]n" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "wrdata $name.wave.txt [join $saved { }]" ".endc" ".end"
     return [join $lines \n]\n
@@ -179,14 +337,15 @@ proc elr::correct::deck_text {cell seq corner_name {ground_ff 0}} {
 
 # The same arrangement of the cells' Verilog models: it prints each output at the middle of
 # the gate's Hold in every cycle.
-proc elr::correct::testbench_text {cell seq} {
+proc elr::correct::testbench_text {cell seq {given {}}} {
     variable phase
+    set options [options $given]
     set pins [pins $cell]
     set inputs [dict get $pins inputs]
     set n [llength $inputs]
-    set times [timing]
+    set times [timing [dict get $options f_mhz]]
     dict with times {}
-    set lines [list "// [bench_name $cell]: the Verilog models in the arrangement of the deck," \
+    set lines [list "// [bench_name $cell [dict get $options bench]]: the Verilog models in the arrangement of the deck," \
         "// generated by bench/gen_correct.tcl. PHIk is 1 from the middle of its Evaluate to the" \
         "// middle of its Recovery." \
         "`timescale 1ns/1ps" "module tb;"]
@@ -241,11 +400,11 @@ proc elr::correct::testbench_text {cell seq} {
     return [join $lines \n]\n
 }
 
-# Runs the testbench (written in dir) with the models by iverilog and returns the expected
-# file's text. models: the Verilog files, by default the gate's and the buffer's in cells/.
-proc elr::correct::expected_text {cell seq dir {models ""}} {
+# What the models give in the testbench (written in dir as NAME.tb.v): a list of each
+# cycle's output values, true rails, run by iverilog. models: the Verilog files, by default
+# the gate's and the buffer's in cells/.
+proc elr::correct::model_outputs {cell seq dir name {models ""}} {
     variable root
-    set name [bench_name $cell]
     if {$models eq ""} {
         set models [lsort -unique [list [file join $root cells $cell.v] [file join $root cells elr_pfal_buf_1.v]]]
     }
@@ -259,15 +418,7 @@ proc elr::correct::expected_text {cell seq dir {models ""}} {
     cd $here
     if {$status} { error "elr::correct: the models of $cell did not run: $shown" }
     set outputs [dict get [pins $cell] outputs]
-    set times [timing]
-    dict with times {}
-    set lines [list "# Expected outputs of $name (architecture section 7.1): what the Verilog models" \
-        "# [join [lmap m $models {file tail $m}] { and }] give in the deck's arrangement, run by iverilog;" \
-        "# generated by bench/gen_correct.tcl, not written by hand." \
-        "period_ns [ns $period]" "hold_start_ns [ns $hold_start]" "hold_ns [ns $quarter]" \
-        "phi phi[dict get $::elr::correct::phase dut]" "outputs [string tolower $outputs]" \
-        "# cycle, input combination (first input most significant), each output's value;" \
-        "# cycle 0 settles and is not judged."]
+    set cycles {}
     foreach c $seq cycle [lsearch -all $seq *] {
         set pattern "^cycle $cycle[string repeat { ([01x]) ([01x])} [llength $outputs]]\$"
         set found [regexp -inline -line $pattern $shown]
@@ -279,39 +430,100 @@ proc elr::correct::expected_text {cell seq dir {models ""}} {
             }
             lappend values $true
         }
-        lappend lines "$cycle $c [join $values { }]"
+        lappend cycles $values
+    }
+    return [list $models $cycles]
+}
+
+# Runs the testbench (written in dir) and returns the expected file's text; each copy of
+# the chain expects the same outputs.
+proc elr::correct::expected_text {cell seq dir {models ""} {given {}}} {
+    set options [options $given]
+    set name [bench_name $cell [dict get $options bench]]
+    lassign [model_outputs $cell $seq $dir $name $models] models cycles
+    set times [timing [dict get $options f_mhz]]
+    dict with times {}
+    set copies [expr {[llength [copies [dict get $options loads]]] / 2}]
+    set lines [list "# Expected outputs of $name (architecture section 7.1): what the Verilog models" \
+        "# [join [lmap m $models {file tail $m}] { and }] give in the deck's arrangement, run by iverilog;" \
+        "# generated by bench/gen_correct.tcl, not written by hand." \
+        "period_ns [ns $period]" "hold_start_ns [ns $hold_start]" "hold_ns [ns $quarter]" \
+        "phi phi[dict get $::elr::correct::phase dut]" "outputs [judged_outputs $cell [dict get $options loads]]" \
+        "# cycle, input combination (first input most significant), each output's value;" \
+        "# cycle 0 settles and is not judged."]
+    foreach c $seq values $cycles cycle [lsearch -all $seq *] {
+        lappend lines "$cycle $c [join [lrepeat $copies {*}$values] { }]"
     }
     return [join $lines \n]\n
 }
 
-# Writes the three files of one gate's bench into dir.
-proc elr::correct::write {dir cell {corner ""} {ground_ff 0}} {
-    set name [bench_name $cell]
-    set n [llength [dict get [pins $cell] inputs]]
-    set k [expr {1 << $n}]
+# The input order of a deck. flips: from combination 0, each ordered pair of combinations
+# whose outputs differ once, by the truth table the models give over every ordered pair.
+proc elr::correct::order {cell order dir} {
+    set k [expr {1 << [llength [dict get [pins $cell] inputs]]}]
     set seq [elr::de_bruijn::pairs $k]
     set missing [elr::de_bruijn::missing $seq $k]
     if {[llength $missing]} { error "elr::correct: the input order of $cell misses pairs $missing" }
+    if {$order eq "de_bruijn"} { return $seq }
+    set name truth_[bench_name $cell]
     file mkdir $dir
-    write_text [file join $dir $name.spice] [deck_text $cell $seq $corner $ground_ff]
     write_text [file join $dir $name.tb.v] [testbench_text $cell $seq]
-    write_text [file join $dir $name.expected.txt] [expected_text $cell $seq $dir]
+    set truth [lrepeat $k ""]
+    foreach c $seq values [lindex [model_outputs $cell $seq $dir $name] 1] {
+        lset truth $c $values
+    }
+    set flips [elr::de_bruijn::flips $truth]
+    if {$order eq "flips"} { return $flips }
+    # Both orders start and end at combination 0.
+    return [concat $seq [lrange $flips 1 end]]
+}
+
+# Writes the three files of one gate's bench into dir.
+proc elr::correct::write {dir cell {corner ""} {given {}}} {
+    set options [options $given]
+    set name [bench_name $cell [dict get $options bench]]
+    file mkdir $dir
+    set seq [order $cell [dict get $options order] $dir]
+    write_text [file join $dir $name.spice] [deck_text $cell $seq $corner $options]
+    write_text [file join $dir $name.tb.v] [testbench_text $cell $seq $options]
+    write_text [file join $dir $name.expected.txt] [expected_text $cell $seq $dir "" $options]
+}
+
+# The load deck of architecture section 6: every class on every rail it applies to, each a
+# parameter, over the flips.
+proc elr::correct::load_deck_options {} {
+    variable load_classes
+    set loads {}
+    dict for {class on} $load_classes {
+        set rails [expr {[lindex $on 0] eq "both" ? "both" : {OUT OUT_N}}]
+        foreach rail $rails {
+            set load [list $class $rail 0]
+            lset load 2 [load_parameter [load_tag $load]]
+            lappend loads $load
+        }
+    }
+    return [dict create bench load loads $loads order flips]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--ground-ff C?"
+    set usage "usage: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--f-mhz F? ?--bench load? ?--load CLASS:RAIL:FF ...?"
     set options [lassign $argv dir cell]
     if {$cell eq "" || [llength $options] % 2} { puts stderr $usage; exit 2 }
     set corner ""
-    set ground_ff 0
+    set given {}
     foreach {option value} $options {
         switch -- $option {
-            --corner    { set corner $value }
-            --ground-ff { set ground_ff $value }
-            default     { puts stderr $usage; exit 2 }
+            --corner { set corner $value }
+            --f-mhz  { dict set given f_mhz $value }
+            --bench  {
+                if {$value ne "load"} { puts stderr $usage; exit 2 }
+                set given [dict merge $given [elr::correct::load_deck_options]]
+            }
+            --load   { dict lappend given loads [split $value :] }
+            default  { puts stderr $usage; exit 2 }
         }
     }
-    if {[catch {elr::correct::write $dir $cell $corner $ground_ff} message]} {
+    if {[catch {elr::correct::write $dir $cell $corner $given} message]} {
         puts stderr $message
         exit 1
     }

@@ -19,8 +19,8 @@
 # Run: tclsh bench/judge_correct.tcl EXPECTED WAVE VCLK
 #   elr::judge::read_expected PATH      -> dict: period_ns hold_start_ns hold_ns phi outputs rows
 #   elr::judge::read_wave PATH COLUMNS  -> dict: time, and each column's values
-#   elr::judge::judge EXPECTED WAVE VCLK -> dict: wrong residual_pct pairs vectors delay_ps
-#                                          plateau_v notes
+#   elr::judge::judge EXPECTED WAVE VCLK ?ONLY? -> dict: wrong residual_pct pairs vectors
+#                                          delay_ps plateau_v notes (ONLY: the outputs judged)
 #     (notes: a line per judged cycle and output, the worst residual's cycle, the count of
 #     each kind of change; the command prints them above the figures)
 
@@ -168,12 +168,22 @@ proc elr::judge::highest {times list from to} {
     return $high
 }
 
-proc elr::judge::judge {expected_path wave_path vclk} {
+# only: the outputs to judge, by default all of them (the load sweep judges each copy of
+# the chain apart).
+proc elr::judge::judge {expected_path wave_path vclk {only ""}} {
     if {![positive $vclk]} { error "VCLK must be a positive number of volts, not '$vclk'" }
     set expected [read_expected $expected_path]
     set outputs [dict get $expected outputs]
     set columns {}
     foreach output $outputs { lappend columns v($output) v(${output}_n) }
+    set judged [lsearch -all $outputs *]
+    if {[llength $only]} {
+        set judged [lmap output $only {
+            set i [lsearch -exact $outputs $output]
+            if {$i < 0} { error "$expected_path has no output $output (it has: $outputs)" }
+            set i
+        }]
+    }
     set phi [dict get $expected phi]
     lappend columns v($phi)
     set wave [read_wave $wave_path $columns]
@@ -212,7 +222,10 @@ proc elr::judge::judge {expected_path wave_path vclk} {
         if {$phi_rise eq ""} {
             error "$wave_path: $phi does not rise through VCLK/2 in cycle $n's Evaluate"
         }
-        foreach output $outputs due [lrange $row 1 end] was [lrange $previous 1 end] {
+        foreach i $judged {
+            set output [lindex $outputs $i]
+            set due [lindex $row $i+1]
+            set was [lindex $previous $i+1]
             set true [dict get $wave v($output)]
             set complement [dict get $wave v(${output}_n)]
             lassign [expr {$due ? [list $true $complement] : [list $complement $true]}] high low

@@ -44,13 +44,14 @@ namespace eval elr {
         f_clk_mhz           100 \
         input_switch_ns     1.0 \
         source_edge_ns      0.1 \
-        tran_step_ns        0.01 \
+        tran_steps_per_period 1000 \
         hold_window         0.8 \
     ]
 }
 
 # f_clk_mhz: every power-clock's frequency; Evaluate, Hold, Recovery and Wait take a
-# quarter period each. input_switch_ns: when the ideal sources switch in each cycle, inside
+# quarter period each. tran_steps_per_period: the transient's largest step is this share of a
+# period (10 ps at 100 MHz), so a deck at 25 MHz takes as many steps a cycle as one at 100. input_switch_ns: when the ideal sources switch in each cycle, inside
 # PHI1's Wait (its first quarter), so the first buffer stage never sees an input move
 # while PHI1 is up. hold_window: the middle share of Hold over which the rail due low is
 # judged for residual_pct (architecture 7.1: the middle 80 %).
@@ -64,6 +65,22 @@ namespace eval elr {
 # section 8), one via2 each onto a PHI bar. Kit rules of that via2: via2.1a (size),
 # via2.4 (met2 enclosure, every side) and via2.5 (met2 enclosure of two opposite edges,
 # here the bar's length: its 0.28 um width leaves only via2.4's 0.04 um at the sides).
+
+# The load sweep of architecture section 6 (bench/load_sweep.tcl): per load class, the
+# largest added load at which the section 7.1 deck still passes. Loads in fF. first_ff: the
+# first probe after 0; it doubles up to top_ff or halves down to bottom_ff, then bisects
+# (geometric mean) until the failing probe lies within tolerance of the passing one, at most
+# bisections times.
+namespace eval elr {
+    variable loads [dict create \
+        first_ff            2.0 \
+        top_ff              64.0 \
+        bottom_ff           0.125 \
+        tolerance           0.1 \
+        bisections          8 \
+        frequencies_mhz     {25 50 100} \
+    ]
+}
 
 # The routed block (architecture section 8, block/). Lengths in um, from the die's origin.
 # rows, row_sites: 4 rows of 24 sites, so that the die is three of the global router's 6.9 um
@@ -175,6 +192,13 @@ proc elr::bench_number {key} {
     if {![string is double -strict $value]} {
         error "elramp bench: entry '$key' is not a number: '$value'"
     }
+    return $value
+}
+
+# Value of one load sweep entry: a number or a list of numbers.
+proc elr::load_value {key} {
+    set value [entry loads {load sweep} $key]
+    numbers {load sweep} $key $value $value
     return $value
 }
 

@@ -1,0 +1,190 @@
+# Load sweep of one gate, corner, frequency and load class (architecture section 6).
+# Run: tclsh bench/load_sweep.tcl OUTDIR CELL CORNER F_MHZ CLASS RAIL
+# (needs PDK_ROOT, ngspice, iverilog and the netlists of `make extract`). It writes the
+# section 7.1 deck with one load as a parameter, in de Bruijn order and then the flips, and
+# keeps one ngspice session open (pipe mode) so that the models load once; each probe is
+# judged by bench/judge_correct.tcl. OUTDIR/result.txt holds every probe and the limit.
+
+namespace eval elr::load_sweep {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Pass rule of a probe: the section 7.1 criterion.
+    variable wrong_max 0
+    variable residual_max_pct 5.0
+}
+
+foreach {command file} {::elr::correct::write bench/gen_correct.tcl ::elr::judge::judge bench/judge_correct.tcl} {
+    if {[info commands $command] eq ""} { source [file join $elr::load_sweep::root $file] }
+}
+
+# True when a probe's figures pass; a figure missing or not a number is an error.
+proc elr::load_sweep::passes {figures} {
+    variable wrong_max
+    variable residual_max_pct
+    foreach key {wrong residual_pct} {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            error "elr::load_sweep: a probe without a number for $key: $figures"
+        }
+    }
+    return [expr {[dict get $figures wrong] <= $wrong_max && [dict get $figures residual_pct] <= $residual_max_pct}]
+}
+
+# A probe value, to three significant digits.
+proc elr::load_sweep::round_ff {value} {
+    return [expr {double([format %.3g $value])}]
+}
+
+# The search: probe is a command prefix that takes a load (fF) and returns 1 when the gate
+# passes with it. Returns a dict: limit (the largest passing probe), bound, next (the least
+# failing probe above it, or "") and points ({load pass} in probe order). bound: found
+# (next lies within the tolerance), ceiling (no failure up to top_ff), floor (failed at 0,
+# or passed at 0 but failed down to bottom_ff; limit 0).
+proc elr::load_sweep::search {probe} {
+    set points {}
+    set try [list apply {{probe load points_name} {
+        upvar 1 $points_name points
+        set pass [{*}$probe $load]
+        if {$pass ni {0 1}} { error "elr::load_sweep: the probe at $load fF gave '$pass', not 0 or 1" }
+        lappend points [list $load $pass]
+        return $pass
+    }} $probe]
+    if {![{*}$try 0.0 points]} {
+        return [dict create limit 0.0 bound floor next 0.0 points $points]
+    }
+    set top [elr::load_value top_ff]
+    set bottom [elr::load_value bottom_ff]
+    set load [elr::load_value first_ff]
+    set low ""
+    set high ""
+    if {[{*}$try $load points]} {
+        set low $load
+        while {$high eq "" && $load < $top} {
+            set load [expr {min($top, 2 * $load)}]
+            if {[{*}$try $load points]} { set low $load } else { set high $load }
+        }
+        if {$high eq ""} { return [dict create limit $low bound ceiling next "" points $points] }
+    } else {
+        set high $load
+        while {$low eq "" && $load > $bottom} {
+            set load [expr {max($bottom, $load / 2)}]
+            if {[{*}$try $load points]} { set low $load } else { set high $load }
+        }
+        if {$low eq ""} { return [dict create limit 0.0 bound floor next $high points $points] }
+    }
+    set tolerance [elr::load_value tolerance]
+    for {set step 0} {$high > $low * (1 + $tolerance) && $step < [elr::load_value bisections]} {incr step} {
+        set load [round_ff [expr {sqrt($low * $high)}]]
+        if {$load <= $low || $load >= $high} break
+        if {[{*}$try $load points]} { set low $load } else { set high $load }
+    }
+    if {$high > $low * (1 + $tolerance)} {
+        error "elr::load_sweep: the search stopped with $low fF passing and $high fF failing, wider than the tolerance"
+    }
+    return [dict create limit $low bound found next $high points $points]
+}
+
+# --- the ngspice session ---
+
+# Reads the session's output up to a line that is exactly marker; returns what came before.
+proc elr::load_sweep::read_to {chan marker log} {
+    set text {}
+    while {1} {
+        if {[gets $chan line] < 0} {
+            if {[eof $chan]} { error "elr::load_sweep: ngspice ended before '$marker'; see $log" }
+            continue
+        }
+        puts $::elr::load_sweep::log_chan $line
+        if {$line eq $marker} { return [join $text \n] }
+        lappend text $line
+    }
+}
+
+# Error lines of a stretch of the session's output.
+proc elr::load_sweep::faults {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\yerror\y|^\s*fatal\y|could not find a valid modelname|simulation interrupted|timestep too small|singular matrix} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Sweeps one load class; returns the search's dict. The deck's own run is load 0.
+proc elr::load_sweep::sweep {dir cell corner f_mhz class rail} {
+    variable log_chan
+    file mkdir $dir
+    set load [list $class $rail 0]
+    set parameter [elr::correct::load_parameter [elr::correct::load_tag $load]]
+    lset load 2 $parameter
+    set options [dict create f_mhz $f_mhz loads [list $load] order de_bruijn_flips]
+    elr::correct::write $dir $cell $corner $options
+    set name [elr::correct::bench_name $cell]
+    set deck [read_text [file join $dir $name.spice]]
+    if {![regexp -line {^tran .*$} $deck tran] || ![regexp -line {^wrdata \S+ (.*)$} $deck - columns]} {
+        error "elr::load_sweep: $dir/$name.spice has no tran or wrdata line"
+    }
+    set vclk [dict get [elr::corners::corner $corner] vdd]
+    set expected [file join $dir $name.expected.txt]
+    set log [file join $dir ngspice.log]
+    set log_chan [open $log w]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $dir
+    set chan [open |[list ngspice -p $name.spice 2>@1] r+]
+    cd $here
+    fconfigure $chan -buffering line
+    try {
+        puts $chan "echo @@ready"
+        set text [read_to $chan @@ready $log]
+        set probe [list apply {{chan dir name tran columns parameter expected vclk log load} {
+            set wave [file join $dir $name.$load.wave.txt]
+            file delete $wave
+            if {$load != 0} {
+                puts $chan "alterparam $parameter=$load"
+                puts $chan "reset"
+                puts $chan $tran
+            }
+            puts $chan "wrdata [file tail $wave] $columns"
+            puts $chan "echo @@probe"
+            set text [elr::load_sweep::read_to $chan @@probe $log]
+            set found [elr::load_sweep::faults $text]
+            if {[llength $found]} { error "elr::load_sweep: ngspice at $load fF: [join $found {; }]" }
+            if {![file isfile $wave]} { error "elr::load_sweep: ngspice wrote no waveform at $load fF; see $log" }
+            set figures [elr::judge::judge $expected $wave $vclk]
+            puts $::elr::load_sweep::result_chan [format "probe %s fF: wrong %s, residual_pct %s" \
+                $load [dict get $figures wrong] [dict get $figures residual_pct]]
+            flush $::elr::load_sweep::result_chan
+            return [elr::load_sweep::passes $figures]
+        }} $chan $dir $name $tran $columns $parameter $expected $vclk $log]
+        # The deck's own run at load 0 may have reported an error already.
+        set found [faults $text]
+        if {[llength $found]} { error "elr::load_sweep: ngspice on loading $name.spice: [join $found {; }]" }
+        set result [search $probe]
+        puts $chan "quit"
+    } finally {
+        catch {close $chan}
+        close $log_chan
+    }
+    return $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 6} {
+        puts stderr "usage: tclsh bench/load_sweep.tcl OUTDIR CELL CORNER F_MHZ CLASS RAIL"
+        exit 2
+    }
+    lassign $argv dir cell corner f_mhz class rail
+    file mkdir $dir
+    set result_path [file join $dir result.txt]
+    set elr::load_sweep::result_chan [open $result_path.part w]
+    puts $elr::load_sweep::result_chan "# $cell $corner $f_mhz MHz, $class on $rail: bench/load_sweep.tcl"
+    if {[catch {elr::load_sweep::sweep $dir $cell $corner $f_mhz $class $rail} result]} {
+        close $elr::load_sweep::result_chan
+        puts stderr "load_sweep: $cell $corner $f_mhz $class $rail: $result"
+        exit 1
+    }
+    puts $elr::load_sweep::result_chan [list limit $cell $corner $f_mhz $class $rail \
+        [dict get $result limit] [dict get $result bound] [dict get $result next]]
+    close $elr::load_sweep::result_chan
+    file rename -force $result_path.part $result_path
+}
