@@ -17,6 +17,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 # Each PFAL gate's correctness bench (architecture section 7.1), run by signoff, not by make.
 GATES := $(filter elr_pfal_%,$(CELLS))
 DECKS := $(GATES:elr_pfal_%=build/bench/correct_%.spice)
+# Each gate's load deck (architecture section 6): one chain copy a load class, over the flips.
+LOAD_DECKS := $(GATES:elr_pfal_%=build/bench/load_%.spice)
 DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
 	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v
 
@@ -41,10 +43,13 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) $(SIGNOFF_CONFIG)
 	@for f in $(EXTRACTED); do test -s $$f || { echo "missing $$f"; exit 1; }; done
 
 # The deck, the Verilog testbench and the expected outputs (iverilog on the models) of a gate.
-decks: $(DECKS)
+decks: $(DECKS) $(LOAD_DECKS)
 build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$*
+build/bench/load_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
+	@mkdir -p build/bench
+	tclsh bench/gen_correct.tcl build/bench elr_pfal_$* --bench load
 
 # Load limits (architecture section 6), not part of `make` or CI: one sweep per gate, corner,
 # frequency and load class, each in its own folder with one ngspice session (make -j N loads).

@@ -21,7 +21,8 @@ proc elr::load_sweep::passes {figures} {
     variable wrong_max
     variable residual_max_pct
     foreach key {wrong residual_pct} {
-        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]
+                || [regexp -nocase {nan|inf} [dict get $figures $key]]} {
             error "elr::load_sweep: a probe without a number for $key: $figures"
         }
     }

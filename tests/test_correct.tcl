@@ -99,8 +99,109 @@ test deck-runs-to-last-wait "the transient runs a quarter past the last cycle's 
 } -result 60n
 
 test generator-bad-load "an added ground load below 0 fF is an error" -body {
-    elr::correct::deck_text elr_pfal_buf_1 [elr::de_bruijn::pairs 2] "" -1
-} -returnCodes error -result {elr::correct: an added ground load is a number of fF of at least 0, not '-1'}
+    elr::correct::deck_text elr_pfal_buf_1 [elr::de_bruijn::pairs 2] "" {loads {{ground_both both -1}}}
+} -returnCodes error -result {elr::correct: a load is a number of fF of at least 0 or a parameter name, not '-1'}
+
+# --- load copies, frequency and the order of flips ---
+
+foreach {case options message} {
+        unknown-class {loads {{ground_far OUT 1}}} {elr::correct: no load class 'ground_far' (classes: *}
+        rail-of-pair {loads {{pair OUT 1}}} {elr::correct: a pair load is on both rails, not 'OUT'}
+        rail-of-phi {loads {{phi_own both 1}}} {elr::correct: a phi_own load is on OUT or OUT_N, not 'both'}
+        copy-twice {loads {{ground OUT 1} {ground OUT 2}}} {elr::correct: two loads of the copy ground_t}
+        zero-frequency {f_mhz 0} {elr::correct: a frequency is a positive number of MHz, not '0'}
+        unknown-order {order gray} {elr::correct: an order is de_bruijn, flips or de_bruijn_flips, not 'gray'}
+        unknown-option {period 10} {elr::correct: no option 'period'}} {
+    test generator-options-$case "deck options ($case) that cannot be meant are an error" -body {
+        elr::correct::deck_text elr_pfal_buf_1 [elr::de_bruijn::pairs 2] "" $options
+    } -returnCodes error -match glob -result $message
+}
+
+# Every consecutive pair of the order is a flip of F, and every flip occurs once.
+foreach {cell function flips} {
+        elr_pfal_buf_1 {$c} 2
+        elr_pfal_and2_1 {$c == 3} 6
+        elr_pfal_xor2_1 {$c == 1 || $c == 2} 8} {
+    test order-flips-$cell "$cell: the order of flips from the models steps through each of its $flips flips once" -body {
+        set seq [elr::correct::order $cell flips [file join $run flips]]
+        set pairs {}
+        foreach a [lrange $seq 0 end-1] c [lrange $seq 1 end] {
+            set before [expr [string map [list {$c} $a] $function]]
+            lappend pairs [list $a $c [expr {$before != [expr $function]}]]
+        }
+        list [lindex $seq 0] [llength $pairs] [llength [lsort -unique $pairs]] [lsearch -all -inline -index 2 $pairs 0]
+    } -result [list 0 $flips $flips {}]
+}
+
+test order-both "de_bruijn_flips is the de Bruijn order, then the flips from its last combination" -body {
+    elr::correct::order elr_pfal_and2_1 de_bruijn_flips [file join $run flips]
+} -result {0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0 3 1 3 2 3 0}
+
+test flips-two-outputs "with two outputs, a pair flips when either differs (10 of the 12 ordered pairs here)" -body {
+    set seq [elr::de_bruijn::flips {{0 1} {1 0} {1 1} {0 1}}]
+    list [llength $seq] [lsort -unique [lmap a [lrange $seq 0 end-1] c [lrange $seq 1 end] {list $a $c}]]
+} -result {11 {{0 1} {0 2} {1 0} {1 2} {1 3} {2 0} {2 1} {2 3} {3 1} {3 2}}}
+
+test flips-constant "a function with no flip is an error" -body {
+    elr::de_bruijn::flips {1 1 1 1}
+} -returnCodes error -match glob -result {*no combination's outputs differ from combination 0's*}
+
+set load_deck [elr::correct::load_deck_options]
+set load_dir [file join $run load]
+if {[catch {elr::correct::write $load_dir elr_pfal_and2_1 "" $load_deck} message]} {
+    set load_text "not written: $message"
+    set load_expected ""
+} else {
+    set load_text [read_text [file join $load_dir load_and2_1.spice]]
+    set load_expected [read_text [file join $load_dir load_and2_1.expected.txt]]
+}
+
+test load-deck-parameters "the load deck holds the 14 loads as parameters at 0 fF" -body {
+    regexp -line {^\.param (.*)$} $load_text - line
+    lmap word $line { lindex [split $word =] 1 }
+} -result [lrepeat 14 0]
+
+# Each class's capacitor between the right nodes: the gate is on PHI3, so own is phi3, next
+# phi4, opposite phi1 and before phi2; the aggressor is the copy's PHI2 buffer.
+foreach {class line} {
+        ground_both {Cground_out_ground_both out_ground_both 0 {load_ground_both*1e-15}}
+        ground_c {Cground_out_ground_c_n out_ground_c_n 0 {load_ground_c*1e-15}}
+        pair {Cpair_out_pair out_pair out_pair_n {load_pair*1e-15}}
+        phi_own_t {Cphi_own_out_phi_own_t out_phi_own_t phi3 {load_phi_own_t*1e-15}}
+        phi_next_c {Cphi_next_out_phi_next_c_n out_phi_next_c_n phi4 {load_phi_next_c*1e-15}}
+        phi_opposite_t {Cphi_opposite_out_phi_opposite_t out_phi_opposite_t phi1 {load_phi_opposite_t*1e-15}}
+        phi_before_t {Cphi_before_out_phi_before_t out_phi_before_t phi2 {load_phi_before_t*1e-15}}
+        stage_before_c {Cstage_before_out_stage_before_c_n out_stage_before_c_n aggressor2_stage_before_c {load_stage_before_c*1e-15}}} {
+    test load-deck-$class "the load copy $class puts its capacitor between the nodes its class means" -body {
+        lsearch -all -inline -exact [split $load_text \n] $line
+    } -result [list $line]
+}
+
+test load-deck-aggressor "the stage-before aggressor is a PHI2 buffer of a constant 1, loaded by a PHI3 buffer" -body {
+    regexp -all -line -inline {^Xaggressor\d_stage_before_t .*$} $load_text
+} -result {{Xaggressor1_stage_before_t aggressor aggressor_n phi1 aggressor1_stage_before_t aggressor1_stage_before_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor2_stage_before_t aggressor1_stage_before_t aggressor1_stage_before_t_n phi2 aggressor2_stage_before_t aggressor2_stage_before_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor3_stage_before_t aggressor2_stage_before_t aggressor2_stage_before_t_n phi3 aggressor3_stage_before_t aggressor3_stage_before_t_n vpwr vgnd elr_pfal_buf_1}}
+
+test load-deck-expected "every copy expects the same outputs, cycle by cycle, over the 6 flips of and2" -body {
+    set rows [regexp -all -line -inline {^\d+ \d+ [01 ]+$} $load_expected]
+    list [llength $rows] [lsort -unique [lmap row $rows { llength [lsort -unique [lrange $row 2 end]] }]] \
+        [llength [lrange [lindex $rows 0] 2 end]]
+} -result {7 1 14}
+
+test load-deck-saved "the load deck writes each copy's rails, in the expected file's order, then phi3" -body {
+    regexp -line {^outputs (.*)$} $load_expected - outputs
+    regexp -line {^wrdata \S+ (.*)$} $load_text - saved
+    expr {$saved eq "[join [lmap o $outputs {list v($o) v(${o}_n)}] { }] v(phi3)"}
+} -result 1
+
+test deck-frequency "at 25 MHz the quarter is 10 ns, the step 40 ps, and the expected period 40 ns" -body {
+    set dir [file join $run slow]
+    elr::correct::write $dir elr_pfal_buf_1 "" {f_mhz 25}
+    set text [read_text [file join $dir correct_buf_1.spice]]
+    regexp -line {^VPHI1 .*$} $text phi1
+    regexp -line {^tran (\S+) } $text - step
+    regexp -line {^period_ns (\S+)$} [read_text [file join $dir correct_buf_1.expected.txt]] - period
+    list $phi1 $step $period
+} -result {{VPHI1 phi1 0 PULSE(0 {vdd} 10n 10n 10n 10n 40n)} 0.04n 40}
 
 test generator-unpaired "a model whose inputs are not dual-rail pairs is an error" -body {
     elr::correct::pins elr_pfal_unpaired_1 [file join $cases elr_pfal_unpaired_1.v]
@@ -361,6 +462,37 @@ foreach {case file message} {
         judged [fake_wave expected-$case] [file join $cases $file]
     } -returnCodes error -match glob -result $message
 }
+
+# Two outputs in one deck, the second wrong in every judged cycle: only the named one is judged.
+proc two_output_files {name} {
+    set lines [split [string trim [read_text [fake_wave $name]]] \n]
+    set wave [list " time  v(out) v(out_n) v(second) v(second_n) v(phi3)"]
+    foreach line [lrange $lines 1 end] {
+        lassign $line t out out_n phi
+        lappend wave " $t $out $out_n $out_n $out $phi"
+    }
+    write_text [file join $::run $name.wave.txt] [join $wave \n]\n
+    set rows {}
+    foreach line [split [read_text $::expected] \n] {
+        if {[regexp {^outputs } $line]} { set line "outputs out second" }
+        if {[regexp {^\d+ \d+ [01]$} $line]} { append line " [lindex $line end]" }
+        lappend rows $line
+    }
+    write_text [file join $::run $name.expected.txt] [join $rows \n]\n
+    return [list [file join $::run $name.expected.txt] [file join $::run $name.wave.txt]]
+}
+
+foreach {case only result} {all {} 4 first out 0 second second 4} {
+    test judge-only-$case "two outputs, the second inverted: judging [expr {$only eq "" ? "both" : $only}] gives wrong = $result" -body {
+        lassign [two_output_files only-$case] expected_path wave
+        dict get [elr::judge::judge $expected_path $wave $vclk $only] wrong
+    } -result $result
+}
+
+test judge-only-unknown "judging an output the expected file does not have is an error" -body {
+    lassign [two_output_files only-unknown] expected_path wave
+    elr::judge::judge $expected_path $wave $vclk {third}
+} -returnCodes error -match glob -result {*has no output third (it has: out second)}
 
 test judge-bad-vclk "a VCLK that is not a positive number is an error" -body {
     elr::judge::judge $expected [fake_wave vclk] 0

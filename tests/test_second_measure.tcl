@@ -26,7 +26,7 @@ proc hand_ground_ff {} {
 # The generated deck, as signoff's but for a run by hand at the corner, with the load.
 set generated [file join $run generated]
 queue_deck generated $generated {
-    elr::correct::write $generated elr_pfal_buf_1 $corner_name [hand_ground_ff]
+    elr::correct::write $generated elr_pfal_buf_1 $corner_name [dict create loads [list [list ground_both both [hand_ground_ff]]]]
     read_text [file join $generated correct_buf_1.spice]
 }
 # The written-apart deck reads corner.sp from its run folder.

@@ -1,0 +1,160 @@
+# The load sweep's pass rule and search (bench/load_sweep.tcl) and the figures written from
+# its results (bench/load_limits.tcl), on made-up probes, result files and netlists.
+# Run: tclsh tests/test_loads.tcl
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+set run [run_folder loads]
+source [file join $root bench load_sweep.tcl]
+source [file join $root bench load_limits.tcl]
+set cases [file join $root tests cases loads]
+
+# --- pass rule ---
+
+foreach {case figures result} {
+        right {wrong 0 residual_pct 0.0} 1
+        residual-at-limit {wrong 0 residual_pct 5.0} 1
+        residual-just-past {wrong 0 residual_pct 5.001} 0
+        one-wrong {wrong 1 residual_pct 0.0} 0} {
+    test passes-$case "a probe with $figures passes: $result" -body {
+        elr::load_sweep::passes $figures
+    } -result $result
+}
+
+foreach {case figures} {no-residual {wrong 0} not-a-number {wrong 0 residual_pct nan}} {
+    test passes-$case "a probe without a numeric residual ($case) is an error" -body {
+        elr::load_sweep::passes $figures
+    } -returnCodes error -match glob -result {elr::load_sweep: a probe without a number for residual_pct*}
+}
+
+# --- search ---
+
+# A gate that passes up to threshold fF.
+proc up_to {threshold load} { expr {$load <= $threshold} }
+
+test search-found "a gate that passes up to 3.36 fF: limit 3.36, the next probe failing within 10 %" -body {
+    set result [elr::load_sweep::search {up_to 3.36}]
+    list [dict get $result limit] [dict get $result bound] [dict get $result next] \
+        [lmap point [dict get $result points] {lindex $point 0}]
+} -result {3.36 found 3.67 {0.0 2.0 4.0 2.83 3.36 3.67}}
+
+test search-ceiling "a gate that never fails up to 64 fF: limit 64, bound ceiling" -body {
+    set result [elr::load_sweep::search {up_to 1000}]
+    list [dict get $result limit] [dict get $result bound] [dict get $result next]
+} -result {64.0 ceiling {}}
+
+test search-fails-at-zero "a gate that fails with no load: limit 0, bound floor, one probe" -body {
+    set result [elr::load_sweep::search {up_to -1}]
+    list [dict get $result limit] [dict get $result bound] [llength [dict get $result points]]
+} -result {0.0 floor 1}
+
+test search-below-bottom "a gate that fails down to 0.125 fF: limit 0, floor, next 0.125" -body {
+    set result [elr::load_sweep::search {up_to 0.05}]
+    list [dict get $result limit] [dict get $result bound] [dict get $result next]
+} -result {0.0 floor 0.125}
+
+# Thresholds across the range, found going up and going down: every limit passes, the next
+# probe fails, and it lies within 10 % above.
+test search-tolerance "for 40 thresholds from 0.13 to 60 fF, limit <= threshold < next <= 1.1 limit" -body {
+    set bad {}
+    for {set i 0} {$i < 40} {incr i} {
+        set threshold [expr {0.13 * pow(60 / 0.13, $i / 39.0)}]
+        set result [elr::load_sweep::search [list up_to $threshold]]
+        dict with result {}
+        if {$bound ne "found" || $limit > $threshold || $next <= $threshold || $next > 1.1 * $limit + 1e-9} {
+            lappend bad [list $threshold $limit $bound $next]
+        }
+    }
+    set bad
+} -result {}
+
+test search-bad-probe "a probe that answers neither 0 nor 1 is an error" -body {
+    elr::load_sweep::search {apply {{load} { return maybe }}}
+} -returnCodes error -result {elr::load_sweep: the probe at 0.0 fF gave 'maybe', not 0 or 1}
+
+# A gate that fails only between 0.9 and 1.1 fF: the search never probes there and states
+# 64 fF. Listed in tests/known_misses.txt: the search assumes that a failure at one load
+# means failure at every larger one, and the load deck signs off the stated point only.
+test search-window-below "a failure window below the first probes is found (limit under 0.9 fF)" -body {
+    set result [elr::load_sweep::search {apply {{load} { expr {$load < 0.9 || $load > 1.1} }}}]
+    expr {[dict get $result limit] < 0.9}
+} -result 1
+
+test faults-error-line "an ngspice error line in a probe's output is a fault" -body {
+    elr::load_sweep::faults "ngspice 12 -> tran 10p 1u\nError: no such vector out\ndone"
+} -result {{Error: no such vector out}}
+
+test faults-clean "a probe's output with no error line has no fault" -body {
+    elr::load_sweep::faults "No. of Data Rows : 8125\nngspice 39 -> echo @@probe"
+} -result {}
+
+# --- result files ---
+
+proc result_file {name text} {
+    set path [file join $::run $name.txt]
+    write_text $path $text
+    return $path
+}
+set good "# elr_pfal_buf_1 ss 100 MHz, ground_both on both\nprobe 0.0 fF: wrong 0, residual_pct 0.024\nprobe 4.0 fF: wrong 0, residual_pct 19.359\nlimit elr_pfal_buf_1 ss 100 ground_both both 3.36 found 3.67\n"
+set job {elr_pfal_buf_1 ss 100 ground_both both}
+
+test result-read "a sweep's result file gives its limit, bound and next probe" -body {
+    elr::load_limits::read_result [result_file good $good] {*}$job
+} -result {3.36 found 3.67}
+
+foreach {case text message} [list \
+        two-limits "$good[lindex [split $good \n] end-1]\n" {*2 limit lines, not 1} \
+        other-job [string map {ground_both pair} $good] {*the limit of elr_pfal_buf_1 ss 100 pair both, not of *} \
+        garbled-line [string map {"probe 4.0" "probe four"} $good] {*:3: not a probe or limit line: 'probe four*} \
+        bad-bound [string map {found guessed} $good] {*BOUND one of found ceiling floor*} \
+        negative [string map {" 3.36 " " -3.36 "} $good] {*FF at least 0*} \
+        no-probe [join [lsearch -all -inline -not [split $good \n] probe*] \n] {*no probe line}] {
+    test result-$case "a result file that is not one sweep's ($case) is an error" -body {
+        elr::load_limits::read_result [result_file $case $text] {*}$job
+    } -returnCodes error -match glob -result $message
+}
+
+test result-missing "a missing result file is an error naming make loads" -body {
+    elr::load_limits::read_result [file join $run nothing.txt] {*}$job
+} -returnCodes error -match glob -result {no sweep result * (run make loads)}
+
+# --- figures ---
+
+test own-classes "a cell's own capacitors sorted by the pin at their other end, the pair once" -body {
+    set own [elr::load_limits::own elr_pfal_buf_1 [file join $cases own_buf.spice]]
+    lsort -stride 2 -index 0 [dict map {key value} $own { format %.3f $value }]
+} -result {{OUT ground} 0.300 {OUT other} 0.050 {OUT phi_own} 0.100 {OUT stage_before} 0.020 {OUT_N ground} 0.400 {both pair} 0.110}
+
+test own-no-ground "a cell with no capacitor from an output to a supply is an error" -body {
+    elr::load_limits::own elr_pfal_buf_1 [file join $cases own_buf_no_ground.spice]
+} -returnCodes error -result {elr::load_limits: elr_pfal_buf_1 has no wiring capacitance from OUT_N to a supply}
+
+test deck-fanout "the deck's fan-out: 0.36 um of gate at 1.25 fF/um and the buffer's 0.15 fF from A to the supplies" -body {
+    format %.4f [elr::load_limits::deck_fanout 1.25 [file join $cases own_buf.spice]]
+} -result 0.6000
+
+foreach {case ground both expected} {rail-lower 2.5 3.0 3.1 both-lower 3.0 2.5 3.1} {
+    test max-capacitance-$case "max_capacitance is the lesser of rail alone and both rails ($case) plus the fan-out" -body {
+        set results {}
+        foreach corner {tt ss} {
+            foreach {class rail value} [list ground_both both $both ground OUT $ground ground OUT_N 9] {
+                dict set results [list elr_pfal_buf_1 $corner 100 $class $rail] [list $value found 1]
+            }
+        }
+        set text [elr::load_limits::figures_text $results {} {tt 1.2 ss 1.3} {tt 0.6 ss 0.6} test]
+        regexp -all -line -inline {^max_capacitance elr_pfal_buf_1 ss .*$} $text
+    } -result [list "max_capacitance elr_pfal_buf_1 ss OUT $expected" "max_capacitance elr_pfal_buf_1 ss OUT_N [expr {min(9, $both) + 0.6}]"]
+}
+
+foreach {limit bound text} {3.36 found 3.36 64.0 ceiling {≥ 64} 0.0 floor {fails at 0} 0.125 floor {< 0.125}} {
+    test shown-$bound-$limit "a $bound limit of $limit fF reads '$text'" -body {
+        elr::load_limits::shown $limit $bound
+    } -result $text
+}
+
+test jobs-count "make loads runs 3 gates x 2 corners x 3 frequencies x 14 classes and rails" -body {
+    set jobs [elr::load_limits::jobs]
+    list [llength $jobs] [llength [lsort -unique $jobs]] [lindex $jobs 0]
+} -result {252 252 build/loads/elr_pfal_and2_1/tt/25/ground_both-both/result.txt}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
