@@ -150,6 +150,39 @@ foreach {limit bound text} {3.36 found 3.36 64.0 ceiling {≥ 64} 0.0 floor {fai
     } -result $text
 }
 
+# Every job of one gate at 100 MHz with made-up limits, for the rows and the tables.
+proc made_up_results {} {
+    set results {}
+    set value 1.0
+    foreach corner {tt ss} {
+        foreach class_rail [elr::load_limits::class_rails] {
+            set value [expr {$value + 0.5}]
+            foreach f {25 50 100} {
+                dict set results [list elr_pfal_buf_1 $corner $f {*}$class_rail] [list $value found [expr {$value * 1.05}]]
+            }
+        }
+    }
+    dict set results {elr_pfal_buf_1 ss 100 pair both} {64.0 ceiling {}}
+    return $results
+}
+
+test rows-per-corner "the rows: per corner a wrong and a residual_pct row, each setting all 14 loads" -body {
+    set text [elr::load_limits::rows_text [made_up_results] test]
+    list [regexp -all -line {^name = } $text] [regexp -all -inline -line {^name = .*$} $text] \
+        [lsort -unique [lmap line [regexp -all -inline -line {^at = .*$} $text] {llength [regexp -all -inline {=} $line]}]]
+} -result {4 {{name = "load_buf_1_wrong_tt"} {name = "load_buf_1_residual_pct_tt"} {name = "load_buf_1_wrong_ss"} {name = "load_buf_1_residual_pct_ss"}} 15}
+
+test rows-stated-load "the ss row sets each load to its ss limit at 100 MHz (pair at its 64 fF ceiling)" -body {
+    set text [elr::load_limits::rows_text [made_up_results] test]
+    set ss [lindex [regexp -all -inline -line {^at = .*$} $text] 2]
+    concat [regexp -inline {load_ground_both = [^,]+} $ss] [regexp -inline {load_pair = [^,]+} $ss]
+} -result {{load_ground_both = 8.5} {load_pair = 64}}
+
+test tables-bound "the table shows a ceiling as >= and a found limit as the number" -body {
+    set text [elr::load_limits::tables_text [made_up_results] test]
+    regexp -line -inline {^\| pair \| both \|.*$} $text
+} -result {{| pair | both | 3 | 3 | 3 | 10 | 10 | ≥ 64 |}}
+
 test jobs-count "make loads runs 3 gates x 2 corners x 3 frequencies x 14 classes and rails" -body {
     set jobs [elr::load_limits::jobs]
     list [llength $jobs] [llength [lsort -unique $jobs]] [lindex $jobs 0]

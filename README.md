@@ -53,6 +53,22 @@ extracted netlists and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `
     (cd DIR && ngspice -b correct_xor2_1.spice)
     tclsh bench/judge_correct.tcl DIR/correct_xor2_1.expected.txt DIR/correct_xor2_1.wave.txt 1.6
 
+## Load limits
+
+A gate that computes at fan-out 1 can still fail with wiring on its outputs, so each output
+has load limits in four classes (architecture section 6): capacitance to ground, between
+the two rails of its pair, to each power-clock, and to a signal of the stage before. `make
+-j N loads` (outside `make` and CI, about an hour on 8 cores) searches each limit at tt and
+ss and at 25, 50 and 100 MHz with the section 7.1 deck (bench/load_sweep.tcl), then
+
+    tclsh bench/load_limits.tcl write "RUN"
+
+writes tech/load_limits.txt (the figures the characteriser and the load check read),
+signoff/load_limits.toml (the rows that sign off each 100 MHz limit on the short load deck,
+build/bench/load_CELL.spice) and the tables of docs/loads.md. `tclsh bench/load_check.tcl
+NETLIST VERILOG DECLARATIONS tech/load_limits.txt` sorts every capacitor of an extracted
+slice or block by class and reports each net against its driver's limits.
+
 ## Open now
 
 signoff/pending lists every open item with its reason, and every cell, slice, figure and

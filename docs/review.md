@@ -19,6 +19,34 @@ its state now. "Open" rows are on signoff/pending with their reasons.
 | B3 | The CI budget had 3 minutes of margin and left costs out | docs/ci-budget.md: each stage measured on 2 cores with taskset | stages built so far measured (docs/ci-budget.md) |
 | B5 | Work order and item sizes did not fit | issues filed in the planned order | holds: issues 2, 3, 4 follow architecture section 13; issue 4 also built elr_fill_1 and elr_fill_2 (planned for step 8), since the block's gaps need them |
 
+## Later round: load limits, slices and the block's loads
+
+| id | finding (short) | covered by | state |
+|---|---|---|---|
+| K1 | The load check ignored what a capacitance couples to | The sweep states limits in four classes, ground (both rails and each alone), pair, each power-clock and the stage before (bench/load_sweep.tcl, `make loads`, docs/loads.md); bench/load_check.tcl sorts every extracted capacitor of a rail by the node at its other end, with tcltest cases per class (tests/test_load_check.tcl: a net just under and just over each class, a rail-to-rail capacitor counted as pair, a rail to its own phase as phi_own, a net over its pair limit but under its ground limit reported over); signoff rows at each stated 100 MHz limit on the load decks (signoff/load_limits.toml) | load side done (runs named in docs/loads.md); the block's own bench is open (brief:bench:block_mul2x2, issue 19) |
+| K2 | The load check would force widening where the bench passes | bench/load_check.tcl reports and exits 1 on a net over; it changes nothing, and docs/loads.md says the correctness bench on the extracted layout decides | holds for the check; the slice and block benches that decide are open (issues 18, 19) |
+| K3 | max_capacitance had no frequency | every limit is stated at 25, 50 and 100 MHz (docs/loads.md, tech/load_limits.txt); max_capacitance is the 100 MHz class (a) figure plus the deck's fan-out | limits done; the Liberty PHI index is open (brief:views:liberty, issue 20) |
+| K4 | The slice vectors skipped the cycles that fail | the locked mul2x2_pairs row (256) | open (no slice yet, issue 18) |
+| K5 | A buffer as a repeater breaks the phase order | block/phase_check.tcl on every netlist; docs/sizing.md | open (no slice yet, issue 18) |
+
+A finding of the load sweep that belongs beside L2: the de Bruijn order holds every ordered
+pair of input combinations but not every pair of consecutive changes. elr_pfal_xor2_1 at ss
+and 100 MHz passes the section 7.1 deck (2.56 %) and fails with no load in the order of
+flips (19.0 % in 3 -> 1 after 2 -> 3), through charge left on the inner node fb_b_n
+(docs/loads.md). The load deck's ss rows of xor2_1 fail at 0 fF and stand in signoff/pending.
+
+## Third round: the routed block after extraction
+
+| id | finding (short) | covered by | state |
+|---|---|---|---|
+| M1 | The routed block computes wrongly after extraction | correct_block_mul2x2 at tt and ss (locked rows block_mul2x2_*), routing rules, the LVT option | open (elramp:spec:block_mul2x2_*, issue 19) |
+| M2 | A _2 drive does not help | docs/sizing.md runs | open (issues 18, 19) |
+| M3 | Signing off every stated load on the full bench blows the CI budget | each gate's load deck runs the flips only (and2: 6 cycles in place of 16), with one chain copy per class, so a gate and corner take one run; its time is in docs/ci-budget.md. The short and full decks agree on buf_1's ss limit with both rails loaded: 3.36 fF passes (residual 4.295 % in both), 3.67 fF fails (10.268 % in both) (docs/loads.md) | done |
+| M4 | A stated load signed off on `wrong` alone passes a gate that fails | every run in signoff/load_limits.toml has a row on `wrong` and a row on `residual_pct` | done |
+| M5 | Blanket routing rules do not route | the block's routing log and load check before and after | open (issue 19) |
+| M6 | A growing block outruns its locked rows | each step that adds outputs adds their bench and rows | open (issues 19, 9 to 11 of the plan's order) |
+| M7 | The block as a cell needs keys the plan left out | signoff drc, lvs, pex on the block cell | open (issue 19) |
+
 ## Second review (issue 6)
 
 Cases from a second reading of the plan, each tried with the shortest simulation that would

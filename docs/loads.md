@@ -1,0 +1,151 @@
+# Load limits
+
+A PFAL gate that computes at fan-out 1 can still latch the wrong value, or leave too much
+of the old value on its low rail, once wiring is added to its outputs. The reason is the
+plateau race of architecture section 2. In Wait the rail that was high floats on the
+|Vth,p| plateau while the other is held at VGND by its latch nfet. When the output flips,
+the next Evaluate has to lift the new high rail through an input nfet, one threshold below
+its gate, past a rail that still sits on that plateau, and the latch pfets only take over
+once PHI is well above the plateau. Anything that lifts the floating rail or slows the
+rising one pushes the moment the latch resolves into Hold, or lets it resolve to the old
+value.
+
+What lifts or slows a rail depends on where the capacitance goes, so each output has a
+limit in four classes:
+
+| class | load | what it does |
+|---|---|---|
+| (a) ground | to ground, on both rails alike (`ground_both`) and on each rail alone (`ground`) | slows the rising rail |
+| (b) pair | between the two rails of the output pair | couples the rising rail into the floating one |
+| (c) power-clock | from a rail to PHI of the gate's own phase (`phi_own`), the next (`phi_next`), the opposite (`phi_opposite`) or the phase before (`phi_before`) | the phase before rises in the gate's Wait and lifts the floating rail |
+| (d) stage before | from a rail to a signal of the stage before (`stage_before`) | that signal rises in the gate's Wait and falls in its Hold |
+
+Every limit is the capacitance added beyond fan-out 1, stated with its corner and its
+power-clock frequency. Liberty's max_capacitance of an output is the lesser of class (a)
+on that rail alone and on both rails, at 100 MHz, plus what the fan-out buffer of the deck
+adds (its input transistor's gate and its own wiring from A to the supplies).
+
+## How the limits are found
+
+The sweep uses the section 7.1 arrangement unchanged: the gate on PHI3, its inputs from two
+elr_pfal_buf_1 stages on PHI1 and PHI2, each output pair loaded by an elr_pfal_buf_1 on
+PHI4, all extracted, judged by bench/judge_correct.tcl (wrong = 0 and residual_pct at most
+5 % of VCLK). bench/gen_correct.tcl adds the load of one class as a deck parameter. For
+class (d) the deck has an aggressor, a PHI1 and a PHI2 buffer driven with a constant 1 and
+loaded by a PHI3 buffer, so that its true rail rises in every Wait of the gate and falls in
+every Hold.
+
+The input order is the de Bruijn order of section 7.1 followed by the flips, the ordered
+pairs of input combinations whose outputs differ, walked as one circuit from combination 0
+(and2: 0 3 1 3 2 3 0). The flips put two output changes back to back, which the de Bruijn
+order alone does not always do, and only cycles where the output changes fail.
+
+For each gate, corner (tt, ss), frequency (25, 50, 100 MHz) and class on each rail,
+bench/load_sweep.tcl keeps one ngspice session open in pipe mode, so that the models load
+once, and probes the load: 0 fF, then 2 fF doubling up to 64 fF or halving down to
+0.125 fF, then the geometric mean of the last passing and first failing probe until the
+failing one lies within 10 % above the passing one. The limit is the largest passing probe.
+A limit shown as "≥ 64" never failed, "fails at 0" failed with no added load, and "< 0.125"
+passed at 0 fF but failed at every probe down to 0.125 fF. The transient's step is 1/1000
+of a period at every frequency (10 ps at 100 MHz).
+
+The search assumes that a gate which fails at one load fails at every larger one. A failure
+window below the probes would not be seen (tests/test_loads.tcl, search-window-below, a
+listed miss); the short deck below signs off the stated point only.
+
+## Signing off the stated limits
+
+Each gate has a short load deck, build/bench/load_CELL.spice, written by `make`: the
+section 7.1 arrangement over the flips alone, with one copy of the whole chain for every
+class on every rail (14 copies), each load a parameter. signoff/load_limits.toml holds, per
+gate and corner, one run with every copy at its stated 100 MHz limit, and a row on `wrong`
+and one on `residual_pct` for that run, so that a load at which the gate holds its value
+but leaves too much of the old one (buf_1 at ss with 5 fF: wrong 0, residual 37 %) is not
+signed off. The copies do not share a node except the ideal sources, so each copy sees its
+own class alone.
+
+## The load check
+
+bench/load_check.tcl reads the flat extracted netlist of a slice or block, its structural
+Verilog, a declarations file (the phase nets in order, corner, frequency, and the inputs
+driven from outside) and tech/load_limits.txt. A rail is a net on a gate's OUT or OUT_N pin
+or a declared input. Every capacitor on a rail is sorted by the node at its other end:
+ground (a supply), pair (the complementary rail), phi_own, phi_next, phi_opposite and
+phi_before (the PHI net of the driver's phase k, k+1, k+2 or k-1), stage_before (a rail
+driven from phase k-1) and other (anything else).
+
+Because the limits are stated beyond fan-out 1, the added load of a class is its total less
+the driving cell's own capacitance in that class (the `own` lines of tech/load_limits.txt,
+from the extracted cell). For class ground we also add the gate capacitance of every
+transistor whose gate is on the rail, except the driver's own latch devices, at the
+measured gate_ff_per_um, and take off what the deck's fan-out buffer already adds. The
+ground limit is the lesser of the rail's own and the both-rails figure. The report lists
+every net and class, worst first, and the check exits 1 when a net is over.
+
+The check errs high in four places: a `≥ 64` figure is only a lower bound, a `fails at 0`
+figure is judged as 0 fF, a declared input is charged with no own capacitance, and a fan-out
+cell's coupling to its own phase counts as phi_next although the deck's buffer has it too.
+It errs low in two: classes are judged one at a time, and the readers of a design output
+that lie outside the netlist are not seen (the deck's fan-out is taken off all the same).
+`other` rows are printed with their totals and marked as not judged. The check tells where
+to look; the correctness bench on the extracted layout decides.
+
+## How a load makes the gate fail
+
+Read from the waveforms of elr_pfal_buf_1 at ss, 100 MHz, with one failing load per class
+against the same deck at 0 fF (runs by hand on 2026-12-20 on this session's machine, the
+extracted cells of commit a1eed16: `tclsh bench/gen_correct.tcl DIR elr_pfal_buf_1 --corner
+ss --load CLASS:RAIL:FF`, `ngspice -b`, the rails read from the written waveform at the
+phase boundaries of the judged cycle). The floating rail is the one that was high in the
+cycle before; the latch resolves when the rails part by more than VCLK/2, counted from the
+start of Evaluate, which lasts 2.5 ns. At 0 fF it resolves at 2.21 ns, with PHI at 1.41 V.
+
+| class, load | cycle | verdict | floating rail at Evaluate start (V) | rising rail at Hold start (V) | latch resolves |
+|---|---|---|---|---|---|
+| none (0 fF) | 2 (0 -> 1) | right, residual 0 % | 0.458 | 1.575 | 2.21 ns |
+| ground_both, 4 fF | 2 (0 -> 1) | residual 18.1 % | 0.626 | 0.883 | 2.74 ns, in Hold, right way |
+| ground on OUT, 8 fF | 2 (0 -> 1) | residual 23.0 % | 0.462 | 0.837 | 2.79 ns, in Hold, right way |
+| pair, 0.75 fF | 2 (0 -> 1) | wrong | 0.515 | 0.783 | 2.83 ns, in Hold, wrong way |
+| phi_before on OUT, 0.6 fF | 4 (1 -> 0) | wrong | 0.703 (0.455 at 0 fF) | 0.656 | 2.62 ns, in Hold, wrong way |
+| stage_before on OUT, 0.6 fF | 4 (1 -> 0) | wrong | 0.701 (0.455 at 0 fF) | 0.630 | 2.60 ns, in Hold, wrong way |
+
+Every class fails the same way: the latch resolves 0.4 to 0.6 ns late, in Hold, and
+either leaves the old value on the low rail or keeps it.
+
+- Ground slows the rising rail (0.88 V at Hold start in place of 1.58 V), and a loaded
+  floating rail also leaves Recovery higher and decays less in Wait. A load on one rail
+  alone harms only in the cycles where that rail is the rising one: with OUT as the
+  floating rail the same 8 fF passes at 2.3 %.
+- Pair coupling barely touches the floating rail in Wait (+0.06 V at Evaluate start). The
+  harm is in Evaluate, where the rising rail drags the floating one up with it (0.84 V at
+  Hold start against 0 V), and the latch keeps the old value.
+- The phase before (PHI2) and a signal of the stage before both rise in the gate's Wait.
+  Through 0.6 fF they hold the floating rail at 0.70 V into Evaluate, where 0 fF lets it
+  decay to 0.46 V, and it climbs on to 0.95 V by Hold. On the rising rail the same
+  capacitance costs little, because the aggressor is flat in Evaluate (the latch resolves
+  50 to 70 ps later).
+
+## elr_pfal_xor2_1 at ss, 100 MHz: a two-cycle history
+
+With no load at all, elr_pfal_xor2_1 fails at ss and 100 MHz in the order of flips: in the
+cycle 3 -> 1 that follows 2 -> 3 its low rail peaks at 0.304 V in Hold (19.0 % of VCLK),
+and in 2 -> 0 after 3 -> 2 at 11.2 %. The section 7.1 deck passes (2.56 %), because its de
+Bruijn order reaches 3 -> 1 only after 0 -> 3. Every ordered pair of combinations is there,
+but not every pair of consecutive changes.
+
+The cause is charge left on an inner node of the F-bar tree. The A_N.B_N stack is X5 (gate
+B_N, on the PHI side), node fb_b_n, then X7 (gate A_N, on the OUT_N side). After 2 -> 3
+only B_N falls, while X7's gate sits on its 0.50 V plateau, and fb_b_n keeps +0.212 V of
+the charge it took from PHI two cycles before; after 0 -> 3 both gates fall around it and
+it ends at -0.209 V. In the 3 -> 1 cycle A_N rises in the gate's Wait, X7 shares that
+charge with the floating OUT_N, which enters Evaluate at 0.625 V (0.597 V after the de
+Bruijn history) and stands at 0.753 V at Hold start (0.504 V). The latch resolves at
+2.74 ns (2.55 ns). Forcing fb_b_n to the other history's level in the cycle before swaps
+the results: the flips deck then passes (0.0 %) and the de Bruijn deck fails (32.2 %).
+This is the reference paper's XOR charge redistribution (section IV C) deciding a race.
+
+At tt the same order passes (0.008 %), and at ss it passes at 50 MHz (0.007 %) and 25 MHz
+(0.004 %). So xor2_1 has no load limit at ss and 100 MHz: its ss rows in
+signoff/load_limits.toml fail at 0 fF and stand in signoff/pending. The load sweep, whose
+order ends in the flips, finds the same. (Runs by hand as above, on copies of the extracted
+subcircuit with fb_b_n brought out as a port; not committed.)
