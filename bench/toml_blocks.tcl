@@ -1,7 +1,7 @@
 # The array-of-tables blocks of one kind ([[corner]], [[spec]]) in the locked limits file,
 # in the small TOML subset that file is written in: one 'key = value' a line, values a
-# quoted string with no escapes or a bare word, '#' comments. Used by bench/corners.tcl
-# and bench/spec_limits.tcl.
+# quoted string with no escapes or a bare word, '#' comments. Used by bench/corners.tcl,
+# which reads the corners only; no project file reads a locked figure to judge one.
 #   elr::toml::limits_file PATH WHO        -> PATH, or the project's signoff/elramp.limits.toml
 #                                             when PATH is empty; an error if there is no file
 #   elr::toml::blocks PATH TABLE WHO WHAT -> list of {start_line {key {line value} ...}}

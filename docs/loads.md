@@ -149,3 +149,17 @@ At tt the same order passes (0.008 %), and at ss it passes at 50 MHz (0.007 %) a
 signoff/load_limits.toml fail at 0 fF and stand in signoff/pending. The load sweep, whose
 order ends in the flips, finds the same. (Runs by hand as above, on copies of the extracted
 subcircuit with fb_b_n brought out as a port; not committed.)
+
+## Second measures
+
+| figure | this project's measure | second measure | agreement |
+|---|---|---|---|
+| buf_1, ss, 100 MHz, both rails to ground | the sweep: 3.36 fF passes (residual 4.295 %), 3.67 fF fails (10.268 %) | the earlier load probe's deck, bench/probe_load_buf.sp as at commit fff4eaf (removed since), written apart with its judge in ngspice's control language, on a 0.1 fF grid: 3.4 fF passes (4.32 %), 3.5 fF fails (5.87 %); at the sweep's points 3.36 fF passes (3.80 %) and 3.67 fF fails (9.36 %) | limits 3.36 and 3.4 fF, within 1.2 %; the probe's earlier figure, "passes up to 3 fF", was its grid point below (3 pass, 4 fail), and 3.36 fF lies 12 % above it, inside that bracket |
+| the same limit, short deck against the full one | the load deck (flips only, 14 copies) with both rails at 3.36 fF: residual 4.295 %; at 3.67 fF: 10.268 % | the sweep's deck (de Bruijn order and flips, one copy): 4.295 % and 10.268 % | the same verdict at the limit and one step above, and the same residual |
+| gate capacitance of the fan-out transistor | bench/gate_cap.sp at tt: charge over a 0 to 1.8 V swing with drain and source at 0 V, 1.265 fF/um (0.455 fF for W 0.36 um) | by hand from the model (sky130_fd_pr__special_nfet_01v8: toxe 4.148 nm, dlc 0.0105 um, cgso = cgdo = 0.254 fF/um): Cox 8.33 fF/um2; inversion charge Cox W (L - 2 dlc) (1.8 - 0.5) V = 0.503 fC, overlap 2 x 0.254 x 0.36 x 1.8 = 0.329 fC, so Q / V = 0.46 fF, 1.28 fF/um (1.36 with a depletion share of 0.05 fC) | within 1 to 8 % |
+| load check class totals | bench/load_check.tcl on tests/cases/load_check/two_gates.spice | the capacitor lines of that netlist counted by reading each one, in its header (p: ground 2.75, pair 0.6, phi_own 0.4, phi_before 0.4, stage_before 0.29 fF; y: ground 3.7, stage_before 0.47 fF) | equal to 0.001 fF (tests/test_load_check.tcl); no slice existed to take its place |
+
+The first two rows were run by hand on 2026-12-20 on this session's machine, on the
+extracted cells of commit a1eed16; the gate capacitance at the same commit.
+
+## Limits by class

@@ -54,7 +54,7 @@ show it, and entered here where it held.
 
 | case | held? | run | state |
 |---|---|---|---|
-| 1. No load limit: a gate that passes at fan-out 1 can latch wrong values at 100 MHz with modest wiring | yes, at ss | `tclsh bench/probe_load.tcl` (deck bench/probe_load_buf.sp), 2026-12-20, this session's machine, on the extracted elr_pfal_buf_1 of commit d9cf561: stage 3 of a four-phase buffer chain at 100 MHz, a load CL on each output. ss: passes up to 3 fF, residual 18 % at 4 fF, wrong values from 10 fF; tt: passes up to 25 fF, residual 13 % at 30 fF, wrong from 50 fF. Fan-out 1 alone passes at both corners. The extracted output node carries 0.65 fF of wiring. | open, listed as brief:figure:max_capacitance: the rule (the largest load at which the section 7.1 bench passes at 100 MHz, per corner, on both rails and on either alone, written as max_capacitance and checked on every slice and block net) waits for the bench and the characteriser. Since issue 8 the probe reads its 5 % limit from the locked file, sorts the loads before it decides, treats a node with no wiring line as an error and exits non-zero for a corner with no result; those decisions have tcltest cases (tests/test_probe_load.tcl), and a rerun printed the same table. The in-deck measurement itself has no tests of its own (brief:tests:probe_load_judge). |
+| 1. No load limit: a gate that passes at fan-out 1 can latch wrong values at 100 MHz with modest wiring | yes, at ss | `tclsh bench/probe_load.tcl` (deck bench/probe_load_buf.sp), 2026-12-20, this session's machine, on the extracted elr_pfal_buf_1 of commit d9cf561: stage 3 of a four-phase buffer chain at 100 MHz, a load CL on each output. ss: passes up to 3 fF, residual 18 % at 4 fF, wrong values from 10 fF; tt: passes up to 25 fF, residual 13 % at 30 fF, wrong from 50 fF. Fan-out 1 alone passes at both corners. The extracted output node carries 0.65 fF of wiring. | done: superseded by the load sweep of issue 15 (docs/loads.md), which reproduces the probe's figures on the extracted buf_1 with both rails loaded: ss 3.36 fF passes and 3.67 fF fails (the probe: 3 passes, 4 fails; on a 0.1 fF grid 3.4 passes, 3.5 fails), tt 26.9 fF passes and 29.3 fF fails (the probe: 25 passes, 30 fails). The probe (bench/probe_load.tcl, probe_load_buf.sp, probe_load_verdict.tcl), its reader of the locked limits (bench/spec_limits.tcl) and its tests were removed; the sweep judges each probe with bench/judge_correct.tcl, whose cases are in tests/test_correct.tcl, and its pass rule has cases of its own (tests/test_loads.tcl). brief:figure:max_capacitance and brief:tests:probe_load_judge are gone from signoff/pending; max_capacitance is in tech/load_limits.txt for the characteriser |
 
 ## Checks left to signoff (issue 8)
 
