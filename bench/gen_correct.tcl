@@ -150,9 +150,21 @@ proc elr::correct::load_tag {load} {
     return [expr {$on eq "both" ? $class : "${class}_[dict get {OUT t OUT_N c} $rail]"}]
 }
 
-# Deck parameter of a load copy, in fF.
+# Deck parameter of a load copy, in fF. The names are short because signoff names a run's
+# folder by every parameter of its point, and 14 long names pass the file system's 255
+# characters.
+namespace eval elr::correct {
+    variable parameter_names {
+        ground_both gnd_b ground_t gnd_t ground_c gnd_c pair pair
+        phi_own_t own_t phi_own_c own_c phi_next_t next_t phi_next_c next_c
+        phi_opposite_t opp_t phi_opposite_c opp_c phi_before_t prev_t phi_before_c prev_c
+        stage_before_t stage_t stage_before_c stage_c
+    }
+}
 proc elr::correct::load_parameter {tag} {
-    return load_$tag
+    variable parameter_names
+    if {![dict exists $parameter_names $tag]} { error "elr::correct: no load copy $tag" }
+    return [dict get $parameter_names $tag]
 }
 
 # The value of a capacitor carrying a load.

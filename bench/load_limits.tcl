@@ -213,8 +213,10 @@ proc elr::load_limits::figures_text {results own gate_caps fanouts run} {
         "# limit CELL CORNER F_MHZ CLASS RAIL FF BOUND | max_capacitance CELL CORNER RAIL FF"]
     dict for {corner value} $gate_caps { lappend lines [list gate_ff_per_um $corner [format %.4g $value]] }
     dict for {corner value} $fanouts { lappend lines [list deck_fanout $corner [format %.4g $value]] }
+    # Capacitance of class other is not judged, so it is not written.
     dict for {cell table} $own {
         dict for {key value} $table {
+            if {[lindex $key 1] eq "other"} continue
             lappend lines [list own $cell {*}$key [format %.4g $value]]
         }
     }
@@ -292,13 +294,13 @@ proc elr::load_limits::tables_text {results run} {
         }
     }
     lappend lines "" "<!-- tables end -->"
-    return [join $lines \n]
+    return [join $lines \n]\n
 }
 
 # Puts the tables between the markers of docs/loads.md, or at its end.
 proc elr::load_limits::update_doc {path tables} {
     set text [expr {[file isfile $path] ? [read_text $path] : "# Load limits\n"}]
-    if {[regexp -indices {<!-- tables: .*?<!-- tables end -->} $text span]} {
+    if {[regexp -indices {<!-- tables: .*?<!-- tables end -->\n?} $text span]} {
         set text [string replace $text {*}$span $tables]
     } else {
         append text \n$tables\n

@@ -164,14 +164,14 @@ test load-deck-parameters "the load deck holds the 14 loads as parameters at 0 f
 # Each class's capacitor between the right nodes: the gate is on PHI3, so own is phi3, next
 # phi4, opposite phi1 and before phi2; the aggressor is the copy's PHI2 buffer.
 foreach {class line} {
-        ground_both {Cground_out_ground_both out_ground_both 0 {load_ground_both*1e-15}}
-        ground_c {Cground_out_ground_c_n out_ground_c_n 0 {load_ground_c*1e-15}}
-        pair {Cpair_out_pair out_pair out_pair_n {load_pair*1e-15}}
-        phi_own_t {Cphi_own_out_phi_own_t out_phi_own_t phi3 {load_phi_own_t*1e-15}}
-        phi_next_c {Cphi_next_out_phi_next_c_n out_phi_next_c_n phi4 {load_phi_next_c*1e-15}}
-        phi_opposite_t {Cphi_opposite_out_phi_opposite_t out_phi_opposite_t phi1 {load_phi_opposite_t*1e-15}}
-        phi_before_t {Cphi_before_out_phi_before_t out_phi_before_t phi2 {load_phi_before_t*1e-15}}
-        stage_before_c {Cstage_before_out_stage_before_c_n out_stage_before_c_n aggressor2_stage_before_c {load_stage_before_c*1e-15}}} {
+        ground_both {Cground_out_ground_both out_ground_both 0 {gnd_b*1e-15}}
+        ground_c {Cground_out_ground_c_n out_ground_c_n 0 {gnd_c*1e-15}}
+        pair {Cpair_out_pair out_pair out_pair_n {pair*1e-15}}
+        phi_own_t {Cphi_own_out_phi_own_t out_phi_own_t phi3 {own_t*1e-15}}
+        phi_next_c {Cphi_next_out_phi_next_c_n out_phi_next_c_n phi4 {next_c*1e-15}}
+        phi_opposite_t {Cphi_opposite_out_phi_opposite_t out_phi_opposite_t phi1 {opp_t*1e-15}}
+        phi_before_t {Cphi_before_out_phi_before_t out_phi_before_t phi2 {prev_t*1e-15}}
+        stage_before_c {Cstage_before_out_stage_before_c_n out_stage_before_c_n aggressor2_stage_before_c {stage_c*1e-15}}} {
     test load-deck-$class "the load copy $class puts its capacitor between the nodes its class means" -body {
         lsearch -all -inline -exact [split $load_text \n] $line
     } -result [list $line]

@@ -175,8 +175,8 @@ test rows-per-corner "the rows: per corner a wrong and a residual_pct row, each 
 test rows-stated-load "the ss row sets each load to its ss limit at 100 MHz (pair at its 64 fF ceiling)" -body {
     set text [elr::load_limits::rows_text [made_up_results] test]
     set ss [lindex [regexp -all -inline -line {^at = .*$} $text] 2]
-    concat [regexp -inline {load_ground_both = [^,]+} $ss] [regexp -inline {load_pair = [^,]+} $ss]
-} -result {{load_ground_both = 8.5} {load_pair = 64}}
+    concat [regexp -inline {gnd_b = [^,]+} $ss] [regexp -inline {pair = [^,]+} $ss]
+} -result {{gnd_b = 8.5} {pair = 64}}
 
 test tables-bound "the table shows a ceiling as >= and a found limit as the number" -body {
     set text [elr::load_limits::tables_text [made_up_results] test]

@@ -73,6 +73,7 @@ slice or block by class and reports each net against its driver's limits.
 
 signoff/pending lists every open item with its reason, and every cell, slice, figure and
 fault of the plan not built yet; `make test` prints it. At this point the drawn checks, the
-logic check, the nine correctness rows of the three gates at tt and ss, the routed block and
-both faults pass; Liberty, load limits, the slices, the block's own bench and the study are
-open.
+logic check, the nine correctness rows of the three gates at tt and ss, the stated load
+limits of buf_1 and and2_1 at both corners and of xor2_1 at tt, the routed block and both
+faults pass. xor2_1 has no load limit at ss and 100 MHz (docs/loads.md); Liberty, the LVT
+latch option, the slices, the block's own bench and the study are open.
