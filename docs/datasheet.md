@@ -125,9 +125,16 @@ lasts 300 ns: the logic check shows the function at the protocol's edge rate, an
 at 100 MHz is the bench's above. The same run at cf39edd passed logic for all three gates at
 tt and ss.
 
+## Load limits
+
+Each output's largest added load in four classes (ground, pair, power-clock, stage before),
+at tt and ss and at 25, 50 and 100 MHz, is in docs/loads.md, with how it was found and why
+a load makes the gate fail; tech/load_limits.txt holds the same figures and each output's
+max_capacitance (class ground at 100 MHz, the lesser of one rail and both, plus the
+fan-out buffer's input). The 100 MHz limits are signed off at tt and ss on each gate's
+load deck, except elr_pfal_xor2_1 at ss, which fails there with no load in an order that
+puts two output changes back to back (docs/loads.md; signoff/pending).
+
 ## Open
 
-Load limits, Liberty timing and energy are not measured yet: see signoff/pending. A probe
-on the extracted elr_pfal_buf_1 found that at ss it holds its value at 100 MHz only up to
-3 fF of added load on each output (docs/review.md, second review, case 1); no
-max_capacitance is stated yet. elr_pfal_xor2_1 after its widening holds less (docs/sizing.md).
+Liberty timing and energy are not measured yet: see signoff/pending.

@@ -95,5 +95,11 @@ warns of a negative Eta0 from 0.42 to 0.46 um, a reason to stay below 0.42 um).
 **What it leaves.** At 0.385 um the gate holds little added load at ss: in the study,
 the tree at 0.38 to 0.42 um failed with 1 fF more on each output, and only a whole strip at
 0.48 um (a wider device, sky130_fd_pr__nfet_01v8, with the n-well moved up in every cell)
-held 3 fF, as elr_pfal_buf_1 does. The load limits of each output are issue 9's
-(brief:figure:max_capacitance); a stronger xor2 is a _2 drive, not this cell.
+held 3 fF, as elr_pfal_buf_1 does. A stronger xor2 is a _2 drive, not this cell.
+
+**What the load sweep found (issue 15).** With no load at all, the cell fails at ss and
+100 MHz when two output changes come back to back (3 -> 1 after 2 -> 3: 19.0 % residual),
+through charge left on the F-bar tree's inner node fb_b_n (docs/loads.md). The section 7.1
+deck passes because its de Bruijn order never has that history. No device was changed
+here: the remedy waits for the LVT latch option (issue 16) or a wider tree, each with a run
+that shows it helps, and the load deck's ss row stands in signoff/pending until then.
