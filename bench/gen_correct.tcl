@@ -1,21 +1,10 @@
-# Writes the correctness bench of architecture section 7.1 for one gate:
-#   OUTDIR/NAME.spice         the plain ngspice deck (NAME: correct_ or load_, then the cell
-#                             less elr_pfal_)
-#   OUTDIR/NAME.tb.v          the same arrangement of Verilog models, for iverilog
-#   OUTDIR/NAME.expected.txt  the outputs the models give, read by the judge
-# The gate's inputs come from two elr_pfal_buf_1 stages on PHI1 and PHI2, fed by ideal
-# dual-rail sources; the gate is on PHI3; each output pair drives one elr_pfal_buf_1 on PHI4.
-# Input combinations follow a de Bruijn order, so that every ordered pair occurs; the load
-# deck (--bench load) follows the flips only, each ordered pair of combinations whose outputs
-# differ, and places one copy of the chain for each load class, every load a parameter.
+# The correctness bench of architecture section 7.1 for one gate, or its load deck (section 6):
+# a plain ngspice deck, the same arrangement of Verilog models, and the outputs the models give.
 # Run: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--f-mhz F? ?--bench load?
 #                                  ?--load CLASS:RAIL:FF ...?
-# Without --corner the deck has no cells, models, temperature or vdd: signoff puts in the
-# extracted cells and each corner's. With one (a run by hand) it includes the corner's and
-# the cells that `make` extracted. Each --load adds a copy of the chain with that load
-# (classes in elr::correct::load_classes, RAIL OUT, OUT_N or both); one copy keeps the plain
-# node names. Then by hand: cd OUTDIR && ngspice -b NAME.spice
-#               tclsh bench/judge_correct.tcl OUTDIR/NAME.expected.txt OUTDIR/NAME.wave.txt VDD
+# Without --corner, signoff supplies the extracted cells and each corner's models. By hand:
+#   cd OUTDIR && ngspice -b NAME.spice
+#   tclsh bench/judge_correct.tcl OUTDIR/NAME.expected.txt OUTDIR/NAME.wave.txt VDD
 
 namespace eval elr::correct {
     variable here [file dirname [file normalize [info script]]]
@@ -527,13 +516,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         switch -- $option {
             --corner { set corner $value }
             --f-mhz  { dict set given f_mhz $value }
-            --bench  {
-                if {$value ne "load"} { puts stderr $usage; exit 2 }
-                set given [dict merge $given [elr::correct::load_deck_options]]
-            }
+            --bench  { dict set given bench $value }
             --load   { dict lappend given loads [split $value :] }
             default  { puts stderr $usage; exit 2 }
         }
+    }
+    # The load deck: every class, unless --load names some.
+    if {[dict exists $given bench] && [dict get $given bench] eq "load"} {
+        set given [dict merge [elr::correct::load_deck_options] $given]
     }
     if {[catch {elr::correct::write $dir $cell $corner $given} message]} {
         puts stderr $message
