@@ -1,21 +1,20 @@
 # CI budget
 
 Each stage of `.ci/run` measured on 2 cores (`taskset -c 0,1`), against architecture
-section 11. Measured 2026-12-20 at commit fd7c40e on a fresh clone, on this session's
-machine (runs pinned to cores 0 and 1), with no other run going; the whole `.ci/run` there
-took 3 min 30 s and ended `425 passed, 0 failed`.
+section 11. Measured on 2026-12-20 on a fresh clone, on the 8-core development machine with
+the runs pinned to cores 0 and 1; each row names its commit.
 
 | stage | budget (min) | measured | command |
 |---|---|---|---|
 | install | 3 | under 1 s when the Debian packages are present (dpkg checks only); an `apt-get update` and install of make and tcl8.6 is not measured here | `.ci/run` up to `make test` |
-| own tests | 2 | 98 s (424 tests, no listed miss) | `taskset -c 0,1 tclsh tests/all.tcl` |
-| layout, LEF, extraction, bench decks | 3 | 9 s (6 cells, 3 decks) | `taskset -c 0,1 make layout extract decks` after removing build/gds, build/lef, build/extracted and build/bench |
+| own tests | 2 | 70 s (501 tests, one listed miss), at commit d920efc | `taskset -c 0,1 tclsh tests/all.tcl` |
+| layout, LEF, extraction, bench decks | 3 | 9 s (6 cells, 3 decks), at commit fd7c40e; the three load decks add their iverilog runs | `taskset -c 0,1 make layout extract decks` after removing build/gds, build/lef, build/extracted and build/bench |
 | characterisation | 12 | not built yet | |
-| block (OpenROAD) | 5 | 13 s (floorplan, placement, routing 9 s, report, Magic GDS, phase check) | `taskset -c 0,1 make block phase-check` after removing build/block |
+| block (OpenROAD) | 5 | 13 s (floorplan, placement, routing 9 s, report, Magic GDS, phase check), at commit fd7c40e | `taskset -c 0,1 make block phase-check` after removing build/block |
 | CMOS flow | 5 | not built yet | |
-| signoff run | 20 | 79 s (drawn checks of 6 cells, the routed block (28 s of the run inside `.ci/run`), the three correctness benches at tt and ss, logic, both faults) | `taskset -c 0,1 signoff run signoff/elramp.toml` |
+| signoff run | 20 | 5 min 3 s, at commit d920efc: spec 279 s of it, of which the six load-deck runs took 21 s (buf_1), 91 to 98 s (and2_1) and 100 to 126 s (xor2_1) each, about 7.6 CPU-minutes; drawn checks, routed block, logic and both faults as before | `taskset -c 0,1 signoff run signoff/elramp.toml` |
 | margin | 10 | | |
-| total | 60 | about 3.5 min | |
+| total | 60 | 6 min 11 s for the whole `.ci/run` at commit d920efc, ending `502 passed, 0 failed` | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
 
 The own tests are mostly ngspice runs, two at a time, each spending about 6.5 s loading
 the models: tests/test_second_measure.tcl runs two four-phase decks of elr_pfal_buf_1 at ss,
@@ -23,5 +22,16 @@ tests/test_schematics.tcl five .op decks and tests/test_extracted.tcl four. The 
 benches run only in signoff, which runs each gate's deck once per corner and again for the
 AND2 swap fault's corners.
 
-The own tests now take 98 of their 120 s. tests/test_phase_check.tcl builds 21 odbs in
+The own tests now take 70 of their 120 s (the load probe's tests went with it). tests/test_phase_check.tcl builds 21 odbs in
 OpenROAD and checks each, two runs at a time (about 10 s on two free cores).
+
+The load decks are the largest new cost: each gate runs once a corner, with all 14 load
+classes as copies of the chain, and the order of flips keeps a run to 3 cycles (buf_1), 7
+(and2_1) or 9 (xor2_1) in place of the section 7.1 deck's 5, 17 and 17.
+
+## Outside CI
+
+`make -j6 loads` (the load sweep, docs/loads.md) ran from 20:10 to 21:00 UTC on 2026-12-20
+at commit a1eed16, six jobs at once on the 8-core development machine. Its 252 jobs took
+17,248 s together by their own start and end times, so on 2 cores it would take about
+2 h 24 min; it was not run on 2 cores.
