@@ -192,11 +192,12 @@ proc elr::load_limits::deck_fanout {gate_ff_per_um {netlist ""}} {
     return [expr {[elr::tech nfet_width] * $gate_ff_per_um + $wiring}]
 }
 
-# A limit as the tables show it.
-proc elr::load_limits::shown {limit bound} {
+# A limit as the tables show it. A floor failed at 0 fF (next 0), or passed there and failed
+# down to the least probe (next).
+proc elr::load_limits::shown {limit bound next} {
     switch -- $bound {
         ceiling { return "≥ [format %.3g $limit]" }
-        floor   { return [expr {$limit == 0 ? "fails at 0" : "< [format %.3g $limit]"}] }
+        floor   { return [expr {$next == 0 ? "fails at 0" : "< [format %.3g $next]"}] }
         default { return [format %.3g $limit] }
     }
 }
@@ -287,8 +288,8 @@ proc elr::load_limits::tables_text {results run} {
             set row "| [join $class_rail { | }] |"
             foreach corner $corners {
                 foreach f $frequencies {
-                    lassign [dict get $results [list $cell $corner $f {*}$class_rail]] limit bound
-                    append row " [shown $limit $bound] |"
+                    lassign [dict get $results [list $cell $corner $f {*}$class_rail]] limit bound next
+                    append row " [shown $limit $bound $next] |"
                 }
             }
             lappend lines $row

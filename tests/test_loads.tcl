@@ -144,9 +144,13 @@ foreach {case ground both expected} {rail-lower 2.5 3.0 3.1 both-lower 3.0 2.5 3
     } -result [list "max_capacitance elr_pfal_buf_1 ss OUT $expected" "max_capacitance elr_pfal_buf_1 ss OUT_N [expr {min(9, $both) + 0.6}]"]
 }
 
-foreach {limit bound text} {3.36 found 3.36 64.0 ceiling {≥ 64} 0.0 floor {fails at 0} 0.125 floor {< 0.125}} {
-    test shown-$bound-$limit "a $bound limit of $limit fF reads '$text'" -body {
-        elr::load_limits::shown $limit $bound
+foreach {case limit bound next text} {
+        found 3.36 found 3.67 3.36
+        ceiling 64.0 ceiling {} {≥ 64}
+        fails-at-zero 0.0 floor 0.0 {fails at 0}
+        passed-at-zero 0.0 floor 0.125 {< 0.125}} {
+    test shown-$case "a $bound limit of $limit fF, next probe '$next', reads '$text'" -body {
+        elr::load_limits::shown $limit $bound $next
     } -result $text
 }
 

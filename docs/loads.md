@@ -60,8 +60,8 @@ section 7.1 arrangement over the flips alone, with one copy of the whole chain f
 class on every rail (14 copies), each load a parameter. signoff/load_limits.toml holds, per
 gate and corner, one run with every copy at its stated 100 MHz limit, and a row on `wrong`
 and one on `residual_pct` for that run, so that a load at which the gate holds its value
-but leaves too much of the old one (buf_1 at ss with 5 fF: wrong 0, residual 37 %) is not
-signed off. The copies do not share a node except the ideal sources, so each copy sees its
+but leaves too much of the old one (buf_1 at ss with 5 fF: wrong 0, residual 37 %, design
+review M4) is not signed off. The copies do not share a node except the ideal sources, so each copy sees its
 own class alone.
 
 ## The load check
@@ -226,6 +226,7 @@ Added load in fF beyond fan-out 1, from make -j6 loads started at commit a1eed16
 | stage_before | OUT_N | 19 | 6.73 | 1.68 | 1.83 | 0.297 | fails at 0 |
 
 <!-- tables end -->
+
 
 
 
