@@ -55,7 +55,7 @@ build/bench/load_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 # frequency and load class, each in its own folder with one ngspice session (make -j N loads).
 # bench/load_limits.tcl then writes tech/load_limits.txt and docs/loads.md's tables.
 LOAD_JOBS = $(shell tclsh bench/load_limits.tcl jobs)
-LOAD_LIB := bench/load_sweep.tcl $(DECK_LIB) bench/judge_correct.tcl
+LOAD_LIB := bench/load_sweep.tcl $(DECK_LIB) bench/judge_correct.tcl $(GATES:%=cells/%.v)
 loads: $(EXTRACTED) $(LOAD_JOBS)
 build/loads/%/result.txt: $(EXTRACTED) $(LOAD_LIB)
 	@mkdir -p $(@D)

@@ -105,23 +105,37 @@ proc elr::correct::rail_source {name node levels period} {
 
 # Load classes of architecture section 6, each a capacitance added to the gate's output
 # rails beyond its fan-out: to ground, between the pair, to a power-clock (by its phase
-# after the gate's own), and to a signal of the stage before. RAIL is OUT or OUT_N for a
-# class on one rail, both for ground_both and pair.
+# after the gate's own), and to a signal of the stage before. Each class is on both rails
+# or on one (OUT or OUT_N), and names its chain copy: the tag, which is also the copy's deck
+# parameter. The tags are short because signoff names a run's folder by every parameter of
+# its point, and 14 long names pass the file system's 255 characters.
 namespace eval elr::correct {
     variable load_classes {
-        ground_both  both
-        ground       rail
-        pair         both
-        phi_own      {rail 0}
-        phi_next     {rail 1}
-        phi_opposite {rail 2}
-        phi_before   {rail 3}
-        stage_before rail
+        ground_both  {both gnd_b}
+        ground       {rail gnd}
+        pair         {both pair}
+        phi_own      {rail own 0}
+        phi_next     {rail next 1}
+        phi_opposite {rail opp 2}
+        phi_before   {rail prev 3}
+        stage_before {rail stage}
     }
 }
 
+# Each load class on each rail it applies to: {class rail}.
+proc elr::correct::class_rails {} {
+    variable load_classes
+    set found {}
+    dict for {class shape} $load_classes {
+        foreach rail [expr {[lindex $shape 0] eq "both" ? "both" : {OUT OUT_N}}] {
+            lappend found [list $class $rail]
+        }
+    }
+    return $found
+}
+
 # A load as the deck takes it: {class rail value}, value a number of fF of at least 0 or
-# the name of a deck parameter in fF. The copy's tag names its nodes.
+# the name of a deck parameter in fF. Returns the copy's tag.
 proc elr::correct::load_tag {load} {
     variable load_classes
     if {[llength $load] != 3} { error "elr::correct: a load is {class rail value}, not '$load'" }
@@ -129,31 +143,14 @@ proc elr::correct::load_tag {load} {
     if {![dict exists $load_classes $class]} {
         error "elr::correct: no load class '$class' (classes: [join [dict keys $load_classes] {, }])"
     }
-    set on [lindex [dict get $load_classes $class] 0]
+    lassign [dict get $load_classes $class] on tag
     if {$on eq "both" && $rail ne "both" || $on eq "rail" && $rail ni {OUT OUT_N}} {
         error "elr::correct: a $class load is on [expr {$on eq "both" ? "both rails" : "OUT or OUT_N"}], not '$rail'"
     }
     if {!([string is double -strict $value] && $value >= 0) && ![regexp {^[a-z][a-z0-9_]*$} $value]} {
         error "elr::correct: a load is a number of fF of at least 0 or a parameter name, not '$value'"
     }
-    return [expr {$on eq "both" ? $class : "${class}_[dict get {OUT t OUT_N c} $rail]"}]
-}
-
-# Deck parameter of a load copy, in fF. The names are short because signoff names a run's
-# folder by every parameter of its point, and 14 long names pass the file system's 255
-# characters.
-namespace eval elr::correct {
-    variable parameter_names {
-        ground_both gnd_b ground_t gnd_t ground_c gnd_c pair pair
-        phi_own_t own_t phi_own_c own_c phi_next_t next_t phi_next_c next_c
-        phi_opposite_t opp_t phi_opposite_c opp_c phi_before_t prev_t phi_before_c prev_c
-        stage_before_t stage_t stage_before_c stage_c
-    }
-}
-proc elr::correct::load_parameter {tag} {
-    variable parameter_names
-    if {![dict exists $parameter_names $tag]} { error "elr::correct: no load copy $tag" }
-    return [dict get $parameter_names $tag]
+    return [expr {$on eq "both" ? $tag : "${tag}_[dict get {OUT t OUT_N c} $rail]"}]
 }
 
 # The value of a capacitor carrying a load.
@@ -176,7 +173,7 @@ proc elr::correct::load_lines {load tag rails aggressor} {
         ground       { return [list "Cground_$victim $victim 0 $c"] }
         pair         { return [list "Cpair_$true $true $complement $c"] }
         phi_*        {
-            set k [expr {([dict get $phase dut] - 1 + [lindex [dict get $load_classes $class] 1]) % 4 + 1}]
+            set k [expr {([dict get $phase dut] - 1 + [lindex [dict get $load_classes $class] 2]) % 4 + 1}]
             return [list "C${class}_$victim $victim phi$k $c"]
         }
         stage_before { return [list "Cstage_before_$victim $victim $aggressor $c"] }
@@ -493,15 +490,9 @@ proc elr::correct::write {dir cell {corner ""} {given {}}} {
 # The load deck of architecture section 6: every class on every rail it applies to, each a
 # parameter, over the flips.
 proc elr::correct::load_deck_options {} {
-    variable load_classes
     set loads {}
-    dict for {class on} $load_classes {
-        set rails [expr {[lindex $on 0] eq "both" ? "both" : {OUT OUT_N}}]
-        foreach rail $rails {
-            set load [list $class $rail 0]
-            lset load 2 [load_parameter [load_tag $load]]
-            lappend loads $load
-        }
+    foreach class_rail [class_rails] {
+        lappend loads [list {*}$class_rail [load_tag [list {*}$class_rail 0]]]
     }
     return [dict create bench load loads $loads order flips]
 }

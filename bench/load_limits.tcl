@@ -23,17 +23,6 @@ proc elr::load_limits::gates {} {
     return [lsort [lmap path [glob -directory [file join $root layout] elr_pfal_*.tcl] {file rootname [file tail $path]}]]
 }
 
-# Each load class on each rail it applies to: {class rail}.
-proc elr::load_limits::class_rails {} {
-    set found {}
-    dict for {class on} $::elr::correct::load_classes {
-        foreach rail [expr {[lindex $on 0] eq "both" ? "both" : {OUT OUT_N}}] {
-            lappend found [list $class $rail]
-        }
-    }
-    return $found
-}
-
 # One sweep's folder under build/loads: CELL/CORNER/F/CLASS-RAIL.
 proc elr::load_limits::job_dir {cell corner f_mhz class rail} {
     return [file join build loads $cell $corner $f_mhz $class-$rail]
@@ -44,7 +33,7 @@ proc elr::load_limits::jobs {} {
     foreach cell [gates] {
         foreach corner [dict keys [elr::corners::table]] {
             foreach f_mhz [elr::load_value frequencies_mhz] {
-                foreach class_rail [class_rails] {
+                foreach class_rail [elr::correct::class_rails] {
                     lappend jobs [file join [job_dir $cell $corner $f_mhz {*}$class_rail] result.txt]
                 }
             }
@@ -94,7 +83,7 @@ proc elr::load_limits::results {} {
     foreach cell [gates] {
         foreach corner [dict keys [elr::corners::table]] {
             foreach f_mhz [elr::load_value frequencies_mhz] {
-                foreach class_rail [class_rails] {
+                foreach class_rail [elr::correct::class_rails] {
                     set path [file join $root [job_dir $cell $corner $f_mhz {*}$class_rail] result.txt]
                     dict set results [list $cell $corner $f_mhz {*}$class_rail] \
                         [read_result $path $cell $corner $f_mhz {*}$class_rail]
@@ -185,7 +174,7 @@ proc elr::load_limits::deck_fanout {gate_ff_per_um {netlist ""}} {
     set wiring 0.0
     foreach capacitor [wiring elr_pfal_buf_1 $netlist] {
         lassign $capacitor a b ff
-        if {"A" in [list $a $b] && ([lsearch -exact {VGND VPWR} $a] >= 0 || [lsearch -exact {VGND VPWR} $b] >= 0)} {
+        if {"A" in [list $a $b] && ($a in {VGND VPWR} || $b in {VGND VPWR})} {
             set wiring [expr {$wiring + $ff}]
         }
     }
@@ -251,9 +240,9 @@ proc elr::load_limits::rows_text {results run} {
         set bench [elr::correct::bench_name $cell load]
         foreach corner [dict keys [elr::corners::table]] {
             set at {}
-            foreach class_rail [class_rails] {
+            foreach class_rail [elr::correct::class_rails] {
                 set load [list {*}$class_rail 0]
-                set parameter [elr::correct::load_parameter [elr::correct::load_tag $load]]
+                set parameter [elr::correct::load_tag $load]
                 lassign [dict get $results [list $cell $corner $stated_mhz {*}$class_rail]] limit
                 lappend at "$parameter = [format %.3g $limit]"
             }
@@ -284,7 +273,7 @@ proc elr::load_limits::tables_text {results run} {
             foreach f $frequencies { append header " $corner $f MHz |"; append rule "---|" }
         }
         lappend lines "" "### $cell" "" $header $rule
-        foreach class_rail [class_rails] {
+        foreach class_rail [elr::correct::class_rails] {
             set row "| [join $class_rail { | }] |"
             foreach corner $corners {
                 foreach f $frequencies {
@@ -302,12 +291,12 @@ proc elr::load_limits::tables_text {results run} {
 # Puts the tables between the markers of docs/loads.md, or at its end.
 proc elr::load_limits::update_doc {path tables} {
     set text [expr {[file isfile $path] ? [read_text $path] : "# Load limits\n"}]
-    if {[regexp -indices {<!-- tables: .*?<!-- tables end -->\n?} $text span]} {
-        set text [string replace $text {*}$span $tables]
+    if {[regexp -indices {<!-- tables: .*?<!-- tables end -->} $text span]} {
+        set text [string replace $text {*}$span [string trimright $tables]]
     } else {
-        append text \n$tables\n
+        append text \n$tables
     }
-    write_text $path $text
+    write_text $path [string trimright $text]\n
 }
 
 proc elr::load_limits::write {run} {

@@ -89,10 +89,7 @@ proc elr::load_sweep::search {probe} {
 proc elr::load_sweep::read_to {chan marker log} {
     set text {}
     while {1} {
-        if {[gets $chan line] < 0} {
-            if {[eof $chan]} { error "elr::load_sweep: ngspice ended before '$marker'; see $log" }
-            continue
-        }
+        if {[gets $chan line] < 0} { error "elr::load_sweep: ngspice ended before '$marker'; see $log" }
         puts $::elr::load_sweep::log_chan $line
         if {$line eq $marker} { return [join $text \n] }
         lappend text $line
@@ -115,7 +112,7 @@ proc elr::load_sweep::sweep {dir cell corner f_mhz class rail} {
     variable log_chan
     file mkdir $dir
     set load [list $class $rail 0]
-    set parameter [elr::correct::load_parameter [elr::correct::load_tag $load]]
+    set parameter [elr::correct::load_tag $load]
     lset load 2 $parameter
     set options [dict create f_mhz $f_mhz loads [list $load] order de_bruijn_flips]
     elr::correct::write $dir $cell $corner $options

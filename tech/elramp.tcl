@@ -50,9 +50,9 @@ namespace eval elr {
 }
 
 # f_clk_mhz: every power-clock's frequency; Evaluate, Hold, Recovery and Wait take a
-# quarter period each. tran_steps_per_period: the transient's largest step is this share of a
-# period (10 ps at 100 MHz), so a deck at 25 MHz takes as many steps a cycle as one at 100. input_switch_ns: when the ideal sources switch in each cycle, inside
-# PHI1's Wait (its first quarter), so the first buffer stage never sees an input move
+# quarter period each. tran_steps_per_period: the transient's largest step is this share of
+# a period (10 ps at 100 MHz), so a deck at 25 MHz takes as many steps a cycle as one at 100.
+# input_switch_ns: when the ideal sources switch in each cycle, inside PHI1's Wait (its first quarter), so the first buffer stage never sees an input move
 # while PHI1 is up. hold_window: the middle share of Hold over which the rail due low is
 # judged for residual_pct (architecture 7.1: the middle 80 %).
 

@@ -108,7 +108,7 @@ foreach {case options message} {
         unknown-class {loads {{ground_far OUT 1}}} {elr::correct: no load class 'ground_far' (classes: *}
         rail-of-pair {loads {{pair OUT 1}}} {elr::correct: a pair load is on both rails, not 'OUT'}
         rail-of-phi {loads {{phi_own both 1}}} {elr::correct: a phi_own load is on OUT or OUT_N, not 'both'}
-        copy-twice {loads {{ground OUT 1} {ground OUT 2}}} {elr::correct: two loads of the copy ground_t}
+        copy-twice {loads {{ground OUT 1} {ground OUT 2}}} {elr::correct: two loads of the copy gnd_t}
         zero-frequency {f_mhz 0} {elr::correct: a frequency is a positive number of MHz, not '0'}
         unknown-order {order gray} {elr::correct: an order is de_bruijn, flips or de_bruijn_flips, not 'gray'}
         unknown-option {period 10} {elr::correct: no option 'period'}} {
@@ -164,22 +164,22 @@ test load-deck-parameters "the load deck holds the 14 loads as parameters at 0 f
 # Each class's capacitor between the right nodes: the gate is on PHI3, so own is phi3, next
 # phi4, opposite phi1 and before phi2; the aggressor is the copy's PHI2 buffer.
 foreach {class line} {
-        ground_both {Cground_out_ground_both out_ground_both 0 {gnd_b*1e-15}}
-        ground_c {Cground_out_ground_c_n out_ground_c_n 0 {gnd_c*1e-15}}
+        gnd_b {Cground_out_gnd_b out_gnd_b 0 {gnd_b*1e-15}}
+        gnd_c {Cground_out_gnd_c_n out_gnd_c_n 0 {gnd_c*1e-15}}
         pair {Cpair_out_pair out_pair out_pair_n {pair*1e-15}}
-        phi_own_t {Cphi_own_out_phi_own_t out_phi_own_t phi3 {own_t*1e-15}}
-        phi_next_c {Cphi_next_out_phi_next_c_n out_phi_next_c_n phi4 {next_c*1e-15}}
-        phi_opposite_t {Cphi_opposite_out_phi_opposite_t out_phi_opposite_t phi1 {opp_t*1e-15}}
-        phi_before_t {Cphi_before_out_phi_before_t out_phi_before_t phi2 {prev_t*1e-15}}
-        stage_before_c {Cstage_before_out_stage_before_c_n out_stage_before_c_n aggressor2_stage_before_c {stage_c*1e-15}}} {
+        own_t {Cphi_own_out_own_t out_own_t phi3 {own_t*1e-15}}
+        next_c {Cphi_next_out_next_c_n out_next_c_n phi4 {next_c*1e-15}}
+        opp_t {Cphi_opposite_out_opp_t out_opp_t phi1 {opp_t*1e-15}}
+        prev_t {Cphi_before_out_prev_t out_prev_t phi2 {prev_t*1e-15}}
+        stage_c {Cstage_before_out_stage_c_n out_stage_c_n aggressor2_stage_c {stage_c*1e-15}}} {
     test load-deck-$class "the load copy $class puts its capacitor between the nodes its class means" -body {
         lsearch -all -inline -exact [split $load_text \n] $line
     } -result [list $line]
 }
 
 test load-deck-aggressor "the stage-before aggressor is a PHI2 buffer of a constant 1, loaded by a PHI3 buffer" -body {
-    regexp -all -line -inline {^Xaggressor\d_stage_before_t .*$} $load_text
-} -result {{Xaggressor1_stage_before_t aggressor aggressor_n phi1 aggressor1_stage_before_t aggressor1_stage_before_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor2_stage_before_t aggressor1_stage_before_t aggressor1_stage_before_t_n phi2 aggressor2_stage_before_t aggressor2_stage_before_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor3_stage_before_t aggressor2_stage_before_t aggressor2_stage_before_t_n phi3 aggressor3_stage_before_t aggressor3_stage_before_t_n vpwr vgnd elr_pfal_buf_1}}
+    regexp -all -line -inline {^Xaggressor\d_stage_t .*$} $load_text
+} -result {{Xaggressor1_stage_t aggressor aggressor_n phi1 aggressor1_stage_t aggressor1_stage_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor2_stage_t aggressor1_stage_t aggressor1_stage_t_n phi2 aggressor2_stage_t aggressor2_stage_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor3_stage_t aggressor2_stage_t aggressor2_stage_t_n phi3 aggressor3_stage_t aggressor3_stage_t_n vpwr vgnd elr_pfal_buf_1}}
 
 test load-deck-expected "every copy expects the same outputs, cycle by cycle, over the 6 flips of and2" -body {
     set rows [regexp -all -line -inline {^\d+ \d+ [01 ]+$} $load_expected]

@@ -159,7 +159,7 @@ proc made_up_results {} {
     set results {}
     set value 1.0
     foreach corner {tt ss} {
-        foreach class_rail [elr::load_limits::class_rails] {
+        foreach class_rail [elr::correct::class_rails] {
             set value [expr {$value + 0.5}]
             foreach f {25 50 100} {
                 dict set results [list elr_pfal_buf_1 $corner $f {*}$class_rail] [list $value found [expr {$value * 1.05}]]

@@ -226,7 +226,3 @@ Added load in fF beyond fan-out 1, from make -j6 loads started at commit a1eed16
 | stage_before | OUT_N | 19 | 6.73 | 1.68 | 1.83 | 0.297 | fails at 0 |
 
 <!-- tables end -->
-
-
-
-
