@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/elramp.toml
 
 # One layout file per cell: layout/elr_*.tcl.
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/elr_*.tcl))
-LAYOUT_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/pfal.tcl layout/lef_rewrite.tcl \
+LAYOUT_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/pfal.tcl layout/xor2.tcl layout/lef_rewrite.tcl \
 	layout/build.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -16,7 +16,8 @@
 #           below or above the strip (both rows are routing-grid rows), li1 along the row to
 #           the pin on grid column pin_kx, in the half's own frame;
 #           or {name through}: the gate only, carried on by the cell's own poly
-#   out_pin {pin_kx pin_ky}: where the output's label sits on its li1 spine
+#   out_pin {pin_kx pin_ky ?stub?}: where the output's label sits on its li1 spine; with
+#           "stub", on a grid point beside the spine, joined to it by li1 along row pin_ky
 #   strip_width (optional) the template entry of the nfet strip's W where a cell widens
 #           it (docs/sizing.md): the strip grows downward, its top staying at the n-well
 #           spacing (diff/tap.9), and the contacts of the row below drop as far, keeping
@@ -26,7 +27,22 @@
 #           spacing to diffusion (poly.4)
 #   phi_bar x of the met2 PHI bar, in the lower half's frame: a met2 track, [grid_x k]
 
-namespace eval elr {}
+namespace eval elr {
+    # Latch pfets of the gate being drawn: standard, or lvt (the LVT latch option).
+    variable latch standard
+}
+
+# Magic type and gate length of the latch pfets. pfet_01v8_lvt has no bin at the standard
+# length, so an LVT gate is longer; the layout widens the poly over the pfet away from the
+# drain, which stays on the output's spine, and moves the PHI contact out by as much.
+proc elr::latch_pfet {} {
+    variable latch
+    switch -- $latch {
+        standard { return [list scpfet [tech gate_length]] }
+        lvt { return [list pfetlvt [tech lvt_latch_length]] }
+        default { error "elramp layout: a latch is standard or lvt, not '$latch'" }
+    }
+}
 
 # x of contact column k and gate k of a half with n nodes.
 proc elr::column_x {n k} {
@@ -98,15 +114,21 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     }
 
     # Latch pfet P1 (S = PHI, G = other output, D = own output) beside the VPWR rail.
-    diff_strip p [expr {$c0 - $enc_diff}] $py1 [expr {$c1 + $enc_diff}] $py2
-    diff_contact p $c0 $pyc
+    lassign [latch_pfet] pfet_type pfet_length
+    set longer [expr {$pfet_length - [tech gate_length]}]
+    set p_source [expr {$c0 - $longer}]
+    diff_strip p [expr {$p_source - $enc_diff}] $py1 [expr {$c1 + $enc_diff}] $py2
+    diff_contact p $p_source $pyc
     diff_contact p $c1 $pyc
-    lappend phi_taps [list $c0 $pyc]
+    lappend phi_taps [list $p_source $pyc]
 
     # Latch gate: N1 and P1, then on into the other half to its poly contact.
     set g0 [gate_x $n 0]
     gate n $g0 $ny1 $ny2 [expr {$ny1 - $poly_endcap}] $x_hi
-    rect scpfet [expr {$g0 - $hl}] $py1 [expr {$g0 + $hl}] $py2
+    if {$longer > 0} {
+        poly_line [expr {$g0 - $hl - $longer}] [expr {$py1 - $poly_endcap}] [expr {$g0 + $hl}] [expr {$py2 + $poly_endcap}]
+    }
+    rect $pfet_type [expr {$g0 - $hl - $longer}] $py1 [expr {$g0 + $hl}] $py2
     poly_contact $g0 $x_hi
 
     # Own output: li1 spine from the nfet drain past P1's drain to the other latch gate.
@@ -162,10 +184,18 @@ proc elr::draw_half {frame_name half phi_bar_x} {
         via1 $bar_x $y
     }
 
-    lassign [dict get $half out_pin] kx ky
+    lassign [dict get $half out_pin] kx ky stub
     set ox [grid_x $kx]
     set oy [grid_y $ky]
-    if {abs($ox - $c1) > [tech out_pin_offset_max] + 1e-6} {
+    if {$stub eq "stub"} {
+        # The stub leaves the spine's upright part, between the nfet drain and the cross row.
+        if {$oy < $nyc - 1e-6 || $oy > $x_lo + 1e-6} {
+            error "elramp layout: the output stub on row y $oy misses the spine, which runs from y $nyc to $x_lo"
+        }
+        rect locali [expr {min($ox, $c1) - $cut/2}] [expr {$oy - $cut/2}] [expr {max($ox, $c1) + $cut/2}] [expr {$oy + $cut/2}]
+    } elseif {$stub ne ""} {
+        error "elramp layout: an output pin is {kx ky} or {kx ky stub}, not [list $kx $ky $stub]"
+    } elseif {abs($ox - $c1) > [tech out_pin_offset_max] + 1e-6} {
         error "elramp layout: the output pin at x $ox is [format %.3f [expr {abs($ox - $c1)}]] um off its spine at x $c1 (at most [tech out_pin_offset_max])"
     }
     return [list $pins [list $self $ox $oy]]

@@ -18,6 +18,7 @@ namespace eval elr {
         nfet_width          0.36 \
         xor2_nfet_width     0.385 \
         pfet_width          0.42 \
+        lvt_latch_length    0.35 \
         contacted_pitch     0.43 \
         nfet_y_bottom       0.79 \
         pfet_y_bottom       1.67 \
@@ -59,6 +60,8 @@ namespace eval elr {
 # xor2_nfet_width: the nfet strips of elr_pfal_xor2_1 (tree and latch nfets), widened by
 # the least 0.005 um step at which its correctness bench passes at ss (docs/sizing.md);
 # still sky130_fd_pr__special_nfet_01v8, whose bins reach 0.42 um.
+# lvt_latch_length: the LVT latch option's pfet_01v8_lvt, whose least L is 0.35 um (no bin
+# at 0.15 um); its width stays pfet_width, where its bins begin.
 # out_pin_offset_max: how far an output pin's grid point may sit from its li1 spine's
 # centre line, so that the pin's 0.17 um pad still overlaps the spine by 0.12 um.
 # phase_bus_tracks: the met3 phase buses' centre lines from a row's base (architecture

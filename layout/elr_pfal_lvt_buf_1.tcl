@@ -1,0 +1,17 @@
+# elr_pfal_lvt_buf_1: elr_pfal_buf_1's trees with pfet_01v8_lvt latch pfets, 4 sites. The
+# longer latch gate pushes the PHI contact 0.2 um out, which the buffer's 3 sites cannot hold;
+# centred in 4, the spine falls between grid columns, so each output pin sits on a stub.
+set elr::latch lvt
+elr::pfal_gate elr_pfal_lvt_buf_1 4 {
+    nodes   {VGND OUT PHI}
+    gates   {OUT_N A}
+    self    OUT
+    inputs  {{A below 0 2}}
+    out_pin {2 4 stub}
+} {
+    nodes   {VGND OUT_N PHI}
+    gates   {OUT A_N}
+    self    OUT_N
+    inputs  {{A_N below 0 2}}
+    out_pin {2 4 stub}
+} [elr::grid_x 2] $elr::builddir
