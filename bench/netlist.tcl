@@ -12,6 +12,7 @@ namespace eval elr::netlist {
     variable template_models {
         nfet sky130_fd_pr__special_nfet_01v8
         pfet sky130_fd_pr__pfet_01v8
+        lvt_pfet sky130_fd_pr__pfet_01v8_lvt
     }
 }
 
@@ -167,8 +168,10 @@ proc elr::netlist::read_subckt {path cell} {
 #   widened {KEY {INSTANCE ...}} (optional) devices whose W is the template entry KEY
 #                   in place of the template's nfet or pfet width (a widening that
 #                   docs/sizing.md records)
-# Every transistor must be the template's nfet or pfet at its width, all at
-# gate_length; numbers come from tech/elramp.tcl. Empty list = pass.
+#   latch lvt       (optional) the LVT latch option: its pfets are pfet_01v8_lvt at
+#                   lvt_latch_length, and no pfet is the standard one
+# Every transistor must be the template's nfet or pfet at its width, at gate_length
+# but for an LVT latch pfet; numbers come from tech/elramp.tcl. Empty list = pass.
 proc elr::netlist::check {path cell expectation} {
     variable template_models
     if {![dict exists $expectation transistors]} {
@@ -184,10 +187,24 @@ proc elr::netlist::check {path cell expectation} {
     if {[dict exists $expectation ports] && [dict get $subckt ports] ne [dict get $expectation ports]} {
         lappend findings "$cell: ports '[dict get $subckt ports]', expected '[dict get $expectation ports]'"
     }
+    set pfet pfet
+    set pfet_length [elr::tech gate_length]
+    if {[dict exists $expectation latch]} {
+        switch -- [dict get $expectation latch] {
+            standard {}
+            lvt {
+                set pfet lvt_pfet
+                set pfet_length [elr::tech lvt_latch_length]
+            }
+            default { error "elr::netlist: a latch is standard or lvt, not '[dict get $expectation latch]'" }
+        }
+    }
     set widths [dict create \
         [dict get $template_models nfet] [elr::tech nfet_width] \
-        [dict get $template_models pfet] [elr::tech pfet_width]]
-    set length [elr::tech gate_length]
+        [dict get $template_models $pfet] [elr::tech pfet_width]]
+    set lengths [dict create \
+        [dict get $template_models nfet] [elr::tech gate_length] \
+        [dict get $template_models $pfet] $pfet_length]
     set widened {}
     if {[dict exists $expectation widened]} {
         foreach {key instances} [dict get $expectation widened] {
@@ -206,7 +223,7 @@ proc elr::netlist::check {path cell expectation} {
         } elseif {[string match *nfet* $model]} {
             lappend findings "$instance is $model, the template's nfet is [dict get $template_models nfet]"
         } elseif {[string match *pfet* $model]} {
-            lappend findings "$instance is $model, the template's pfet is [dict get $template_models pfet]"
+            lappend findings "$instance is $model, the template's pfet is [dict get $template_models $pfet]"
         } else {
             lappend findings "$instance: unknown device model $model"
         }
@@ -214,8 +231,8 @@ proc elr::netlist::check {path cell expectation} {
         if {[dict exists $widths $model] && abs([dict get $device w] - $want_w) > 1e-6} {
             lappend findings "$instance ($model) W=[dict get $device w] um, the template has $want_w"
         }
-        if {abs([dict get $device l] - $length) > 1e-6} {
-            lappend findings "$instance ($model) L=[dict get $device l] um, the template has $length"
+        if {[dict exists $lengths $model] && abs([dict get $device l] - [dict get $lengths $model]) > 1e-6} {
+            lappend findings "$instance ($model) L=[dict get $device l] um, the template has [dict get $lengths $model]"
         }
         # A multiplier or finger count changes the device the W describes.
         foreach key {m mult nf} {

@@ -190,7 +190,7 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     if {$stub eq "stub"} {
         # The stub leaves the spine's upright part, between the nfet drain and the cross row.
         if {$oy < $nyc - 1e-6 || $oy > $x_lo + 1e-6} {
-            error "elramp layout: the output stub on row y $oy misses the spine, which runs from y $nyc to $x_lo"
+            error "elramp layout: the output stub on row y [format %.3f $oy] misses the spine, which runs from y [format %.3f $nyc] to [format %.3f $x_lo]"
         }
         rect locali [expr {min($ox, $c1) - $cut/2}] [expr {$oy - $cut/2}] [expr {max($ox, $c1) + $cut/2}] [expr {$oy + $cut/2}]
     } elseif {$stub ne ""} {

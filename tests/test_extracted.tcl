@@ -10,7 +10,7 @@ set run [run_folder extracted]
 source [file join $root bench netlist.tcl]
 source [file join $root bench corners.tcl]
 
-set cells {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1 elr_tap_2 elr_fill_1 elr_fill_2}
+set cells {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_and2_1 elr_pfal_lvt_xor2_1 elr_tap_2 elr_fill_1 elr_fill_2}
 
 proc extracted_of {cell} {
     return [file join $::extracted $cell.spice]

@@ -17,6 +17,9 @@ set cells {
     elr_pfal_buf_1  {sites 3 ports {A A_N PHI OUT OUT_N VPWR VGND}}
     elr_pfal_and2_1 {sites 4 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
     elr_pfal_xor2_1 {sites 6 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
+    elr_pfal_lvt_buf_1  {sites 4 ports {A A_N PHI OUT OUT_N VPWR VGND}}
+    elr_pfal_lvt_and2_1 {sites 5 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
+    elr_pfal_lvt_xor2_1 {sites 7 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
     elr_tap_2       {sites 2 ports {VPWR VGND}}
     elr_fill_1      {sites 1 ports {VPWR VGND} fill 1}
     elr_fill_2      {sites 2 ports {VPWR VGND} fill 1}
@@ -442,6 +445,23 @@ test fault-gate-count "a half with one gate too few stops the build, naming the 
 test fault-pin-off-grid "an input pin on a half grid column stops the build: off the routing grid" -body {
     broken_build fault-pin-off-grid elr_pfal_buf_1 layout/elr_pfal_buf_1.tcl \
         {\{A below 0 2\}} {{A below 0 1.5}} {pin A at \([^)]*\) is off the routing grid}
+} -result {1 1 0}
+
+# lvt_buf_1's output stubs leave the spine on row 4 (y 1.53 um); the spine's upright part
+# ends at the cross row, y 2.41 um, so row 7 (2.55 um) is the first row past it.
+test fault-stub-off-spine "an output stub on a row above the spine's upright part stops the build" -body {
+    broken_build fault-stub-off-spine elr_pfal_lvt_buf_1 layout/elr_pfal_lvt_buf_1.tcl \
+        {(self    OUT\n    inputs  \{\{A below 0 2\}\}\n    out_pin) \{2 4 stub\}} {\1 {2 7 stub}} {the output stub on row y 2.550 misses the spine}
+} -result {1 1 0}
+
+test fault-stub-word "an output pin with a third word other than stub stops the build" -body {
+    broken_build fault-stub-word elr_pfal_lvt_buf_1 layout/elr_pfal_lvt_buf_1.tcl \
+        {(self    OUT\n    inputs  \{\{A below 0 2\}\}\n    out_pin) \{2 4 stub\}} {\1 {2 4 stud}} {an output pin is \{kx ky\} or \{kx ky stub\}}
+} -result {1 1 0}
+
+test fault-latch-kind "a latch other than standard or lvt stops the build" -body {
+    broken_build fault-latch-kind elr_pfal_lvt_buf_1 layout/elr_pfal_lvt_buf_1.tcl \
+        {^set elr::latch lvt$} {set elr::latch hvt} {a latch is standard or lvt, not 'hvt'}
 } -result {1 1 0}
 
 test fault-gds-missing "gds_report.py on a missing file exits non-zero, naming the file" -body {

@@ -62,7 +62,7 @@ proc broken_copy {cell folder changes} {
     return $path
 }
 
-foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1 elr_tap_2 elr_fill_1 elr_fill_2} {
+foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_and2_1 elr_pfal_lvt_xor2_1 elr_tap_2 elr_fill_1 elr_fill_2} {
     test ports-$cell "$cell: the model's ports are the schematic's, in order, with their directions" -body {
         port_check $cell [file join $cells $cell.v] [file join $run ports $cell]
     } -result same

@@ -97,6 +97,31 @@ test unknown-model "an unknown device model and a finger count are findings" -bo
     elr::netlist::check $unit_form strange $buffer
 } -result {{XN1 has nf=2; the template has single devices} {XF_A: unknown device model my_switch}}
 
+# LVT latch option
+set lvt_cases [file join $cases netlist_lvt_buf.spice]
+set lvt_buffer [dict merge $buffer {latch lvt}]
+
+test lvt-good "an LVT buffer, pfet_01v8_lvt latch pfets at L 0.35 um, passes as latch lvt" -body {
+    elr::netlist::check $lvt_cases lvt_good $lvt_buffer
+} -result {}
+
+test lvt-as-standard "the same LVT buffer checked as a standard cell: both pfets are findings" -body {
+    elr::netlist::check $lvt_cases lvt_good $buffer
+} -result {{XP1 is sky130_fd_pr__pfet_01v8_lvt, the template's pfet is sky130_fd_pr__pfet_01v8} {XP2 is sky130_fd_pr__pfet_01v8_lvt, the template's pfet is sky130_fd_pr__pfet_01v8}}
+
+test lvt-standard-pfet "a standard pfet left in an LVT buffer is a finding" -body {
+    elr::netlist::check $lvt_cases lvt_mixed $lvt_buffer
+} -result {{XP2 is sky130_fd_pr__pfet_01v8, the template's pfet is sky130_fd_pr__pfet_01v8_lvt}}
+
+test lvt-lengths "LVT latch pfets at L 0.345 and 0.355 um are findings" -body {
+    elr::netlist::check $lvt_cases lvt_lengths $lvt_buffer
+} -result [list "XP1 (sky130_fd_pr__pfet_01v8_lvt) L=0.345 um, the template has [elr::tech lvt_latch_length]" \
+    "XP2 (sky130_fd_pr__pfet_01v8_lvt) L=0.355 um, the template has [elr::tech lvt_latch_length]"]
+
+test lvt-unknown-latch "a latch kind other than standard or lvt is an error" -body {
+    elr::netlist::check $lvt_cases lvt_good [dict merge $buffer {latch hvt}]
+} -returnCodes error -result {elr::netlist: a latch is standard or lvt, not 'hvt'}
+
 test port-order "a port order other than the expected one is a finding" -body {
     elr::netlist::check $unit_form good {transistors 6 ports {A_N A PHI OUT OUT_N VPWR VGND}}
 } -result {{good: ports 'A A_N PHI OUT OUT_N VPWR VGND', expected 'A_N A PHI OUT OUT_N VPWR VGND'}}

@@ -17,6 +17,10 @@ set schematics {
     elr_pfal_and2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}   transistors 8}
     elr_pfal_xor2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}   transistors 12
                      widened {xor2_nfet_width {XN1 XN2 XF_A XF_B_N XF_B XF_A_N XFB_A XFB_B XFB_B_N XFB_A_N}}}
+    elr_pfal_lvt_buf_1  {ports {A A_N PHI OUT OUT_N VPWR VGND}       transistors 6  latch lvt}
+    elr_pfal_lvt_and2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND} transistors 8  latch lvt}
+    elr_pfal_lvt_xor2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND} transistors 12 latch lvt
+                     widened {xor2_nfet_width {XN1 XN2 XF_A XF_B_N XF_B XF_A_N XFB_A XFB_B XFB_B_N XFB_A_N}}}
     elr_tap_2       {ports {VPWR VGND}                             transistors 0}
     elr_fill_1      {ports {VPWR VGND}                             transistors 0}
     elr_fill_2      {ports {VPWR VGND}                             transistors 0}
