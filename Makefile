@@ -20,11 +20,11 @@ DECKS := $(GATES:elr_pfal_%=build/bench/correct_%.spice)
 # Each gate's load deck (architecture section 6): one chain copy a load class, over the flips.
 LOAD_DECKS := $(GATES:elr_pfal_%=build/bench/load_%.spice)
 DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
-	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v
+	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v cells/elr_pfal_lvt_buf_1.v
 
 .PHONY: all layout extract decks block phase-check views loads test own-tests signoff pending clean
 
-all: layout extract decks block phase-check
+all: layout extract decks build/vectors/logic_vectors.toml block phase-check
 
 layout: $(GDS) $(LEF)
 
@@ -50,6 +50,12 @@ build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 build/bench/load_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$* --bench load
+
+# signoff's logic vectors of every gate, from its model's port list and the de Bruijn order;
+# signoff's rebuilt check compares them with the committed signoff/logic_vectors.toml.
+build/vectors/logic_vectors.toml: bench/logic_vectors.tcl bench/de_bruijn.tcl bench/gen_correct.tcl $(GATES:%=cells/%.v)
+	@mkdir -p $(@D)
+	tclsh bench/logic_vectors.tcl $@
 
 # Load limits (architecture section 6), not part of `make` or CI: one sweep per gate, corner,
 # frequency and load class, each in its own folder with one ngspice session (make -j N loads).
@@ -92,6 +98,11 @@ phase-check: $(BLOCK_DIR)/6_final.odb block/phase_check.tcl block/mul2x2_port_ph
 # The committed LEF views, compared with fresh ones by signoff's rebuilt check.
 views: $(LEF)
 	cp $(LEF) lef/
+
+# The committed logic vectors that signoff/elramp.toml includes.
+.PHONY: vectors
+vectors: build/vectors/logic_vectors.toml
+	cp $< signoff/logic_vectors.toml
 
 own-tests: all
 	tclsh tests/all.tcl
