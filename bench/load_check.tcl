@@ -230,16 +230,17 @@ proc elr::load_check::read_declarations {path} {
 # --- figures ---
 
 # The load sweep's figures file as a dict:
-#   gate_ff {CORNER ff/um}, deck_fanout {CORNER ff}, own {{CELL RAIL CLASS} ff},
+#   gate_ff {CORNER ff/um}, deck_fanout {{CELL CORNER} ff}, own {{CELL RAIL CLASS} ff},
 #   limits {{CELL CORNER F_MHZ CLASS RAIL} {ff BOUND line}}, max_capacitance {{CELL CORNER RAIL} ff}
-# F_MHZ is kept as a double, so that 100 and 100.0 are one frequency.
+# F_MHZ is kept as a double, so that 100 and 100.0 are one frequency. A deck_fanout line
+# without a cell (files from before the LVT family) stands for every gate, as CELL *.
 proc elr::load_check::read_figures {path} {
     variable classes
     variable limit_classes
     if {![file isfile $path]} { error "no figures file $path" }
     set shapes {
         gate_ff_per_um  {3 "gate_ff_per_um CORNER VALUE"}
-        deck_fanout     {3 "deck_fanout CORNER VALUE"}
+        deck_fanout     {{3 4} "deck_fanout ?CELL? CORNER VALUE"}
         own             {5 "own CELL RAIL CLASS VALUE"}
         limit           {8 "limit CELL CORNER F_MHZ CLASS RAIL VALUE BOUND"}
         max_capacitance {5 "max_capacitance CELL CORNER RAIL VALUE"}
@@ -256,14 +257,19 @@ proc elr::load_check::read_figures {path} {
         set kind [lindex $words 0]
         if {![dict exists $shapes $kind]} { error "$where: not a figures line: $line" }
         lassign [dict get $shapes $kind] count shape
-        if {[llength $words] != $count} { error "$where: want '$shape', got '$line'" }
-        set value [lindex $words [expr {$kind eq "limit" ? 6 : $count - 1}]]
+        if {[llength $words] ni $count} { error "$where: want '$shape', got '$line'" }
+        set value [lindex $words [expr {$kind eq "limit" ? 6 : [llength $words] - 1}]]
         if {![plain_number $value]} { error "$where: '$value' is not a number of fF: $line" }
         set value [expr {double($value)}]
         switch -- $kind {
-            gate_ff_per_um - deck_fanout {
+            gate_ff_per_um {
                 set key [lindex $words 1]
-                set slot [expr {$kind eq "gate_ff_per_um" ? "gate_ff" : "deck_fanout"}]
+                set slot gate_ff
+                set entry $value
+            }
+            deck_fanout {
+                set key [expr {[llength $words] == 4 ? [lrange $words 1 2] : [list * [lindex $words 1]]}]
+                set slot deck_fanout
                 set entry $value
             }
             own {
@@ -311,7 +317,22 @@ proc elr::load_check::read_figures {path} {
             error "$path: own $cell pair is given on rail both and on a single rail"
         }
     }
+    # A gate must not get both the file-wide figure and its own at one corner.
+    dict for {key value} [dict get $figures deck_fanout] {
+        lassign $key cell corner
+        if {$cell ne "*" && [dict exists $figures deck_fanout [list * $corner]]} {
+            error "$path: deck_fanout at $corner is given for every gate and for $cell"
+        }
+    }
     return $figures
+}
+
+# What the load sweep's deck of CELL put on each output rail in class ground, in fF.
+proc elr::load_check::deck_fanout {figures cell corner} {
+    foreach key [list [list $cell $corner] [list * $corner]] {
+        if {[dict exists $figures deck_fanout $key]} { return [dict get $figures deck_fanout $key] }
+    }
+    error "figures: no deck_fanout of $cell at $corner"
 }
 
 # The limit that judges CLASS on rail PIN of CELL: {value bound from}. The ground class
@@ -539,11 +560,8 @@ proc elr::load_check::judge {design netlist figures corner frequency} {
         if {[lindex $key 1] eq $corner && [lindex $key 2] == $frequency} { set stated 1; break }
     }
     if {!$stated} { error "figures: no limit at $corner, [format %g $frequency] MHz" }
-    foreach {slot what} {gate_ff gate_ff_per_um deck_fanout deck_fanout} {
-        if {![dict exists $figures $slot $corner]} { error "figures: no $what for corner $corner" }
-    }
+    if {![dict exists $figures gate_ff $corner]} { error "figures: no gate_ff_per_um for corner $corner" }
     set gate_ff [dict get $figures gate_ff $corner]
-    set deck_fanout [dict get $figures deck_fanout $corner]
 
     # A rail or a driving phase that the extraction does not name would load nothing.
     foreach net [concat [lsort [dict keys [dict get $design rails]]] [dict get $design used_phases]] {
@@ -582,7 +600,7 @@ proc elr::load_check::judge {design netlist figures corner frequency} {
             set added [expr {$total - $own_ff}]
             if {$class eq "ground"} {
                 set fanout [expr {$gate_ff * [fanout_width $design $netlist $net]}]
-                set added [expr {$added + $fanout - $deck_fanout}]
+                set added [expr {$added + $fanout - [deck_fanout $figures $cell $corner]}]
             }
             lassign [class_limit $figures $cell $corner $frequency $class $pin] limit bound from
             set over [expr {$added > $limit}]

@@ -31,7 +31,7 @@ test de-bruijn-bad-k "a number of combinations that is not a whole number is an 
 
 # Each cell's bench, written once into the run folder.
 set generated {}
-foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1} {
+foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_and2_1 elr_pfal_lvt_xor2_1} {
     set dir [file join $run generated]
     if {[catch {elr::correct::write $dir $cell} message]} {
         dict set generated $cell "not written: $message"
@@ -58,7 +58,8 @@ proc expected_rows {text} {
 
 # The models' answer must be the gate's function of the same cycle's combination (first
 # input most significant): a latency off by one cycle gives another combination's value.
-foreach {cell function} {elr_pfal_buf_1 {$c} elr_pfal_and2_1 {$c == 3} elr_pfal_xor2_1 {$c == 1 || $c == 2}} {
+foreach {cell function} {elr_pfal_buf_1 {$c} elr_pfal_and2_1 {$c == 3} elr_pfal_xor2_1 {$c == 1 || $c == 2}
+        elr_pfal_lvt_buf_1 {$c} elr_pfal_lvt_and2_1 {$c == 3} elr_pfal_lvt_xor2_1 {$c == 1 || $c == 2}} {
     test expected-$cell "$cell: the models' expected OUT is F of the same cycle's combination" -body {
         set rows [expected_rows [generated $cell .expected.txt]]
         set misses [lmap row $rows {
@@ -67,8 +68,89 @@ foreach {cell function} {elr_pfal_buf_1 {$c} elr_pfal_and2_1 {$c == 3} elr_pfal_
             set row
         }]
         list [llength $rows] $misses
-    } -result [list [expr {$cell eq "elr_pfal_buf_1" ? 4 : 16}] {}]
+    } -result [list [expr {[string match *buf_1 $cell] ? 4 : 16}] {}]
 }
+
+# --- families ---
+
+test buffer-family "each gate is driven and loaded by the buffer of its own family" -body {
+    lmap cell {elr_pfal_buf_1 elr_pfal_xor2_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_and2_1} { elr::correct::buffer $cell }
+} -result {elr_pfal_buf_1 elr_pfal_buf_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_buf_1}
+
+foreach cell {nokit_buf_1 elr_tap_2 elr_pfal_} {
+    test buffer-no-family-$cell "$cell is in neither family: an error" -body {
+        elr::correct::buffer $cell
+    } -returnCodes error -result "elr::correct: $cell is in neither PFAL family (elr_pfal_NAME, elr_pfal_lvt_NAME)"
+}
+
+test deck-no-family "a deck of a cell outside both families is an error" -body {
+    elr::correct::deck_text nokit_buf_1 [elr::de_bruijn::pairs 2] ""
+} -returnCodes error -match glob -result {elr::correct: nokit_buf_1 is not a PFAL gate*}
+
+# The cell of every instance line of a deck, by instance.
+proc deck_cells {text} {
+    set cells {}
+    foreach line [regexp -all -line -inline {^X\S+ .*$} $text] {
+        dict set cells [lindex $line 0] [lindex $line end]
+    }
+    return $cells
+}
+
+test deck-lvt-buffers "the LVT and2 deck: both input stages and each load are LVT buffers, no standard cell" -body {
+    set text [generated elr_pfal_lvt_and2_1 .spice]
+    list [deck_cells $text] [regexp -all {elr_pfal_buf_1} $text]
+} -result {{Xa1 elr_pfal_lvt_buf_1 Xa2 elr_pfal_lvt_buf_1 Xb1 elr_pfal_lvt_buf_1 Xb2 elr_pfal_lvt_buf_1 Xdut elr_pfal_lvt_and2_1 Xload_out elr_pfal_lvt_buf_1} 0}
+
+test deck-standard-no-lvt "the standard gates' decks and testbenches place no LVT cell" -body {
+    set found {}
+    foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1} {
+        foreach suffix {.spice .tb.v} {
+            lappend found [regexp -all {lvt} [generated $cell $suffix]]
+        }
+    }
+    set found
+} -result {0 0 0 0 0 0}
+
+test deck-lvt-hand-corner "an LVT deck by hand includes the LVT gate's and the LVT buffer's netlists alone" -body {
+    set text [elr::correct::deck_text elr_pfal_lvt_xor2_1 [elr::de_bruijn::pairs 2] tt]
+    lmap line [regexp -all -line -inline {^\.include .*$} $text] { file tail [string trim [lindex $line 1] \"] }
+} -result {elr_pfal_lvt_buf_1.spice elr_pfal_lvt_xor2_1.spice}
+
+test deck-lvt-head "the LVT deck's head names the LVT buffer as the input stages and the load" -body {
+    regexp -all -line -inline {^\* (?:Inputs|gate on) .*$} [generated elr_pfal_lvt_buf_1 .spice]
+} -result {{* Inputs from two elr_pfal_lvt_buf_1 stages (PHI1, PHI2) fed by ideal dual-rail sources; the} {* gate on PHI3; each output pair loaded by one elr_pfal_lvt_buf_1 on PHI4. Cycle n's input}}
+
+test testbench-lvt-buffers "the LVT and2 testbench drives the gate from LVT buffer models" -body {
+    regexp -all -line -inline {^\s*elr_pfal\S+ x\w+} [generated elr_pfal_lvt_and2_1 .tb.v]
+} -result {{    elr_pfal_lvt_buf_1 xa1} {    elr_pfal_lvt_buf_1 xa2} {    elr_pfal_lvt_buf_1 xb1} {    elr_pfal_lvt_buf_1 xb2} {    elr_pfal_lvt_and2_1 xdut}}
+
+test expected-lvt-models "the LVT expected outputs come from the LVT gate's and the LVT buffer's models" -body {
+    regexp -line {^# (\S+) and (\S+) give in} [generated elr_pfal_lvt_xor2_1 .expected.txt] - first second
+    list $first $second
+} -result {elr_pfal_lvt_buf_1.v elr_pfal_lvt_xor2_1.v}
+
+test expected-lvt-stuck-buffer "an LVT gate's expected outputs are run through the buffer models given" -body {
+    set dir [file join $run stuck_lvt]
+    file mkdir $dir
+    set seq [elr::de_bruijn::pairs 4]
+    write_text [file join $dir correct_lvt_and2_1.tb.v] [elr::correct::testbench_text elr_pfal_lvt_and2_1 $seq]
+    elr::correct::expected_text elr_pfal_lvt_and2_1 $seq $dir \
+        [list [file join $root cells elr_pfal_lvt_and2_1.v] [file join $root cells elr_pfal_buf_1.v]]
+} -returnCodes error -match glob -result {elr::correct: the models of elr_pfal_lvt_and2_1 did not run: *elr_pfal_lvt_buf_1*}
+
+# The load deck of an LVT gate, with the stage-before aggressor chain.
+set lvt_load_dir [file join $run load_lvt]
+if {[catch {elr::correct::write $lvt_load_dir elr_pfal_lvt_xor2_1 "" [elr::correct::load_deck_options]} message]} {
+    set lvt_load_text "not written: $message"
+} else {
+    set lvt_load_text [read_text [file join $lvt_load_dir load_lvt_xor2_1.spice]]
+}
+
+test load-deck-lvt "the LVT xor2 load deck: 14 copies of 6 instances and 2 aggressor chains of 3, all LVT" -body {
+    set cells [deck_cells $lvt_load_text]
+    list [dict size $cells] [lsort -unique [dict values $cells]] [regexp -all {elr_pfal_buf_1} $lvt_load_text] \
+        [lsort -unique [lmap {instance cell} $cells { if {![string match Xaggressor* $instance]} continue; set cell }]]
+} -result {90 {elr_pfal_lvt_buf_1 elr_pfal_lvt_xor2_1} 0 elr_pfal_lvt_buf_1}
 
 # The gate's instance line: each port of its model meets the node the arrangement
 # means (inputs from the second buffer stage, PHI3, the outputs that the judge reads).

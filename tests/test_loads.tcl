@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder loads]
 source [file join $root bench load_sweep.tcl]
 source [file join $root bench load_limits.tcl]
+source [file join $root bench load_check.tcl]
 set cases [file join $root tests cases loads]
 
 # --- pass rule ---
@@ -128,21 +129,81 @@ test own-no-ground "a cell with no capacitor from an output to a supply is an er
 } -returnCodes error -result {elr::load_limits: elr_pfal_buf_1 has no wiring capacitance from OUT_N to a supply}
 
 test deck-fanout "the deck's fan-out: 0.36 um of gate at 1.25 fF/um and the buffer's 0.15 fF from A to the supplies" -body {
-    format %.4f [elr::load_limits::deck_fanout 1.25 [file join $cases own_buf.spice]]
+    format %.4f [elr::load_limits::deck_fanout elr_pfal_and2_1 1.25 [file join $cases own_buf.spice]]
 } -result 0.6000
+
+test deck-fanout-lvt "an LVT gate's deck fan-out is the LVT buffer's: 0.45 fF of gate and its 0.12 fF from A" -body {
+    format %.4f [elr::load_limits::deck_fanout elr_pfal_lvt_and2_1 1.25 [file join $cases own_lvt_buf.spice]]
+} -result 0.5700
+
+foreach {case cell netlist message} {
+        lvt-gate-standard-buffer elr_pfal_lvt_xor2_1 own_buf.spice {*own_buf.spice holds no .subckt elr_pfal_lvt_buf_1}
+        standard-gate-lvt-buffer elr_pfal_xor2_1 own_lvt_buf.spice {*own_lvt_buf.spice holds no .subckt elr_pfal_buf_1}
+        no-family nokit_buf_1 own_buf.spice {elr::correct: nokit_buf_1 is in neither PFAL family *}} {
+    test deck-fanout-$case "the deck fan-out of $cell from $netlist is an error" -body {
+        elr::load_limits::deck_fanout $cell 1.25 [file join $cases $netlist]
+    } -returnCodes error -match glob -result $message
+}
+
+# Made-up ground limits at 100 MHz, alike for each gate
+proc ground_results {cells ground both} {
+    set results {}
+    foreach cell $cells {
+        foreach corner {tt ss} {
+            foreach {class rail value} [list ground_both both $both ground OUT $ground ground OUT_N 9] {
+                dict set results [list $cell $corner 100 $class $rail] [list $value found 1]
+            }
+        }
+    }
+    return $results
+}
 
 foreach {case ground both expected} {rail-lower 2.5 3.0 3.1 both-lower 3.0 2.5 3.1} {
     test max-capacitance-$case "max_capacitance is the lesser of rail alone and both rails ($case) plus the fan-out" -body {
-        set results {}
-        foreach corner {tt ss} {
-            foreach {class rail value} [list ground_both both $both ground OUT $ground ground OUT_N 9] {
-                dict set results [list elr_pfal_buf_1 $corner 100 $class $rail] [list $value found 1]
-            }
-        }
-        set text [elr::load_limits::figures_text $results {} {tt 1.2 ss 1.3} {tt 0.6 ss 0.6} test]
+        set results [ground_results elr_pfal_buf_1 $ground $both]
+        set text [elr::load_limits::figures_text $results {} {tt 1.2 ss 1.3} {elr_pfal_buf_1 {tt 0.6 ss 0.6}} test]
         regexp -all -line -inline {^max_capacitance elr_pfal_buf_1 ss .*$} $text
     } -result [list "max_capacitance elr_pfal_buf_1 ss OUT $expected" "max_capacitance elr_pfal_buf_1 ss OUT_N [expr {min(9, $both) + 0.6}]"]
 }
+
+# Two families with equal limits and unequal fan-outs, in both orders
+foreach {case standard lvt} {lvt-lower 0.6 0.4 lvt-higher 0.4 0.6} {
+    test max-capacitance-family-$case "max_capacitance adds each family's own deck fan-out ($standard and $lvt fF)" -body {
+        set cells {elr_pfal_buf_1 elr_pfal_lvt_buf_1}
+        set fanouts [dict create elr_pfal_buf_1 [list tt 0.2 ss $standard] elr_pfal_lvt_buf_1 [list tt 0.2 ss $lvt]]
+        set text [elr::load_limits::figures_text [ground_results $cells 2.5 3.0] {} {tt 1.2 ss 1.3} $fanouts test]
+        concat [regexp -all -line -inline {^deck_fanout \S+ ss .*$} $text] \
+            [regexp -all -line -inline {^max_capacitance \S+ ss OUT .*$} $text]
+    } -result [list "deck_fanout elr_pfal_buf_1 ss $standard" "deck_fanout elr_pfal_lvt_buf_1 ss $lvt" \
+        "max_capacitance elr_pfal_buf_1 ss OUT [expr {2.5 + $standard}]" \
+        "max_capacitance elr_pfal_lvt_buf_1 ss OUT [expr {2.5 + $lvt}]"]
+}
+
+test max-capacitance-no-fanout "a gate with limits and no deck fan-out is an error" -body {
+    set results [ground_results {elr_pfal_buf_1 elr_pfal_lvt_buf_1} 2.5 3.0]
+    elr::load_limits::figures_text $results {} {tt 1.2 ss 1.3} {elr_pfal_buf_1 {tt 0.6 ss 0.6}} test
+} -returnCodes error -result {elr::load_limits: no deck fan-out of elr_pfal_lvt_buf_1}
+
+# Read back by the load check
+test figures-read-by-load-check "the load check reads each family's deck fan-out and max_capacitance" -body {
+    set cells {elr_pfal_and2_1 elr_pfal_lvt_and2_1}
+    set fanouts [dict create elr_pfal_and2_1 {tt 0.62 ss 0.57} elr_pfal_lvt_and2_1 {tt 0.6 ss 0.55}]
+    set path [file join $run figures.txt]
+    write_text $path [elr::load_limits::figures_text [ground_results $cells 2.5 3.0] {} {tt 1.2 ss 1.3} $fanouts test]
+    set figures [elr::load_check::read_figures $path]
+    list [lmap cell $cells { elr::load_check::deck_fanout $figures $cell ss }] \
+        [lmap cell $cells { dict get $figures max_capacitance [list $cell ss OUT] }]
+} -result {{0.57 0.55} {3.07 3.05}}
+
+test figures-committed "tech/load_limits.txt reads, with a deck fan-out for every gate and corner it limits" -body {
+    set figures [elr::load_check::read_figures [file join $root tech load_limits.txt]]
+    set missing {}
+    foreach key [dict keys [dict get $figures limits]] {
+        lassign $key cell corner
+        if {[catch {elr::load_check::deck_fanout $figures $cell $corner}]} { lappend missing "$cell $corner" }
+    }
+    lsort -unique $missing
+} -result {}
 
 foreach {case limit bound next text} {
         found 3.36 found 3.67 3.36
@@ -187,10 +248,11 @@ test tables-bound "the table shows a ceiling as >= and a found limit as the numb
     regexp -line -inline {^\| pair \| both \|.*$} $text
 } -result {{| pair | both | 3 | 3 | 3 | 10 | 10 | ≥ 64 |}}
 
-test jobs-count "make loads runs 3 gates x 2 corners x 3 frequencies x 14 classes and rails" -body {
+test jobs-count "make loads runs 6 gates (3 a family) x 2 corners x 3 frequencies x 14 classes and rails" -body {
     set jobs [elr::load_limits::jobs]
-    list [llength $jobs] [llength [lsort -unique $jobs]] [lindex $jobs 0]
-} -result {252 252 build/loads/elr_pfal_and2_1/tt/25/ground_both-both/result.txt}
+    list [llength $jobs] [llength [lsort -unique $jobs]] [lindex $jobs 0] \
+        [lsort -unique [lmap job $jobs {lindex [file split $job] 2}]]
+} -result {504 504 build/loads/elr_pfal_and2_1/tt/25/ground_both-both/result.txt {elr_pfal_and2_1 elr_pfal_buf_1 elr_pfal_lvt_and2_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_xor2_1 elr_pfal_xor2_1}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
