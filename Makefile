@@ -22,7 +22,7 @@ LOAD_DECKS := $(GATES:elr_pfal_%=build/bench/load_%.spice)
 DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
 	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v cells/elr_pfal_lvt_buf_1.v
 
-.PHONY: all layout extract decks block phase-check views loads test own-tests signoff pending clean
+.PHONY: all layout extract decks block phase-check views loads leakage test own-tests signoff pending clean
 
 all: layout extract decks build/vectors/logic_vectors.toml block phase-check
 
@@ -66,6 +66,12 @@ loads: $(EXTRACTED) $(LOAD_JOBS)
 build/loads/%/result.txt: $(EXTRACTED) $(LOAD_LIB)
 	@mkdir -p $(@D)
 	tclsh bench/load_sweep.tcl $(@D) $(subst -, ,$(subst /, ,$*)) > $(@D)/sweep.log 2>&1 || { tail -5 $(@D)/sweep.log; exit 1; }
+
+# Hold leakage at tt, not part of `make` or CI: a deck per gate of both families, each in
+# build/leakage/CELL, and the figures in build/leakage/leakage.txt (about 20 s on 2 cores).
+leakage: $(EXTRACTED)
+	@mkdir -p build/leakage
+	tclsh bench/leakage_hold.tcl build/leakage
 
 # The routed block (architecture section 8): OpenROAD stages, each reading the one before
 # from build/block/ (one thread, so that a run repeats exactly), then Magic writes the GDS

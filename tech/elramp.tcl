@@ -85,6 +85,22 @@ namespace eval elr {
     ]
 }
 
+# Hold leakage (bench/leakage_hold.tcl). PHI stays at VCLK for hold_ns after its Evaluate,
+# long enough for a stack's inner node (pulled below ground when the inputs fall, then
+# charged by fA) to come within about 0.3 % of its end (xor2_1 at tt). The figure is the
+# mean over the last window_ns; it counts as settled when the window that ends at the middle
+# of Hold differs from it by at most settled_share of it. Transient steps: the first a
+# share of a quarter period, the longest a share of the window. Times in ns.
+namespace eval elr {
+    variable leakage [dict create \
+        hold_ns             1e6 \
+        window_ns           1e4 \
+        settled_share       0.01 \
+        steps_per_quarter   25 \
+        steps_per_window    20 \
+    ]
+}
+
 # The routed block (architecture section 8, block/). Lengths in um, from the die's origin.
 # rows, row_sites: 4 rows of 24 sites, so that the die is three of the global router's 6.9 um
 # cells high (a 2-row die left it no vertical capacity, and detailed routing took 2 minutes
@@ -202,6 +218,15 @@ proc elr::bench_number {key} {
 proc elr::load_value {key} {
     set value [entry loads {load sweep} $key]
     numbers {load sweep} $key $value $value
+    return $value
+}
+
+# Value of one leakage bench entry, as elr::bench_number.
+proc elr::leakage_value {key} {
+    set value [entry leakage leakage $key]
+    if {![string is double -strict $value]} {
+        error "elramp leakage: entry '$key' is not a number: '$value'"
+    }
     return $value
 }
 

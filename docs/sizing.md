@@ -103,3 +103,47 @@ through charge left on the F-bar tree's inner node fb_b_n (docs/loads.md). The s
 deck passes because its de Bruijn order never has that history. No device was changed
 here: the remedy waits for the LVT latch option (issue 16) or a wider tree, each with a run
 that shows it helps, and the load deck's ss row stands in signoff/pending until then.
+
+## The LVT latch option: elr_pfal_lvt_buf_1, _and2_1 and _xor2_1
+
+**Why it exists.** The first routed block (architecture section 2, design review M1 and M2)
+computes wrongly after extraction. In Wait the rail that was high floats on the |Vth,p|
+plateau with its cross-coupled nfet already on, and coupling or load on either rail decides
+the next Evaluate's race. On edited copies of that block's extracted netlist (outside the
+project), LVT latch pfets alone made tt 100 MHz and ss 50 and 25 MHz correct, and together
+with keeping the rails apart ss 100 MHz too, where doubling every device corrected nothing.
+So the option is a second family with the standard cells' trees, nfets and sizes (xor2's
+0.385 um strips included) and latch pfets sky130_fd_pr__pfet_01v8_lvt W 0.42 um, L 0.35 um,
+the kit's least LVT length.
+
+**What was drawn.** The generator takes the latch as a parameter (`elr::latch`,
+layout/pfal.tcl; the length is `lvt_latch_length` in tech/elramp.tcl). The latch gate is
+widened over the pfet away from the drain, which stays on the output's spine, so the PHI
+contact moves 0.20 um outward. Each strip then needs 0.46 um from the cell side to its
+first column, and every cell takes one more site. Moving the drain instead does not fit,
+worked out from the drawing's coordinates (not drawn and checked): in the buffer its diffusion comes within 0.02 um of the other latch gate's poly contact, in
+xor2 it runs into the carried B_N poly, and in and2 its li1 comes within 0.125 um of A's row.
+With one more site the spine falls between two grid columns, so each output pin sits on a
+short li1 stub from the spine to the next column. Magic grows the LVTN layer 0.18 um around
+each LVT gate; it stays 0.25 um inside the cell sides, so LVTN keeps lvtn.3b's 0.235 um from
+a standard neighbour's pfet diffusion and lvtn.2's 0.38 um from an LVT neighbour's LVTN.
+
+| cell | sites | standard cell's sites |
+|---|---|---|
+| elr_pfal_lvt_buf_1 | 4 | 3 |
+| elr_pfal_lvt_and2_1 | 5 | 4 |
+| elr_pfal_lvt_xor2_1 | 7 | 6 |
+
+**What it bought.** `signoff sim signoff/elramp.toml correct_* correct_lvt_* --corner tt`
+and `--corner ss` at commit edf04bb, 2026-12-20 (extracted netlists, section 7.1 bench at
+100 MHz, each family with its own buffers as drivers and load):
+
+| gate | plateau_v tt, standard / LVT (V) | plateau_v ss (V) | delay_ps tt | delay_ps ss | residual_pct ss |
+|---|---|---|---|---|---|
+| buf_1 | 0.751 / 0.468 | 0.671 / 0.434 | 82.3 / 83.9 | 744.1 / 385.8 | 0.024 / 0.027 |
+| and2_1 | 0.753 / 0.483 | 0.675 / 0.453 | 159.9 / 136.9 | 952.5 / 505.2 | 0.025 / 0.029 |
+| xor2_1 | 0.763 / 0.563 | 0.690 / 0.503 | 299.8 / 191.2 | 1169.7 / 662.4 | 2.557 / 0.007 |
+
+The plateau falls by 0.24 V at ss for buf_1 (0.671 to 0.434 V), close to the 0.22 V the
+schematic study of section 2 found (0.62 to 0.40 V). The ss delay halves, since the latch
+pfets conduct from a lower PHI. Load limits of both families are in docs/loads.md.
