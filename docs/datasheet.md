@@ -12,17 +12,26 @@ Figures come from these runs, each on this session's machine on 2026-12-20:
   signoff/elramp.toml --only drc,lvs,lef,abutment,original,pex,rebuilt` at commit 36e0aa5,
   where the other cells' figures agreed with those below;
 - correctness, delay, the Wait plateau and logic: `signoff run` at commit cf39edd (the
-  sections below).
+  sections below);
+- the LVT option's area, wiring capacitance and transistor counts: `signoff run
+  signoff/elramp.toml --only lvs,pex` at commit bd1be20; its correctness, delay and plateau:
+  `signoff sim signoff/elramp.toml correct_* correct_lvt_* --corner tt` and `--corner ss` at
+  commit edf04bb; its leakage: `make leakage` at commit bd1be20.
 
 All cells are 5.44 um high (double height, site `elr_site` 0.46 x 5.44 um). Devices: nfets
-sky130_fd_pr__special_nfet_01v8 W 0.36 um (elr_pfal_xor2_1: W 0.385 um, docs/sizing.md),
-latch pfets sky130_fd_pr__pfet_01v8 W 0.42 um, all L 0.15 um.
+sky130_fd_pr__special_nfet_01v8 W 0.36 um (elr_pfal_xor2_1 and elr_pfal_lvt_xor2_1: W 0.385 um,
+docs/sizing.md), latch pfets sky130_fd_pr__pfet_01v8 W 0.42 um, all L 0.15 um. The LVT latch
+option (elr_pfal_lvt_*) has the same nfets and latch pfets sky130_fd_pr__pfet_01v8_lvt W 0.42
+um, L 0.35 um (the kit's least LVT length).
 
 | cell | function | sites | width (um) | area (um2) | transistors (extracted) | wiring C (fF, extracted) | nearest kit cell, area (um2) |
 |---|---|---|---|---|---|---|---|
 | elr_pfal_buf_1 | OUT = A | 3 | 1.38 | 7.5072 | 6 | 2.96 | sky130_fd_sc_hd__buf_1, 3.7536 |
 | elr_pfal_and2_1 | OUT = A & B (OR/NOR with pairs swapped) | 4 | 1.84 | 10.0096 | 8 | 3.76 | sky130_fd_sc_hd__and2_1, 6.2560 |
 | elr_pfal_xor2_1 | OUT = A ^ B | 6 | 2.76 | 15.0144 | 12 | 6.83 | sky130_fd_sc_hd__xor2_1, 8.7584 |
+| elr_pfal_lvt_buf_1 | OUT = A, LVT latch | 4 | 1.84 | 10.0096 | 6 | 3.26 | sky130_fd_sc_hd__buf_1, 3.7536 |
+| elr_pfal_lvt_and2_1 | OUT = A & B, LVT latch | 5 | 2.30 | 12.5120 | 8 | 4.04 | sky130_fd_sc_hd__and2_1, 6.2560 |
+| elr_pfal_lvt_xor2_1 | OUT = A ^ B, LVT latch | 7 | 3.22 | 17.5168 | 12 | 7.17 | sky130_fd_sc_hd__xor2_1, 8.7584 |
 | elr_tap_2 | n-well and substrate taps | 2 | 0.92 | 5.0048 | 0 | 0.54 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 (single height; from its LEF SIZE) |
 | elr_fill_1 | fill: n-well band and rails only | 1 | 0.46 | 2.5024 | 0 | 0.57 | sky130_fd_sc_hd__fill_1, 1.2512 (single height; from its LEF SIZE) |
 | elr_fill_2 | fill: n-well band and rails only | 2 | 0.92 | 5.0048 | 0 | 0.89 | sky130_fd_sc_hd__fill_2, 2.5024 (single height; from its LEF SIZE) |
@@ -41,7 +50,9 @@ contacted columns at 0.43 um pitch, and keeps its diffusion 0.135 um in from eac
 the 0.27 um diffusion spacing) so that any neighbour may abut. A strip of n columns needs
 (n - 1) x 0.43 + 0.52 um: buf 3 columns (1.38 um, 3 sites), and2 4 columns (1.81 um, 4
 sites), xor2 6 columns (2.67 um, 6 sites). Each cell is the fewest sites that hold its strip;
-none is wider than that.
+none is wider than that. The LVT latch gate is 0.20 um longer, so its PHI contact stands 0.20
+um further out and a strip of n columns needs (n - 1) x 0.43 + 0.92 um: one site more for each
+gate (buf 4, and2 5, xor2 7; docs/sizing.md).
 
 ## Pins
 
@@ -49,7 +60,9 @@ Signal pins are li1, their labels centred on the kit's routing grid (x 0.23 + k 
 y 0.17 + m 0.34); PHI is a met2 bar from y 0.80 to 4.64 um, on a met2 track, reaching each of
 the four phase-bus tracks (1.02, 1.70, 3.74, 4.42 um). In the LEF, PHI's PIN is that bar alone
 (USE CLOCK); the li1 taps and met1 straps that join it to the devices are OBS. VGND is on both
-outer met1 rails, VPWR on the middle one (n-well bias only).
+outer met1 rails, VPWR on the middle one (n-well bias only). In the LVT cells the output's
+spine falls between two grid columns, so OUT and OUT_N sit on a short li1 stub from the spine
+to the next column.
 
 elr_pfal_xor2_1 joins its two A_N contacts inside the cell with a met2 jumper along the
 bottom edge and up the left column, so A_N is one pin. A li1/met1 join does not fit in its 6
@@ -80,6 +93,18 @@ wrong 0, residual_pct at most 5, pairs all (4, 16, 16).
 | elr_pfal_and2_1 | ss | 0 | 0.025 | 16 | 952.5 |
 | elr_pfal_xor2_1 | tt | 0 | 0.008 | 16 | 299.8 |
 | elr_pfal_xor2_1 | ss | 0 | 2.557 | 16 | 1169.7 |
+| elr_pfal_lvt_buf_1 | tt | 0 | 0.012 | 4 | 83.9 |
+| elr_pfal_lvt_buf_1 | ss | 0 | 0.027 | 4 | 385.8 |
+| elr_pfal_lvt_and2_1 | tt | 0 | 0.012 | 16 | 136.9 |
+| elr_pfal_lvt_and2_1 | ss | 0 | 0.029 | 16 | 505.2 |
+| elr_pfal_lvt_xor2_1 | tt | 0 | 0.004 | 16 | 191.2 |
+| elr_pfal_lvt_xor2_1 | ss | 0 | 0.007 | 16 | 662.4 |
+
+The LVT rows come from `signoff sim` at commit edf04bb, each LVT gate driven and loaded by
+elr_pfal_lvt_buf_1 stages; the same figures are in the full `signoff run` of CI. The AND2
+swap fault (tests/faults/and2_swap_a_bn.patch) stays on elr_pfal_and2_1 alone: the LVT
+decks come from the same generator and read their ports through the same model parser, so
+one fault guards that path for both families.
 
 The delay is the bench's `delay_ps`: the longest time over the right cycles from the gate's
 PHI rising through VCLK/2 in Evaluate to the rail due high rising through VCLK/2. It is a
@@ -103,11 +128,16 @@ cycles, of the rail that was due high, read in the Wait after its Recovery. From
 `signoff run` as the correctness table (extracted netlists, 100 MHz, fan-out 1), the higher
 of each gate's two outputs:
 
-| gate | tt (V) | ss (V) |
-|---|---|---|
-| elr_pfal_buf_1 | 0.751 | 0.671 |
-| elr_pfal_and2_1 | 0.753 | 0.675 |
-| elr_pfal_xor2_1 | 0.763 | 0.690 |
+| gate | tt (V) | ss (V) | LVT option, tt (V) | LVT option, ss (V) |
+|---|---|---|---|---|
+| buf_1 | 0.751 | 0.671 | 0.468 | 0.434 |
+| and2_1 | 0.753 | 0.675 | 0.483 | 0.453 |
+| xor2_1 | 0.763 | 0.690 | 0.563 | 0.503 |
+
+The LVT columns are from the `signoff sim` runs at commit edf04bb. A deck written apart,
+bench/second_measure_lvt_buf_1.sp (ngspice's `.meas`, the LVT buffer chain at 100 MHz with no
+added load), gave 0.4334 V at ss and 0.4678 V at tt against the judge's 0.434 and 0.468 V
+(`tclsh tests/test_second_measure.tcl` at commit deeffc5; the test holds each within 5 %).
 
 A deck written apart (bench/plateau_wait.sp of commit 41a8853, all three gates in one deck,
 ngspice's `.meas`, run by hand on the extracted netlists of 9c3a5f3) gave the same figures to
@@ -124,6 +154,30 @@ gives PHI a 2.5 ns linear ramp (signoff's edge takes step/200 from 20 to 80 %), 
 lasts 300 ns: the logic check shows the function at the protocol's edge rate, and correctness
 at 100 MHz is the bench's above. The same run at cf39edd passed logic for all three gates at
 tt and ss.
+
+## Hold leakage
+
+In Hold PHI stands at VCLK and one latch pfet is off with Vgs = 0 and the full swing across
+it. `make leakage` at commit bd1be20 (bench/leakage_hold.tcl, tt, extracted netlists,
+inputs low, the mean power drawn from PHI over the last 10 us of a 1 ms Hold) gives:
+
+| gate | standard (nW) | LVT option (nW) |
+|---|---|---|
+| buf_1 | 0.0208 | 5.596 |
+| and2_1 | 0.0209 | 5.596 |
+| xor2_1 | 0.0208 | 5.596 |
+
+Each figure is the greater of the two output states and is almost all the off latch pfet's
+current. The test of the bench (tests/test_leakage.tcl) compares buf_1 of both families with
+the sum of the off devices' currents from single-device runs of the kit models (0.020838
+against 0.020811 nW, and 5.5958 against 5.5958 nW), within 1 %. Architecture section 2
+quotes 0.04 nW for the standard latch pfet. The kit model alone gives 0.0206 nW, and the cell
+run with ngspice's default gmin gives 0.0338 nW, so the older figure most likely includes
+the default 1 pS gmin shunts, which the bench lowers to 1e-15.
+
+The LVT option leaks about 270 times as much in Hold, and that energy grows as 1/f. It is
+the choice for speed and for routed wiring, and the standard latch is the choice at low
+frequency (architecture section 2 puts the energy break-even near 6 MHz at tt).
 
 ## Load limits
 
