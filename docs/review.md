@@ -39,7 +39,7 @@ flips (19.0 % in 3 -> 1 after 2 -> 3), through charge left on the inner node fb_
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| M1 | The routed block computes wrongly after extraction | correct_block_mul2x2 at tt and ss (locked rows block_mul2x2_*), routing rules, the LVT option | open (elramp:spec:block_mul2x2_*, issue 19) |
+| M1 | The routed block computes wrongly after extraction | correct_block_mul2x2 at tt and ss (locked rows block_mul2x2_*), routing rules, the LVT option | the LVT option is built: elr_pfal_lvt_buf_1, _and2_1 and _xor2_1 pass signoff's drawn checks, logic and their nine correctness rows at tt and ss, with the Wait plateau at ss 0.43 to 0.50 V against 0.67 to 0.69 V (docs/sizing.md, docs/datasheet.md); the block's bench is open (elramp:spec:block_mul2x2_*) |
 | M2 | A _2 drive does not help | docs/sizing.md runs | open (issues 18, 19) |
 | M3 | Signing off every stated load on the full bench blows the CI budget | each gate's load deck runs the flips only (and2: 6 cycles in place of 16), with one chain copy per class, so a gate and corner take one run; its time is in docs/ci-budget.md. The short and full decks agree on buf_1's ss limit with both rails loaded: 3.36 fF passes (residual 4.295 % in both), 3.67 fF fails (10.268 % in both) (docs/loads.md) | done |
 | M4 | A stated load signed off on `wrong` alone passes a gate that fails | every run in signoff/load_limits.toml has a row on `wrong` and a row on `residual_pct` | done |
