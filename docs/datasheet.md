@@ -189,6 +189,33 @@ fan-out buffer's input). The 100 MHz limits are signed off at tt and ss on each 
 load deck, except elr_pfal_xor2_1 at ss, which fails there with no load in an order that
 puts two output changes back to back (docs/loads.md; signoff/pending).
 
+Both families at 100 MHz, fF beyond fan-out 1, the least over both rails and, for the
+power-clock class, over the four phases (from the `make -j6 loads` runs named in
+docs/loads.md: the standard gates at commit a1eed16, the LVT gates at commit edf04bb):
+
+| gate | corner | ground | pair | power-clock | stage before |
+|---|---|---|---|---|---|
+| buf_1 | tt | 26.9 | 4 | 6.73 | 7.34 |
+| lvt_buf_1 | tt | 38.1 | 5.66 | 8.72 | 16 |
+| buf_1 | ss | 3.36 | 0.595 | 0.459 | 0.459 |
+| lvt_buf_1 | ss | 7.34 | 1.54 | 1.3 | 3.67 |
+| and2_1 | tt | 19 | 2.6 | 2 | 1.68 |
+| lvt_and2_1 | tt | 29.3 | 4 | 5.19 | 11.3 |
+| and2_1 | ss | 1.54 | 0.297 | 0.177 | 0.193 |
+| lvt_and2_1 | ss | 5.66 | 1.41 | 1 | 2.18 |
+| xor2_1 | tt | 16 | 1.19 | 1.3 | 1.68 |
+| lvt_xor2_1 | tt | 29.3 | 3.67 | 2.83 | 10.4 |
+| xor2_1 | ss | fails at 0 | fails at 0 | fails at 0 | fails at 0 |
+| lvt_xor2_1 | ss | 3.67 | 0.917 | 0.595 | 1.83 |
+
+The LVT latch raises every one of these limits, most of all against a signal or power-clock
+of the stage before, the classes that broke the routed block: buf_1 at ss holds 3.67 fF to
+a signal of the stage before against 0.459 fF. elr_pfal_lvt_xor2_1 has limits at ss and
+100 MHz, where the standard xor2_1 has none. Class by class a few limits fall, all where
+the standard cell already holds much: to the opposite phase at tt and 100 MHz (buf_1 26.9
+against 34.9 fF, and2_1 13.4 against 19 fF on OUT and 24.7 against 29.3 fF on OUT_N), and
+some ground and next-phase limits at ss and 25 MHz (buf_1 45.3 against 49.4 fF to ground).
+
 ## Open
 
 Liberty timing and energy are not measured yet: see signoff/pending.
