@@ -63,7 +63,7 @@ extracted netlists and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `
 A gate that computes at fan-out 1 can still fail with wiring on its outputs, so each output
 has load limits in four classes (architecture section 6): capacitance to ground, between
 the two rails of its pair, to each power-clock, and to a signal of the stage before. `make
--j N loads` (outside `make` and CI, both families about two hours on 6 cores) searches each limit at tt and
+-j N loads` (outside `make` and CI, about 1 h 45 min for both families at six jobs at once) searches each limit at tt and
 ss and at 25, 50 and 100 MHz with the section 7.1 deck (bench/load_sweep.tcl), then
 
     tclsh bench/load_limits.tcl write "RUN"

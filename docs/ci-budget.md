@@ -34,4 +34,5 @@ classes as copies of the chain, and the order of flips keeps a run to 3 cycles (
 `make -j6 loads` (the load sweep, docs/loads.md) ran from 20:10 to 21:00 UTC on 2026-12-20
 at commit a1eed16, six jobs at once on the 8-core development machine. Its 252 jobs took
 17,248 s together by their own start and end times, so on 2 cores it would take about
-2 h 24 min; it was not run on 2 cores.
+2 h 24 min; it was not run on 2 cores. The LVT gates' 252 jobs ran the same way from 22:03
+to 22:57 UTC at commit edf04bb and took 18,702 s together, about 2 h 36 min on 2 cores.
