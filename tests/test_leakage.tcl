@@ -101,13 +101,13 @@ test bad-state "a state other than out_high or out_n_high is an error" -body {
 } -returnCodes error -result {elr::leakage: a state is out_high or out_n_high, not 'out_low'}
 
 # Second measure: off devices alone
-# The buffers' OUT high figures at tt against the currents of their off devices, each run
-# alone on the kit's model at its Hold bias with W and L from the schematic, summed and
-# times vdd. With OUT high every node of a buffer sits at a rail: PHI, OUT and VPWR at vdd,
-# OUT_N, the inputs and VGND at 0 V. An nfet with its gate at 0 V or a pfet with its gate at
-# vdd is off, and it leaks when its drain and source differ: the latch pfet P2, the latch
-# nfet N1 and the tree nfet on A_N. Its current is the one drawn from its end at vdd, which
-# PHI supplies.
+# The buffers' OUT high figures at tt against the currents of their off devices, each
+# alone on the kit's model at its Hold bias (one deck per buffer) with W and L from the
+# schematic, summed and times vdd. With OUT high every node of a buffer sits at a rail:
+# PHI, OUT and VPWR at vdd, OUT_N, the inputs and VGND at 0 V. An nfet with its gate at 0 V
+# or a pfet with its gate at vdd is off, and it leaks when its drain and source differ: the
+# latch pfet P2, the latch nfet N1 and the tree nfet on A_N. Its current is the one drawn
+# from its end at vdd, which PHI supplies.
 # We hold the two within 1 %. They differ by 0.13 % (standard) and less than 0.01 % (LVT),
 # while twice the current, or a second latch pfet counted off, is 100 % away. A buffer's two
 # states are mirror images and draw alike, so the state is held by the off set (case
@@ -150,23 +150,30 @@ proc off_devices {cell state vdd} {
     return $off
 }
 
-# One device alone at its bias, with the bench's own solver options.
-proc device_deck {cell device} {
-    lassign $device instance model w l levels
+# The off devices of a cell in one deck, each alone on its own sources at its bias (nodes
+# prefixed by its instance), with the bench's own solver options: one model load per cell.
+proc device_deck {cell devices} {
     set corner $::corner
     set process [dict get $corner process]
     if {![regexp -line {^\.option .*$} [elr::leakage::deck_text $cell $::corner_name] options]} {
         error "the bench's deck of $cell has no .option line"
     }
-    set lines [list "* $instance of $cell (cells/$cell.spice) alone at its Hold bias, OUT high, $::corner_name" \
+    set lines [list "* off devices of $cell (cells/$cell.spice), each alone at its Hold bias, OUT high, $::corner_name" \
         ".lib \"[elr::ngspice::library $process]\" $process" \
         ".temp [dict get $corner temp]" \
-        $options ""]
-    foreach terminal {d g s b} level $levels {
-        lappend lines "V$terminal $terminal 0 $level"
+        $options]
+    set prints {}
+    foreach device $devices {
+        lassign $device instance model w l levels
+        set prefix [string tolower $instance]
+        lappend lines ""
+        foreach terminal {d g s b} level $levels {
+            lappend lines "V${prefix}_$terminal ${prefix}_$terminal 0 $level"
+        }
+        lappend lines "X$prefix ${prefix}_d ${prefix}_g ${prefix}_s ${prefix}_b $model w=$w l=$l"
+        lappend prints "i(v${prefix}_d)" "i(v${prefix}_s)"
     }
-    lappend lines "Xdevice d g s b $model w=$w l=$l" "" \
-        ".control" "set num_threads=1" "op" "print i(vd) i(vs)" ".endc" ".end"
+    lappend lines "" ".control" "set num_threads=1" "op" "print [join $prints { }]" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -174,13 +181,14 @@ proc device_deck {cell device} {
 proc device_current {cell device} {
     lassign $device instance model w l levels
     lassign $levels d g s b
-    set result [elr::ngspice::result device_${cell}_$instance]
+    set result [elr::ngspice::result devices_$cell]
     set faults [elr::ngspice::faults $result]
     if {[llength $faults]} { error "$instance of $cell: [join $faults {; }]" }
     set terminal [expr {$d > $s ? "d" : "s"}]
-    if {![regexp -line "^i\\(v$terminal\\) = (\\S+)\$" [lindex $result 1] - current]
+    set source v[string tolower $instance]_$terminal
+    if {![regexp -line "^i\\($source\\) = (\\S+)\$" [lindex $result 1] - current]
             || ![string is double -strict $current]} {
-        error "$instance of $cell: the run printed no i(v$terminal)"
+        error "$instance of $cell: the run printed no i($source)"
     }
     return [expr {-$current}]
 }
@@ -193,12 +201,7 @@ foreach cell $buffers {
         continue
     }
     dict set off_sets $cell $devices
-    foreach device $devices {
-        set instance [lindex $device 0]
-        queue_deck device_${cell}_$instance [file join $run device_${cell}_$instance] {
-            device_deck $cell $device
-        }
-    }
+    queue_deck devices_$cell [file join $run devices_$cell] { device_deck $cell $devices }
 }
 set bench_run [file join $run bench]
 if {[catch {elr::leakage::run $bench_run $corner_name $buffers} bench_table]} {
