@@ -7,22 +7,22 @@ the runs pinned to cores 0 and 1; each row names its commit.
 | stage | budget (min) | measured | command |
 |---|---|---|---|
 | install | 3 | under 1 s when the Debian packages are present (dpkg checks only); an `apt-get update` and install of make and tcl8.6 is not measured here | `.ci/run` up to `make test` |
-| own tests | 2 | 70 s (501 tests, one listed miss), at commit d920efc | `taskset -c 0,1 tclsh tests/all.tcl` |
-| layout, LEF, extraction, bench decks | 3 | 9 s (6 cells, 3 decks), at commit fd7c40e; the three load decks add their iverilog runs | `taskset -c 0,1 make layout extract decks` after removing build/gds, build/lef, build/extracted and build/bench |
+| own tests | 2 | 1 min 42 s (644 tests, one listed miss), at commit a539b09 | `taskset -c 0,1 tclsh tests/all.tcl` |
+| layout, LEF, extraction, bench decks | 3 | 9 s (9 cells, 12 decks, the logic vectors), at commit a539b09 | `taskset -c 0,1 make layout extract decks build/vectors/logic_vectors.toml` after removing build/gds, build/lef, build/extracted, build/bench and build/vectors |
 | characterisation | 12 | not built yet | |
 | block (OpenROAD) | 5 | 13 s (floorplan, placement, routing 9 s, report, Magic GDS, phase check), at commit fd7c40e | `taskset -c 0,1 make block phase-check` after removing build/block |
 | CMOS flow | 5 | not built yet | |
-| signoff run | 20 | 5 min 3 s, at commit d920efc: spec 279 s of it, of which the six load-deck runs took 21 s (buf_1), 91 to 98 s (and2_1) and 100 to 126 s (xor2_1) each, about 7.6 CPU-minutes; drawn checks, routed block, logic and both faults as before | `taskset -c 0,1 signoff run signoff/elramp.toml` |
+| signoff run | 20 | 6 min 27 s, at commit e83179a: spec 366 s of it; the LVT option added three correctness decks (at most 10 s a corner) and three load decks (13 to 16 s for lvt_buf_1, 59 to 64 s for lvt_and2_1, 72 to 74 s for lvt_xor2_1), about 5 CPU-minutes; drawn checks, routed block, logic and both faults as before | `taskset -c 0,1 signoff run signoff/elramp.toml` |
 | margin | 10 | | |
 | total | 60 | 6 min 11 s for the whole `.ci/run` at commit d920efc, ending `502 passed, 0 failed` | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
 
 The own tests are mostly ngspice runs, two at a time, each spending about 6.5 s loading
-the models: tests/test_second_measure.tcl runs two four-phase decks of elr_pfal_buf_1 at ss,
-tests/test_schematics.tcl five .op decks and tests/test_extracted.tcl four. The correctness
-benches run only in signoff, which runs each gate's deck once per corner and again for the
-AND2 swap fault's corners.
-
-The own tests now take 70 of their 120 s (the load probe's tests went with it). tests/test_phase_check.tcl builds 21 odbs in
+the models: tests/test_second_measure.tcl runs six four-phase decks (elr_pfal_buf_1 at ss,
+elr_pfal_lvt_buf_1 at ss and tt, each generated and written apart), tests/test_leakage.tcl
+two Hold decks and two decks of single devices, tests/test_schematics.tcl ten .op decks and
+tests/test_extracted.tcl six (a netlist with no kit device skips the model library). The
+correctness benches run only in signoff, which runs each gate's deck once per corner and
+again for the AND2 swap fault's corners. tests/test_phase_check.tcl builds 21 odbs in
 OpenROAD and checks each, two runs at a time (about 10 s on two free cores).
 
 The load decks are the largest new cost: each gate runs once a corner, with all 14 load
@@ -36,3 +36,6 @@ at commit a1eed16, six jobs at once on the 8-core development machine. Its 252 j
 17,248 s together by their own start and end times, so on 2 cores it would take about
 2 h 24 min; it was not run on 2 cores. The LVT gates' 252 jobs ran the same way from 22:03
 to 22:57 UTC at commit edf04bb and took 18,702 s together, about 2 h 36 min on 2 cores.
+
+`make leakage` (Hold leakage of all six gates at tt, docs/datasheet.md) took 18.5 s on 2
+cores at commit deeffc5.
