@@ -14,7 +14,7 @@ the runs pinned to cores 0 and 1; each row names its commit.
 | CMOS flow | 5 | not built yet | |
 | signoff run | 20 | 6 min 27 s, at commit e83179a: spec 366 s of it; the LVT option added three correctness decks (at most 10 s a corner) and three load decks (13 to 16 s for lvt_buf_1, 59 to 64 s for lvt_and2_1, 72 to 74 s for lvt_xor2_1), about 5 CPU-minutes; drawn checks, routed block, logic and both faults as before | `taskset -c 0,1 signoff run signoff/elramp.toml` |
 | margin | 10 | | |
-| total | 60 | 6 min 11 s for the whole `.ci/run` at commit d920efc, ending `502 passed, 0 failed` | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
+| total | 60 | 8 min 55 s for the whole `.ci/run` at commit c4805cb, ending `645 passed, 0 failed` | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
 
 The own tests are mostly ngspice runs, two at a time, each spending about 6.5 s loading
 the models: tests/test_second_measure.tcl runs six four-phase decks (elr_pfal_buf_1 at ss,
