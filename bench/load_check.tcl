@@ -232,15 +232,14 @@ proc elr::load_check::read_declarations {path} {
 # The load sweep's figures file as a dict:
 #   gate_ff {CORNER ff/um}, deck_fanout {{CELL CORNER} ff}, own {{CELL RAIL CLASS} ff},
 #   limits {{CELL CORNER F_MHZ CLASS RAIL} {ff BOUND line}}, max_capacitance {{CELL CORNER RAIL} ff}
-# F_MHZ is kept as a double, so that 100 and 100.0 are one frequency. A deck_fanout line
-# without a cell (files from before the LVT family) stands for every gate, as CELL *.
+# F_MHZ is kept as a double, so that 100 and 100.0 are one frequency.
 proc elr::load_check::read_figures {path} {
     variable classes
     variable limit_classes
     if {![file isfile $path]} { error "no figures file $path" }
     set shapes {
         gate_ff_per_um  {3 "gate_ff_per_um CORNER VALUE"}
-        deck_fanout     {{3 4} "deck_fanout ?CELL? CORNER VALUE"}
+        deck_fanout     {4 "deck_fanout CELL CORNER VALUE"}
         own             {5 "own CELL RAIL CLASS VALUE"}
         limit           {8 "limit CELL CORNER F_MHZ CLASS RAIL VALUE BOUND"}
         max_capacitance {5 "max_capacitance CELL CORNER RAIL VALUE"}
@@ -257,8 +256,8 @@ proc elr::load_check::read_figures {path} {
         set kind [lindex $words 0]
         if {![dict exists $shapes $kind]} { error "$where: not a figures line: $line" }
         lassign [dict get $shapes $kind] count shape
-        if {[llength $words] ni $count} { error "$where: want '$shape', got '$line'" }
-        set value [lindex $words [expr {$kind eq "limit" ? 6 : [llength $words] - 1}]]
+        if {[llength $words] != $count} { error "$where: want '$shape', got '$line'" }
+        set value [lindex $words [expr {$kind eq "limit" ? 6 : $count - 1}]]
         if {![plain_number $value]} { error "$where: '$value' is not a number of fF: $line" }
         set value [expr {double($value)}]
         switch -- $kind {
@@ -268,7 +267,7 @@ proc elr::load_check::read_figures {path} {
                 set entry $value
             }
             deck_fanout {
-                set key [expr {[llength $words] == 4 ? [lrange $words 1 2] : [list * [lindex $words 1]]}]
+                set key [lrange $words 1 2]
                 set slot deck_fanout
                 set entry $value
             }
@@ -317,22 +316,15 @@ proc elr::load_check::read_figures {path} {
             error "$path: own $cell pair is given on rail both and on a single rail"
         }
     }
-    # A gate must not get both the file-wide figure and its own at one corner.
-    dict for {key value} [dict get $figures deck_fanout] {
-        lassign $key cell corner
-        if {$cell ne "*" && [dict exists $figures deck_fanout [list * $corner]]} {
-            error "$path: deck_fanout at $corner is given for every gate and for $cell"
-        }
-    }
     return $figures
 }
 
 # What the load sweep's deck of CELL put on each output rail in class ground, in fF.
 proc elr::load_check::deck_fanout {figures cell corner} {
-    foreach key [list [list $cell $corner] [list * $corner]] {
-        if {[dict exists $figures deck_fanout $key]} { return [dict get $figures deck_fanout $key] }
+    if {![dict exists $figures deck_fanout [list $cell $corner]]} {
+        error "figures: no deck_fanout of $cell at $corner"
     }
-    error "figures: no deck_fanout of $cell at $corner"
+    return [dict get $figures deck_fanout [list $cell $corner]]
 }
 
 # The limit that judges CLASS on rail PIN of CELL: {value bound from}. The ground class

@@ -196,7 +196,7 @@ test fanout-none "y drives no gate in the netlist: its own latch alone has its g
 
 # figures.txt with its deck_fanout lines replaced by lines, written in the run folder.
 proc figures_with {name lines} {
-    set old "deck_fanout ss 1.2\ndeck_fanout tt 1.1\n"
+    set old "deck_fanout elr_pfal_and2_1 ss 1.2\ndeck_fanout elr_pfal_and2_1 tt 1.1\ndeck_fanout elr_pfal_buf_1 ss 1.2\ndeck_fanout elr_pfal_buf_1 tt 1.1\n"
     set text [read_text [case figures.txt]]
     if {[string first $old $text] < 0} { error "figures.txt has no deck_fanout lines to replace" }
     set path [file join $::run $name.txt]
@@ -212,21 +212,21 @@ foreach {order and2 buf p y} {and2-lower 1.0 1.3 1.690 1.750 buf-lower 1.3 1.0 1
         set path [figures_with per-gate-$order [list "deck_fanout elr_pfal_and2_1 ss $and2" \
             "deck_fanout elr_pfal_buf_1 ss $buf" "deck_fanout elr_pfal_and2_1 tt 1.1" "deck_fanout elr_pfal_buf_1 tt 1.1"]]
         set rows [rows_of two_gates.spice two_gates.v two_gates.decl $path]
-        set legacy [rows_of two_gates.spice two_gates.v two_gates.decl figures.txt]
+        set base [rows_of two_gates.spice two_gates.v two_gates.decl figures.txt]
         list [three [dict get [row $rows p ground] added]] [three [dict get [row $rows y ground] added]] \
-            [three [expr {[dict get [row $legacy a ground] added] - [dict get [row $rows a ground] added]}]]
+            [three [expr {[dict get [row $base a ground] added] - [dict get [row $rows a ground] added]}]]
     } -result [list $p $y [three [expr {$buf - 1.2}]]]
 }
 
 foreach {name lines message} {
         no-gate {{deck_fanout elr_pfal_and2_1 ss 1.0}} {figures: no deck_fanout of elr_pfal_buf_1 at ss}
-        both-forms {{deck_fanout ss 1.2} {deck_fanout elr_pfal_buf_1 ss 1.0}}
-            {*: deck_fanout at ss is given for every gate and for elr_pfal_buf_1}
+        no-cell {{deck_fanout ss 1.2} {deck_fanout elr_pfal_buf_1 ss 1.0}}
+            {*: want 'deck_fanout CELL CORNER VALUE', got 'deck_fanout ss 1.2'}
         five-words {{deck_fanout elr_pfal_buf_1 ss 100 1.0}}
-            {*: want 'deck_fanout ?CELL? CORNER VALUE', got 'deck_fanout elr_pfal_buf_1 ss 100 1.0'}
+            {*: want 'deck_fanout CELL CORNER VALUE', got 'deck_fanout elr_pfal_buf_1 ss 100 1.0'}
         gate-twice {{deck_fanout elr_pfal_buf_1 ss 1.0} {deck_fanout elr_pfal_buf_1 ss 1.1}}
             {*:7: deck_fanout elr_pfal_buf_1 ss twice (line 6 and 7)}} {
-    test deck-fanout-$name "deck_fanout lines ($name) that leave a gate none or two are an error" -body {
+    test deck-fanout-$name "deck_fanout lines ($name) that name no gate, or leave a gate none or two, are an error" -body {
         elr::load_check::check [case two_gates.spice] [case two_gates.v] [case two_gates.decl] \
             [figures_with $name $lines]
     } -returnCodes error -match glob -result $message
