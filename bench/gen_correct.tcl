@@ -27,6 +27,14 @@ proc elr::correct::bench_name {cell {kind correct}} {
     return ${kind}_$name
 }
 
+# The PFAL gates of both families, by their layout files (the Makefile's GATES)
+proc elr::correct::gates {} {
+    set folder [file join $::elr::correct::root layout]
+    set gates [lsort [lmap path [glob -nocomplain -directory $folder elr_pfal_*.tcl] {file rootname [file tail $path]}]]
+    if {![llength $gates]} { error "elr::correct: no PFAL gate (elr_pfal_*.tcl) in $folder" }
+    return $gates
+}
+
 # A gate's input and load buffer, from its own family
 proc elr::correct::buffer {cell} {
     if {[regexp {^elr_pfal_lvt_\w+$} $cell]} { return elr_pfal_lvt_buf_1 }

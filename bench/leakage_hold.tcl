@@ -10,7 +10,7 @@ namespace eval elr::leakage {
 
 foreach {command file} {::elr::tech tech/elramp.tcl ::elr::corners::corner bench/corners.tcl
         ::elr::ngspice::library bench/ngspice.tcl ::elr::netlist::read_subckt bench/netlist.tcl
-        ::read_text bench/text_files.tcl} {
+        ::read_text bench/text_files.tcl ::elr::correct::gates bench/gen_correct.tcl} {
     if {[info commands $command] eq ""} { source [file join $elr::leakage::root $file] }
 }
 
@@ -19,17 +19,6 @@ namespace eval elr::leakage {
     foreach key {hold_ns window_ns settled_share steps_per_quarter steps_per_window} {
         variable $key [elr::leakage_value $key]
     }
-}
-
-# Gates
-# Every PFAL gate with a schematic in cells/, both families.
-proc elr::leakage::gates {} {
-    variable root
-    set gates [lmap path [glob -nocomplain -directory [file join $root cells] elr_pfal_*.spice] {
-        file rootname [file tail $path]
-    }]
-    if {![llength $gates]} { error "elr::leakage: no PFAL gate in [file join $root cells]" }
-    return [lsort $gates]
 }
 
 proc elr::leakage::extracted {cell} {
@@ -296,7 +285,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             default  { puts stderr $usage; exit 2 }
         }
     }
-    if {[catch {elr::leakage::run $outdir $corner_name [elr::leakage::gates]} message]} {
+    if {[catch {elr::leakage::run $outdir $corner_name [elr::correct::gates]} message]} {
         puts stderr "leakage_hold: $message"
         exit 1
     }

@@ -17,12 +17,6 @@ foreach {command file} {::elr::correct::write bench/gen_correct.tcl ::elr::netli
     if {[info commands $command] eq ""} { source [file join $elr::load_limits::root $file] }
 }
 
-# The PFAL gates, by their layout files.
-proc elr::load_limits::gates {} {
-    variable root
-    return [lsort [lmap path [glob -directory [file join $root layout] elr_pfal_*.tcl] {file rootname [file tail $path]}]]
-}
-
 # One sweep's folder under build/loads: CELL/CORNER/F/CLASS-RAIL.
 proc elr::load_limits::job_dir {cell corner f_mhz class rail} {
     return [file join build loads $cell $corner $f_mhz $class-$rail]
@@ -30,7 +24,7 @@ proc elr::load_limits::job_dir {cell corner f_mhz class rail} {
 
 proc elr::load_limits::jobs {} {
     set jobs {}
-    foreach cell [gates] {
+    foreach cell [elr::correct::gates] {
         foreach corner [dict keys [elr::corners::table]] {
             foreach f_mhz [elr::load_value frequencies_mhz] {
                 foreach class_rail [elr::correct::class_rails] {
@@ -80,7 +74,7 @@ proc elr::load_limits::read_result {path cell corner f_mhz class rail} {
 proc elr::load_limits::results {} {
     variable root
     set results {}
-    foreach cell [gates] {
+    foreach cell [elr::correct::gates] {
         foreach corner [dict keys [elr::corners::table]] {
             foreach f_mhz [elr::load_value frequencies_mhz] {
                 foreach class_rail [elr::correct::class_rails] {
@@ -307,10 +301,10 @@ proc elr::load_limits::write {run} {
     variable root
     set results [results]
     set own {}
-    foreach cell [gates] { dict set own $cell [own $cell] }
+    foreach cell [elr::correct::gates] { dict set own $cell [own $cell] }
     set gate_caps [gate_caps]
     set fanouts {}
-    foreach cell [gates] {
+    foreach cell [elr::correct::gates] {
         dict set fanouts $cell [dict map {corner value} $gate_caps { deck_fanout $cell $value }]
     }
     write_text [file join $root tech load_limits.txt] [figures_text $results $own $gate_caps $fanouts $run]

@@ -9,18 +9,6 @@ if {[info commands ::elr::correct::pins] eq ""} {
     source [file join $elr::logic_vectors::root bench gen_correct.tcl]
 }
 
-# The gates come from layout/, as the Makefile's GATES do, so that a drawn gate with no
-# model is an error here rather than a gate left out.
-proc elr::logic_vectors::drawn_gates {} {
-    variable root
-    set folder [file join $root layout]
-    set gates [lmap path [lsort [glob -nocomplain -directory $folder elr_pfal_*.tcl]] {
-        file rootname [file tail $path]
-    }]
-    if {![llength $gates]} { error "logic_vectors: no PFAL gate (elr_pfal_*.tcl) in $folder" }
-    return $gates
-}
-
 # Legal inputs: the two rails of a pair switch together
 proc elr::logic_vectors::legal {trues} {
     set terms [lmap true $trues {string cat $true " ^ " $true _N}]
@@ -81,7 +69,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     # Written only once every block is made, so that a failed run leaves no partial file.
     if {[catch {
-        if {![llength $cells]} { set cells [elr::logic_vectors::drawn_gates] }
+        if {![llength $cells]} { set cells [elr::correct::gates] }
         write_text $out [elr::logic_vectors::text $cells $models]
     } message]} {
         puts stderr $message

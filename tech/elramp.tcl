@@ -53,9 +53,10 @@ namespace eval elr {
 # f_clk_mhz: every power-clock's frequency; Evaluate, Hold, Recovery and Wait take a
 # quarter period each. tran_steps_per_period: the transient's largest step is this share of
 # a period (10 ps at 100 MHz), so a deck at 25 MHz takes as many steps a cycle as one at 100.
-# input_switch_ns: when the ideal sources switch in each cycle, inside PHI1's Wait (its first quarter), so the first buffer stage never sees an input move
-# while PHI1 is up. hold_window: the middle share of Hold over which the rail due low is
-# judged for residual_pct (architecture 7.1: the middle 80 %).
+# input_switch_ns: when the ideal sources switch in each cycle, inside PHI1's Wait (its
+# first quarter), so the first buffer stage never sees an input move while PHI1 is up.
+# hold_window: the middle share of Hold over which the rail due low is judged for
+# residual_pct (architecture 7.1: the middle 80 %).
 
 # xor2_nfet_width: the nfet strips of elr_pfal_xor2_1 (tree and latch nfets), widened by
 # the least 0.005 um step at which its correctness bench passes at ss (docs/sizing.md);
@@ -205,14 +206,15 @@ proc elr::phi_bar_misses {y1 y2} {
     return $missed
 }
 
-# Value of one bench entry, as elr::tech.
-proc elr::bench_number {key} {
-    set value [entry bench bench $key]
+# Value of one entry of a table that holds single numbers (bench, leakage).
+proc elr::single_number {table key} {
+    set value [entry $table $table $key]
     if {![string is double -strict $value]} {
-        error "elramp bench: entry '$key' is not a number: '$value'"
+        error "elramp $table: entry '$key' is not a number: '$value'"
     }
     return $value
 }
+proc elr::bench_number {key} { return [single_number bench $key] }
 
 # Value of one load sweep entry: a number or a list of numbers.
 proc elr::load_value {key} {
@@ -221,14 +223,7 @@ proc elr::load_value {key} {
     return $value
 }
 
-# Value of one leakage bench entry, as elr::bench_number.
-proc elr::leakage_value {key} {
-    set value [entry leakage leakage $key]
-    if {![string is double -strict $value]} {
-        error "elramp leakage: entry '$key' is not a number: '$value'"
-    }
-    return $value
-}
+proc elr::leakage_value {key} { return [single_number leakage $key] }
 
 # Value of one block entry: a number or a list of numbers; routing_tracks is a dict of
 # layer names to four numbers each.

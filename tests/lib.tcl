@@ -64,7 +64,7 @@ proc op_deck {cell netlist ports corner what} {
     set lines [list "* $cell $what, at $process: operating point" \
         "* PHI at 0 V (Wait), each true input rail at vdd and its _N rail at 0 V"]
     # A netlist with no kit device skips the model library, which takes most of a run.
-    if {[regexp {sky130_fd_pr__} [read_text $netlist]]} {
+    if {[regexp -nocase {sky130_fd_pr__} [read_text $netlist]]} {
         lappend lines ".lib \"[elr::ngspice::library $process]\" $process"
     } else {
         lappend lines "* no kit device: no model library"
