@@ -22,7 +22,7 @@ LOAD_DECKS := $(GATES:elr_pfal_%=build/bench/load_%.spice)
 DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
 	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v cells/elr_pfal_lvt_buf_1.v
 
-.PHONY: all layout extract decks block phase-check views loads leakage test own-tests signoff pending clean
+.PHONY: all layout extract decks block phase-check views vectors loads leakage test own-tests signoff pending clean
 
 all: layout extract decks build/vectors/logic_vectors.toml block phase-check
 
@@ -106,7 +106,6 @@ views: $(LEF)
 	cp $(LEF) lef/
 
 # The committed logic vectors that signoff/elramp.toml includes.
-.PHONY: vectors
 vectors: build/vectors/logic_vectors.toml
 	cp $< signoff/logic_vectors.toml
 

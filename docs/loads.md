@@ -151,7 +151,8 @@ order ends in the flips, finds the same. (Runs by hand as above, on copies of th
 subcircuit with fb_b_n brought out as a port; not committed.)
 
 elr_pfal_lvt_xor2_1, the same trees with LVT latch pfets, passes the same order at ss and
-100 MHz (0.007 % at 0 fF) and holds 4.76 fF to ground on both rails there. Its latch
+100 MHz (0.007 % at 0 fF) and holds 4.76 fF to ground on both rails there (the sweep of
+`make -j6 loads` at commit edf04bb). Its latch
 resolves early enough that the charge on fb_b_n no longer decides the race.
 
 ## The LVT latch option
