@@ -124,8 +124,7 @@ pending:
 # every failing item pending, passes; anything else fails); tests/total.tcl writes it.
 test: all
 	@mkdir -p build/log; \
-	tclsh tests/all.tcl > build/log/own-tests.log 2>&1; \
-	cat build/log/own-tests.log; \
+	tclsh tests/all.tcl 2>&1 | tee build/log/own-tests.log; \
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/log/signoff.log; \
 	signoff_exit=$${PIPESTATUS[0]}; \
 	$(MAKE) --no-print-directory pending; \

@@ -1,10 +1,4 @@
-# The correctness bench of architecture section 7.1 for one gate, or its load deck (section 6):
-# a plain ngspice deck, the same arrangement of Verilog models, and the outputs the models give.
-# Run: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--f-mhz F? ?--bench load?
-#                                  ?--load CLASS:RAIL:FF ...?
-# Without --corner, signoff supplies the extracted cells and each corner's models. By hand:
-#   cd OUTDIR && ngspice -b NAME.spice
-#   tclsh bench/judge_correct.tcl OUTDIR/NAME.expected.txt OUTDIR/NAME.wave.txt VDD
+# Correctness bench and load deck of one PFAL gate (architecture section 7.1)
 
 namespace eval elr::correct {
     variable here [file dirname [file normalize [info script]]]
@@ -514,6 +508,9 @@ proc elr::correct::load_deck_options {} {
     return [dict create bench load loads $loads order flips]
 }
 
+# Without --corner, signoff supplies the extracted cells and each corner's models. By hand:
+#   cd OUTDIR && ngspice -b NAME.spice
+#   tclsh bench/judge_correct.tcl OUTDIR/NAME.expected.txt OUTDIR/NAME.wave.txt VDD
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set usage "usage: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--f-mhz F? ?--bench load? ?--load CLASS:RAIL:FF ...?"
     set options [lassign $argv dir cell]

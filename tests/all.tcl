@@ -1,9 +1,4 @@
-# Runs every tests/test_*.tcl in its own tclsh and adds up the results.
-# A failing case stays in the suite: listed in tests/known_misses.txt (file, test, reason)
-# it is counted and printed as a listed miss and does not fail the run; any other failure,
-# a skipped case, a crash or a file with no tcltest summary fails the run, and so does a
-# listed miss of a file that ran which passed (the list is stale) or did not run at all.
-# The last line is "N passed, N failed" (listed misses are printed on the line above it).
+# Runs every tests/test_*.tcl in its own tclsh; the last line is "N passed, N failed".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -27,18 +22,24 @@ proc read_misses {path} {
     return $misses
 }
 
-# ELR_KNOWN_MISSES names another list; the runner's own tests use it.
+# Another list and test folder for the runner's own tests
 set misses_file [file join $root tests known_misses.txt]
 if {[info exists ::env(ELR_KNOWN_MISSES)]} { set misses_file $::env(ELR_KNOWN_MISSES) }
+set test_dir [file join $root tests]
+if {[info exists ::env(ELR_TEST_DIR)]} { set test_dir $::env(ELR_TEST_DIR) }
 if {[catch {read_misses $misses_file} misses]} { puts $misses; puts "0 passed, 1 failed"; exit 1 }
-set files [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]]
-if {$argc > 0} { set files [lmap a $argv {file normalize $a}] }
+set files [lsort [glob -nocomplain -directory $test_dir test_*.tcl]]
+set full_run [expr {$argc == 0}]
+if {!$full_run} { set files [lmap a $argv {file normalize $a}] }
 if {[llength $files] == 0} { puts "no test files"; puts "0 passed, 1 failed"; exit 1 }
 
 # Each file prints a line per passed and failed case, so that a listed miss that did not
 # run can be told from one that passed.
 set ::env(TCLTEST_OPTIONS) "-verbose bpe"
 
+# A failing case listed in tests/known_misses.txt (file test reason) is printed and counted
+# as a listed miss and does not fail the run. Any other failure, a skipped case, a crash, a
+# file with no tcltest summary, or a listed miss that passed or did not run fails it.
 set passed 0
 set failed 0
 set listed 0
@@ -48,6 +49,7 @@ foreach file $files {
     set code [catch {exec tclsh $file 2>@1} out opts]
     # The per-case pass lines are for the listed-miss check below, not for the reader.
     puts [join [lsearch -all -inline -not -glob [split $out \n] {++++ * PASSED}] \n]
+    flush stdout
     set outputs($name) $out
     if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> total p s f]} {
         incr failed
@@ -80,11 +82,18 @@ foreach file $files {
         lappend problems "$name: exit status [dict get $opts -errorcode] with no failed test"
     }
 }
-# Misses still in the dict did not fail; those of a file that ran passed or did not run.
+# Misses still in the dict did not fail. A partial run leaves those of other files alone;
+# a full run fails on a miss whose file is gone, so that a miss never vanishes with it.
 set ran [lmap f $files {file tail $f}]
 dict for {key reason} $misses {
     lassign [split $key /] name test
-    if {$name ni $ran} continue
+    if {$name ni $ran} {
+        if {$full_run} {
+            incr failed
+            lappend problems "listed miss $name $test names no test file in $test_dir"
+        }
+        continue
+    }
     incr failed
     if {[info exists outputs($name)] && [lsearch -exact [split $outputs($name) \n] "++++ $test PASSED"] >= 0} {
         lappend problems "listed miss $name $test passed: remove it from the list of misses"

@@ -423,9 +423,17 @@ foreach {case rail cycle level result} {
     } -result $result
 }
 
-test judge-residual-outside-window "a peak in Hold's first 10 % (outside the judged middle 80 %) is not residual" -body {
-    dict get [judged [fake_wave early-peak -spikes {{3 out 0.05 0.9}}]] residual_pct
-} -result 0.000
+# The judged window is Hold's middle 80 %, from 10 % to 90 %; each 20 ps peak below lies
+# wholly on one side of an edge, on the rail due low of cycle 4.
+foreach {case share result} {
+        before-start 0.09 0.000
+        after-start 0.11 50.000
+        before-end 0.89 50.000
+        after-end 0.91 0.000} {
+    test judge-window-$case "a 0.9 V peak at [expr {round($share * 100)}] % of Hold: residual_pct $result" -body {
+        dict get [judged [fake_wave window-$case -spikes [list [list 4 out $share 0.9]]]] residual_pct
+    } -result $result
+}
 
 foreach {case spikes} {
         higher-later {{2 out_n 0.5 0.054} {4 out 0.5 0.072}}

@@ -1,11 +1,4 @@
-# The layout generator's own rules (the template's, which signoff does not judge): each
-# cell builds in Magic; its GDS has the PR boundary and areaid.standardc exactly on the cell
-# box, the template's rails and n-well band, signal pins on li1 on the routing grid and a
-# PHI bar that reaches every phase-bus track; its LEF has the library's port order and its
-# supplies' use. Design rules, LEF size and site, and devices are signoff's (drc, lef, lvs).
-# Broken copies in the run folder must fail.
-# Run: tclsh tests/test_layout.tcl   (needs PDK_ROOT, magic on PATH, and PYTHON_EXE
-# naming a Python with KLayout's module)
+# The template's own rules on each built cell (needs magic and PYTHON_EXE with KLayout)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder layout]
 

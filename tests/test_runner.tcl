@@ -1,7 +1,4 @@
-# tests/all.tcl, the runner whose last line CI reads: a passing file counts its cases; an
-# unlisted failure, a skipped case or a file with no summary fails the run; a listed miss
-# is printed and does not fail it, one that passed or did not run fails it; a garbled list
-# of misses fails.
+# The test runner, tests/all.tcl
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder runner]
 set cases [file join $root tests cases runner]
@@ -41,9 +38,26 @@ test runner-miss-passing {a listed miss that passes fails the run: the list is s
     list $code $last [regexp {listed miss pass.tcl pass-1 passed} $out]
 } -result {1 {2 passed, 1 failed} 1}
 
-test runner-miss-other-file {a listed miss of a file that was not run is not judged} -body {
+test runner-miss-other-file {in a run of named files, a listed miss of a file not named is not judged} -body {
     lrange [run_runner pass.tcl [file join $::cases misses_fail_bad.txt]] 0 1
 } -result {0 {2 passed, 0 failed}}
+
+# A full run: every test_*.tcl of a folder, no file named.
+proc run_full {misses} {
+    set code [catch {exec env ELR_KNOWN_MISSES=[file join $::cases $misses] \
+        ELR_TEST_DIR=[file join $::cases full] tclsh [file join $::root tests all.tcl] 2>@1} out]
+    regsub {\nchild process exited abnormally$} $out {} out
+    return [list $code [lindex [split [string trimright $out \n] \n] end] $out]
+}
+
+test runner-full-listed {a full run with its one listed miss passes} -body {
+    lrange [run_full misses_full.txt] 0 1
+} -result {0 {3 passed, 0 failed}}
+
+test runner-full-file-gone {a full run fails on a listed miss whose test file is gone} -body {
+    lassign [run_full misses_file_gone.txt] code last out
+    list $code $last [regexp {listed miss test_gone.tcl gone-1 names no test file} $out]
+} -result {1 {3 passed, 1 failed} 1}
 
 test runner-skipped {a skipped case fails the run} -body {
     lrange [run_runner skip.tcl] 0 1
