@@ -2,14 +2,17 @@
 # committed LEF in lef/. `make test` runs the project's own tests and signoff.
 
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF_CONFIG := signoff/elramp.toml
+# Kit files that tech/elramp.tcl reads figures from
+KIT_FILES := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+	$(PDK_ROOT)/sky130A/libs.tech/openlane/sky130_fd_sc_hd/tracks.info
 
 # One layout file per cell: layout/elr_*.tcl.
 CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/elr_*.tcl))
 LAYOUT_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/pfal.tcl layout/xor2.tcl layout/lef_rewrite.tcl \
-	layout/build.tcl
+	layout/build.tcl $(KIT_FILES)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -77,7 +80,7 @@ leakage: $(EXTRACTED)
 # from build/block/ (one thread, so that a run repeats exactly), then Magic writes the GDS
 # with the cells' own GDS in it. Each stage's log stays in build/block/.
 BLOCK_DIR := build/block
-BLOCK_LIB := block/block_lib.tcl block/rails.tcl block/phase_buses.tcl tech/elramp.tcl
+BLOCK_LIB := block/block_lib.tcl block/rails.tcl block/phase_buses.tcl tech/elramp.tcl $(KIT_FILES)
 OPENROAD := openroad -no_init -threads 1 -exit
 block_stage = $(OPENROAD) block/$(1).tcl > $(BLOCK_DIR)/$(1).log 2>&1 || { tail -20 $(BLOCK_DIR)/$(1).log; exit 1; }
 

@@ -1,6 +1,5 @@
-# Elramp template numbers (architecture section 3): the one place they live.
-# Every generator and check reads them through elr::tech; nothing retypes them.
-# Lengths in um. Layout coordinates are multiples of the 0.005 um manufacturing grid.
+# Elramp template numbers, typed here or read from the kit. Lengths in um, on the 0.005 um
+# manufacturing grid.
 
 namespace eval elr {
     variable tech [dict create \
@@ -31,12 +30,19 @@ namespace eval elr {
         phi_bar_y_bottom    0.80 \
         out_pin_offset_max  0.05 \
         phase_bus_tracks    {1.02 1.70 3.74 4.42} \
-        via2_size           0.20 \
-        via2_m2_enclosure   0.04 \
-        via2_m2_end_enclosure 0.085 \
-        tap_distance        15.0 \
     ]
 }
+
+# xor2_nfet_width: the nfet strips of elr_pfal_xor2_1 (tree and latch nfets), widened by
+# the least 0.005 um step at which its correctness bench passes at ss (docs/sizing.md);
+# still sky130_fd_pr__special_nfet_01v8, whose bins reach 0.42 um.
+# lvt_latch_length: the LVT latch option's pfet_01v8_lvt, whose least L is 0.35 um (no bin
+# at 0.15 um); its width stays pfet_width, where its bins begin.
+# out_pin_offset_max: how far an output pin's grid point may sit from its li1 spine's
+# centre line, so that the pin's 0.17 um pad still overlaps the spine by 0.12 um.
+# phase_bus_tracks: the met3 bus centre lines above a row's base (architecture section 8),
+# each joined to a PHI bar by a via2. The bar's 0.28 um width leaves only via2.4's 0.04 um
+# of met2 at the via's sides, so via2.5's 0.085 um end enclosure lies along the bar.
 
 # The correctness bench of architecture section 7.1 (bench/gen_correct.tcl, whose judge is
 # bench/judge_correct.tcl). Times in ns.
@@ -57,18 +63,6 @@ namespace eval elr {
 # first quarter), so the first buffer stage never sees an input move while PHI1 is up.
 # hold_window: the middle share of Hold over which the rail due low is judged for
 # residual_pct (architecture 7.1: the middle 80 %).
-
-# xor2_nfet_width: the nfet strips of elr_pfal_xor2_1 (tree and latch nfets), widened by
-# the least 0.005 um step at which its correctness bench passes at ss (docs/sizing.md);
-# still sky130_fd_pr__special_nfet_01v8, whose bins reach 0.42 um.
-# lvt_latch_length: the LVT latch option's pfet_01v8_lvt, whose least L is 0.35 um (no bin
-# at 0.15 um); its width stays pfet_width, where its bins begin.
-# out_pin_offset_max: how far an output pin's grid point may sit from its li1 spine's
-# centre line, so that the pin's 0.17 um pad still overlaps the spine by 0.12 um.
-# phase_bus_tracks: the met3 phase buses' centre lines from a row's base (architecture
-# section 8), one via2 each onto a PHI bar. Kit rules of that via2: via2.1a (size),
-# via2.4 (met2 enclosure, every side) and via2.5 (met2 enclosure of two opposite edges,
-# here the bar's length: its 0.28 um width leaves only via2.4's 0.04 um at the sides).
 
 # The load sweep of architecture section 6 (bench/load_sweep.tcl): per load class, the
 # largest added load at which the section 7.1 deck still passes. Loads in fF. first_ff: the
@@ -102,22 +96,22 @@ namespace eval elr {
     ]
 }
 
-# The routed block (architecture section 8, block/). Lengths in um, from the die's origin.
-# rows, row_sites: 4 rows of 24 sites, so that the die is three of the global router's 6.9 um
-# cells high (a 2-row die left it no vertical capacity, and detailed routing took 2 minutes
-# in place of 9 s). routing_tracks: the kit's tracks {x_offset x_pitch y_offset y_pitch} per
-# layer, as its sky130hd platform sets them (the technology LEF has none). core_x, core_y:
-# the core's origin puts the cells' pin columns and rows on the li1, met1 and met2 tracks and
-# every row's phase-bus tracks on met3's; left of it lie the four met4 phase stripes.
-# tapcell_distance 5 puts tap columns 10 sites apart (OpenROAD 26Q2 tapcell: every column in
-# the top and bottom rows, alternate ones between), so every cell lies within tap_distance of
-# a tap in its row (docs/block.md). bus_width: the met3 track's 0.30 um widened so that a
-# via2's 0.33 um met3 pad lies inside the bus. supply_pad_met3: met3 pad {width height} of a
-# supply via stack, for met3's 0.24 um2 least area. strap_width: a via3's 0.33 um met4 pad;
-# strap_gap: met4's spacing; two straps per tap column, 0.96 um, overhang its 0.92 um.
-# supply_via_inset: a stack's via1 and via2 sit this far either side of the tap column's
-# centre, so that their 0.28 um met2 pads keep 0.18 um from a neighbour's PHI bar, which lies
-# 0.09 um in from its side (met2.2 asks 0.14 um); the met3 pad jogs to the strap.
+# Routed block (architecture section 8), in um from the die's origin.
+# Four rows of 24 sites make the die three of the global router's 6.9 um cells high. A 2-row
+# die left it no vertical capacity, and detailed routing took 2 minutes in place of 9 s.
+# The core's origin puts the cells' pin columns and rows on the li1, met1 and met2 tracks and
+# every row's buses on met3's. The four met4 phase stripes lie left of it.
+# tapcell_distance 5 gives tap columns 10 sites apart (OpenROAD 26Q2 tapcell fills every
+# column in the top and bottom rows and alternate ones between), so no site is more than
+# 9.2 um from a tap in its row (docs/block.md), inside the 15 um of LU.2 and LU.3 in the
+# kit's sky130A.tech. That file holds 15 um inside a chip's LOWTAPDENSITY marker, which
+# spares 250 um at the die's edge, and 6 um outside it, so the block belongs in a core.
+# bus_width is not a kit figure. It is met3's 0.30 um widened so that the 0.33 um met3 pad of
+# M2M3_PR (and M3M4_PR's 0.32 um) lies inside the bus, with 0.005 um to spare each side.
+# supply_pad_met3 {width height} is sized for met3's 0.24 um2 least area. strap_gap is met4's
+# spacing, so a column's two straps (0.96 um) overhang its 0.92 um.
+# supply_via_inset keeps a stack's 0.28 um met2 pads 0.18 um from a neighbour's PHI bar,
+# which lies 0.09 um in from its side (met2.2 asks 0.14 um). The met3 pad jogs to the strap.
 namespace eval elr {
     variable block [dict create \
         rows                4 \
@@ -132,12 +126,34 @@ namespace eval elr {
         stripe_width        0.48 \
         bus_width           0.34 \
         supply_pad_met3     {0.38 0.64} \
-        strap_width         0.33 \
         strap_gap           0.30 \
         supply_via_inset    0.23 \
         pin_length          0.96 \
-        routing_tracks      {li1 {0.23 0.46 0.17 0.34} met1 {0.17 0.34 0.17 0.34} met2 {0.23 0.46 0.23 0.46} met3 {0.34 0.68 0.34 0.68} met4 {0.46 0.92 0.46 0.92} met5 {1.70 3.40 1.70 3.40}} \
     ]
+}
+
+# Kit figures, read on first use
+# The via2 entries are M2M3_PR of the technology LEF that the block reads. Its met2 runs
+# along y, as the PHI bar does, so x gives the enclosure at the via's sides and y the one at
+# its ends. strap_width is M3M4_PR's met4 pad. routing_tracks holds the OpenLane tracks of
+# sky130_fd_sc_hd, {x_offset x_pitch y_offset y_pitch} per layer.
+namespace eval elr {
+    variable kit_files [dict create \
+        techlef             {libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef} \
+        tracks              {libs.tech openlane sky130_fd_sc_hd tracks.info} \
+    ]
+    variable kit_figures [dict create \
+        tech [dict create \
+            via2_size             {techlef via_width M2M3_PR via2 x} \
+            via2_m2_enclosure     {techlef via_enclosure M2M3_PR met2 via2 x} \
+            via2_m2_end_enclosure {techlef via_enclosure M2M3_PR met2 via2 y} \
+        ] \
+        block [dict create \
+            strap_width           {techlef via_width M3M4_PR met4 x} \
+            routing_tracks        {tracks tracks_table} \
+        ] \
+    ]
+    variable kit_values {}
 }
 
 # Value of one template entry; a missing or non-numeric entry stops the build with its name.
@@ -147,14 +163,30 @@ proc elr::tech {key} {
     return $value
 }
 
-# One entry of a table of this file (tech, bench or block); a missing one is an error naming
-# the table's title and the key.
+# One entry of a table of this file (tech, bench or block), typed or read from the kit; a
+# missing one is an error naming the table's title and the key.
 proc elr::entry {table title key} {
     variable $table
+    variable kit_figures
+    if {[dict exists $kit_figures $table $key]} {
+        if {[dict exists [set $table] $key]} {
+            error "elramp $title: entry '$key' is typed in tech/elramp.tcl and read from the kit"
+        }
+        return [kit_figure $table $title $key]
+    }
     if {![dict exists [set $table] $key]} {
         error "elramp $title: no entry '$key' in tech/elramp.tcl"
     }
     return [dict get [set $table] $key]
+}
+
+# Every key of a table, typed or read from the kit.
+proc elr::entries {table} {
+    variable $table
+    variable kit_figures
+    set keys [dict keys [set $table]]
+    if {[dict exists $kit_figures $table]} { lappend keys {*}[dict keys [dict get $kit_figures $table]] }
+    return $keys
 }
 
 # Fails, naming the entry and its value, unless every word is a number.
@@ -230,13 +262,7 @@ proc elr::leakage_value {key} { return [single_number leakage $key] }
 proc elr::block_value {key} {
     set value [entry block block $key]
     set words $value
-    if {$key eq "routing_tracks"} {
-        set words {}
-        dict for {layer four} $value {
-            if {[llength $four] != 4} { error "elramp block: routing_tracks $layer wants 4 numbers: '$four'" }
-            lappend words {*}$four
-        }
-    }
+    if {$key eq "routing_tracks"} { set words [concat {*}[dict values $value]] }
     numbers block $key $value $words
     return $value
 }
@@ -245,4 +271,154 @@ proc elr::block_value {key} {
 proc elr::on_track {x offset pitch} {
     set k [expr {($x - $offset) / $pitch}]
     return [expr {abs($k - round($k)) < 1e-6}]
+}
+
+# Kit readers
+
+# A kit figure, read once; a reader's error is prefixed with the table's title and the key.
+proc elr::kit_figure {table title key} {
+    variable kit_figures
+    variable kit_values
+    if {![dict exists $kit_values $table $key]} {
+        set reader [lassign [dict get $kit_figures $table $key] file]
+        if {[catch {[lindex $reader 0] [kit_path $file] {*}[lrange $reader 1 end]} value]} {
+            error "elramp $title: entry '$key' from the kit: $value"
+        }
+        dict set kit_values $table $key $value
+    }
+    return [dict get $kit_values $table $key]
+}
+
+# Path of a kit file under $PDK_ROOT/sky130A.
+proc elr::kit_path {name} {
+    variable kit_files
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
+    return [file join $::env(PDK_ROOT) sky130A {*}[dict get $kit_files $name]]
+}
+
+proc elr::kit_lines {path} {
+    if {![file isfile $path]} { error "no file $path" }
+    set f [open $path]
+    try {
+        return [split [read $f] \n]
+    } finally {
+        close $f
+    }
+}
+
+# Tracks of a tracks.info file, one "layer X|Y offset pitch" a line: a dict of layer to
+# {x_offset x_pitch y_offset y_pitch}, the numbers as the file writes them.
+proc elr::tracks_table {path} {
+    set axes {}
+    set lineno 0
+    foreach line [kit_lines $path] {
+        incr lineno
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        lassign $words layer axis offset pitch
+        if {[llength $words] != 4 || $axis ni {X Y}
+                || ![string is double -strict $offset] || ![string is double -strict $pitch]} {
+            error "$path:$lineno: want 'layer X|Y offset pitch', got '$line'"
+        }
+        if {[dict exists $axes $layer $axis]} { error "$path:$lineno: $layer $axis tracks twice" }
+        dict set axes $layer $axis [list $offset $pitch]
+    }
+    if {[dict size $axes] == 0} { error "$path: no tracks" }
+    set tracks {}
+    dict for {layer pair} $axes {
+        foreach axis {X Y} {
+            if {![dict exists $pair $axis]} { error "$path: no $axis tracks for $layer" }
+        }
+        dict set tracks $layer [concat [dict get $pair X] [dict get $pair Y]]
+    }
+    return $tracks
+}
+
+# Shapes of one VIA of a technology LEF, one statement a line: a dict of layer to its RECTs
+# {x1 y1 x2 y2} in um.
+proc elr::lef_via {path via} {
+    set shapes {}
+    set state before
+    set layer ""
+    set lineno 0
+    foreach line [kit_lines $path] {
+        incr lineno
+        set words [regexp -all -inline {\S+} [string map {; " ; "} [lindex [split $line #] 0]]]
+        if {[llength $words] == 0} continue
+        if {$state ne "inside"} {
+            if {[lindex $words 0] eq "VIA" && [lindex $words 1] eq $via} {
+                if {$state eq "done"} { error "$path:$lineno: VIA $via is defined twice" }
+                set state inside
+            }
+            continue
+        }
+        switch -- [lindex $words 0] {
+            END {
+                if {[lindex $words 1] ne $via} { error "$path:$lineno: VIA $via ends with '[string trim $line]'" }
+                set state done
+            }
+            LAYER {
+                if {[llength $words] != 3 || [lindex $words 2] ne ";"} {
+                    error "$path:$lineno: want 'LAYER name ;', got '[string trim $line]'"
+                }
+                set layer [lindex $words 1]
+            }
+            RECT {
+                set box [lrange $words 1 4]
+                set garbled [expr {[llength $words] != 6 || [lindex $words 5] ne ";" || $layer eq ""}]
+                foreach x $box {
+                    if {![string is double -strict $x]} { set garbled 1 }
+                }
+                if {$garbled} {
+                    error "$path:$lineno: want 'RECT x1 y1 x2 y2 ;' after a LAYER, got '[string trim $line]'"
+                }
+                dict lappend shapes $layer $box
+            }
+            default { error "$path:$lineno: VIA $via: '[string trim $line]' is not read" }
+        }
+    }
+    if {$state eq "before"} { error "no VIA $via in $path" }
+    if {$state eq "inside"} { error "$path: VIA $via has no END" }
+    return $shapes
+}
+
+# The one RECT of a layer in a VIA, as {x1 y1 x2 y2} in manufacturing-grid steps; it must be
+# centred on the via's origin.
+proc elr::via_rect {path via layer} {
+    set shapes [lef_via $path $via]
+    if {![dict exists $shapes $layer]} { error "VIA $via in $path has no $layer shape" }
+    set rects [dict get $shapes $layer]
+    if {[llength $rects] != 1} { error "VIA $via in $path has [llength $rects] $layer shapes, not one" }
+    set steps {}
+    foreach x [lindex $rects 0] {
+        if {![on_mfg_grid $x]} { error "VIA $via in $path: $layer at $x um, off the [tech mfg_grid] um grid" }
+        lappend steps [expr {round($x / [tech mfg_grid])}]
+    }
+    lassign $steps x1 y1 x2 y2
+    if {$x1 != -$x2 || $y1 != -$y2} {
+        error "VIA $via in $path: the $layer shape '[lindex $rects 0]' is not centred on the via"
+    }
+    return $steps
+}
+
+# Half of a centred RECT along x or y, in grid steps.
+proc elr::half_steps {steps axis} {
+    return [lindex $steps [dict get {x 2 y 3} $axis]]
+}
+
+# A length of whole grid steps as this file types it: two decimals, three for an odd count.
+proc elr::grid_text {steps} {
+    return [format [expr {$steps % 2 ? "%.3f" : "%.2f"}] [expr {$steps * [tech mfg_grid]}]]
+}
+
+# Width of a VIA's shape on a layer along x or y (um).
+proc elr::via_width {path via layer axis} {
+    return [grid_text [expr {2 * [half_steps [via_rect $path $via $layer] $axis]}]]
+}
+
+# How far a VIA's shape on one layer reaches past its cut along x or y (um).
+proc elr::via_enclosure {path via layer cut axis} {
+    set reach [expr {[half_steps [via_rect $path $via $layer] $axis] - [half_steps [via_rect $path $via $cut] $axis]}]
+    if {$reach < 0} { error "VIA $via in $path: its $layer shape does not enclose its $cut along $axis" }
+    return [grid_text $reach]
 }

@@ -1,7 +1,5 @@
-# The template procedures of tech/elramp.tcl: elr::tech gives each entry and names a
-# missing or garbled one; elr::on_mfg_grid, elr::on_pin_grid and elr::cell_width accept
-# what the template allows and refuse what is just off it.
-# Run: tclsh tests/test_tech.tcl
+# Cases of tech/elramp.tcl: its entries, the kit readers, the grids and the block's numbers.
+# Run: tclsh tests/test_tech.tcl   (needs PDK_ROOT)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set tech_file [file join $root tech elramp.tcl]
 set run [run_folder tech]
@@ -37,9 +35,9 @@ test tech-every-entry "elr::tech returns every entry of the template as written 
     set wrong
 } -result {}
 
-test tech-numbers "every entry but site_name is a list of numbers" -body {
+test tech-numbers "every entry but site_name, typed or read from the kit, is a list of numbers" -body {
     set wrong {}
-    dict for {key value} $elr::tech {
+    foreach key [elr::entries tech] {
         if {$key eq "site_name"} continue
         foreach word [elr::tech $key] {
             if {![string is double -strict $word]} { lappend wrong $key }
@@ -52,9 +50,9 @@ test tech-lists "the phase-bus track entry holds four numbers" -body {
     llength [elr::tech phase_bus_tracks]
 } -result 4
 
-test tech-on-mfg-grid "every length of the template lies on the manufacturing grid" -body {
+test tech-on-mfg-grid "every length of the template, typed or read, lies on the manufacturing grid" -body {
     set off {}
-    dict for {key value} $elr::tech {
+    foreach key [elr::entries tech] {
         if {$key in {site_name mfg_grid}} continue
         foreach word [elr::tech $key] {
             if {![elr::on_mfg_grid $word]} { lappend off "$key $word" }
@@ -97,6 +95,197 @@ test tech-garbled-grid "a garbled mfg_grid stops elr::on_mfg_grid naming the ent
 test tech-garbled-restored "the garbling stayed in its copy: this interpreter's entry is intact" -body {
     string is double -strict [elr::tech nfet_width]
 } -result 1
+
+# --- figures read from the kit ------------------------------------------------
+
+# The kit's files, read here by regular expressions of their own, apart from tech/elramp.tcl.
+set kit [file join $::env(PDK_ROOT) sky130A]
+set kit_tlef [file join $kit libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+set kit_tracks [file join $kit libs.tech openlane sky130_fd_sc_hd tracks.info]
+set cases [file join $root tests cases tech]
+
+# {x1 y1 x2 y2} of a layer's RECT in a VIA of the kit's technology LEF.
+proc kit_rect {via layer} {
+    if {![regexp "\nVIA $via\\M\[^\n\]*\n(.*?)\nEND $via\\M" [read_text $::kit_tlef] -> body]} {
+        error "no VIA $via in $::kit_tlef"
+    }
+    if {![regexp "LAYER $layer ;\\s*RECT (\\S+) (\\S+) (\\S+) (\\S+) ;" $body -> x1 y1 x2 y2]} {
+        error "no $layer RECT in VIA $via"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc near {a b} { expr {abs($a - $b) < 1e-9} }
+
+test kit-mfg-grid "the template's manufacturing grid is the technology LEF's" -body {
+    regexp {\nMANUFACTURINGGRID (\S+) ;} [read_text $kit_tlef] -> grid
+    near $grid [elr::tech mfg_grid]
+} -result 1
+
+test kit-via2-size "via2_size is the width and height of M2M3_PR's via2 cut" -body {
+    lassign [kit_rect M2M3_PR via2] x1 y1 x2 y2
+    list [near [elr::tech via2_size] [expr {$x2 - $x1}]] [near [elr::tech via2_size] [expr {$y2 - $y1}]]
+} -result {1 1}
+
+test kit-via2-enclosures "the via2 met2 enclosures are M2M3_PR's met2 past its cut, x at the sides, y at the ends" -body {
+    lassign [kit_rect M2M3_PR via2] - - cut_x cut_y
+    lassign [kit_rect M2M3_PR met2] - - met2_x met2_y
+    list [near [elr::tech via2_m2_enclosure] [expr {$met2_x - $cut_x}]] \
+         [near [elr::tech via2_m2_end_enclosure] [expr {$met2_y - $cut_y}]]
+} -result {1 1}
+
+test kit-strap-width "strap_width is the width of M3M4_PR's met4 pad" -body {
+    lassign [kit_rect M3M4_PR met4] x1 - x2
+    near [elr::block_value strap_width] [expr {$x2 - $x1}]
+} -result 1
+
+test kit-tracks "routing_tracks holds every line of the kit's tracks.info" -body {
+    set text [read_text $kit_tracks]
+    set lines [regexp -all -inline -line {^\S+ [XY] \S+ \S+$} $text]
+    set expected {}
+    foreach line $lines {
+        lassign $line layer axis offset pitch
+        dict set expected $layer $axis [list $offset $pitch]
+    }
+    set wrong {}
+    if {[llength $lines] != [llength [regexp -all -inline -line {^.*\S.*$} $text]]} { lappend wrong "unread line" }
+    set tracks [elr::block_value routing_tracks]
+    if {[lsort [dict keys $tracks]] ne [lsort [dict keys $expected]]} { lappend wrong "layers [dict keys $tracks]" }
+    dict for {layer axes} $expected {
+        if {![dict exists $tracks $layer]} continue
+        lassign [dict get $tracks $layer] xo xp yo yp
+        if {![near $xo [lindex [dict get $axes X] 0]] || ![near $xp [lindex [dict get $axes X] 1]]} { lappend wrong "$layer X" }
+        if {![near $yo [lindex [dict get $axes Y] 0]] || ![near $yp [lindex [dict get $axes Y] 1]]} { lappend wrong "$layer Y" }
+    }
+    list [dict size $expected] $wrong
+} -result {6 {}}
+
+# bus_width is typed: every met3 pad that lands on a bus (a via2 from a PHI bar, a via3 to
+# a stripe) must lie inside it. The script runs here and in a copy of the template.
+set bus_too_narrow {
+    set narrow {}
+    foreach via {M2M3_PR M3M4_PR} {
+        lassign [kit_rect $via met3] - y1 - y2
+        if {[elr::block_value bus_width] < $y2 - $y1 - 1e-9} { lappend narrow $via }
+    }
+    set narrow
+}
+
+test kit-bus-width "the phase bus is as high as the met3 pads of M2M3_PR and M3M4_PR or more" -body $bus_too_narrow -result {}
+
+test kit-bus-width-narrow "a bus 0.005 um lower than M2M3_PR's 0.33 um met3 pad is named" -body {
+    set copy [interp create]
+    try {
+        $copy eval [list source $tech_file]
+        interp alias $copy kit_rect {} kit_rect
+        $copy eval {dict set elr::block bus_width 0.325}
+        $copy eval $bus_too_narrow
+    } finally {
+        interp delete $copy
+    }
+} -result M2M3_PR
+
+test kit-lazy "without PDK_ROOT a typed entry reads and a kit figure fails naming PDK_ROOT" -body {
+    set script [list source $tech_file]
+    append script {
+        puts [elr::tech nfet_width]
+        puts [elr::bench_number f_clk_mhz]
+        catch {elr::tech via2_size} message
+        puts $message
+    }
+    exec env -u PDK_ROOT [info nameofexecutable] << $script
+} -result "0.36\n100\nelramp template: entry 'via2_size' from the kit: PDK_ROOT is not set"
+
+test kit-missing-file "a kit file that is not there fails the figure, naming the path" -body {
+    in_copy {
+        dict set elr::kit_files techlef {libs.ref nokit techlef nokit.tlef}
+        elr::tech via2_size
+    }
+} -match glob -result "1 {elramp template: entry 'via2_size' from the kit: no file */sky130A/libs.ref/nokit/techlef/nokit.tlef}"
+
+test kit-garbled-tracks "a garbled tracks.info line fails routing_tracks, naming the file's line" -body {
+    in_copy [list dict set elr::kit_files tracks [list [file join $cases tracks_short_line.info]]]\n[list elr::block_value routing_tracks]
+} -match glob -result "1 {elramp block: entry 'routing_tracks' from the kit: *tracks_short_line.info:8: want 'layer X|Y offset pitch', got 'met3 Y 0.34'}"
+
+test kit-typed-twice "an entry both typed and read from the kit fails naming it" -body {
+    in_copy {
+        dict set elr::tech via2_size 0.20
+        elr::tech via2_size
+    }
+} -result "1 {elramp template: entry 'via2_size' is typed in tech/elramp.tcl and read from the kit}"
+
+test kit-read-once "a kit figure is read once: a file gone after the first read is not read again" -body {
+    in_copy {
+        set first [elr::tech via2_size]
+        dict set elr::kit_files techlef {libs.ref nokit techlef nokit.tlef}
+        list $first [elr::tech via2_size] [catch {elr::tech via2_m2_enclosure}]
+    }
+} -result {0 {0.20 0.20 1}}
+
+# --- tracks.info reader --------------------------------------------------------
+
+foreach {case message} {
+    tracks_short_line.info  {*tracks_short_line.info:8: want 'layer X|Y offset pitch', got 'met3 Y 0.34'}
+    tracks_bad_axis.info    {*tracks_bad_axis.info:8: want 'layer X|Y offset pitch', got 'met3 Z 0.34 0.68'}
+    tracks_bad_number.info  {*tracks_bad_number.info:8: want 'layer X|Y offset pitch', got 'met3 Y 0.34 0,68'}
+    tracks_no_y.info        {*tracks_no_y.info: no Y tracks for met3}
+    tracks_twice.info       {*tracks_twice.info:9: met3 X tracks twice}
+} {
+    test tracks-[file rootname $case] "the tracks reader refuses $case" -body {
+        elr::tracks_table [file join $cases $case]
+    } -returnCodes error -match glob -result $message
+}
+
+test tracks-empty "an empty tracks file fails" -body {
+    set empty [file join $run empty_tracks.info]
+    write_text $empty "\n"
+    elr::tracks_table $empty
+} -returnCodes error -match glob -result {*empty_tracks.info: no tracks}
+
+test tracks-missing "a tracks file that is not there fails naming it" -body {
+    elr::tracks_table [file join $cases nokit.info]
+} -returnCodes error -match glob -result {no file */nokit.info}
+
+# --- technology LEF VIA reader ---------------------------------------------------
+
+test via-no-met3 "a VIA with no met3 shape fails naming the VIA and the layer; its cut still reads" -body {
+    set file [file join $cases via_no_met3.tlef]
+    list [catch {elr::via_width $file M2M3_PR met3 y} message] $message [elr::via_width $file M2M3_PR via2 x]
+} -match glob -result {1 {VIA M2M3_PR in *via_no_met3.tlef has no met3 shape} 0.20}
+
+test via-no-met3-via3 "M3M4_PR with no met3 shape fails as well" -body {
+    elr::via_width [file join $cases via_no_met3.tlef] M3M4_PR met3 y
+} -returnCodes error -match glob -result {VIA M3M4_PR in *via_no_met3.tlef has no met3 shape}
+
+foreach {via what message} {
+    SHORT_RECT     {a RECT of three numbers}   {*via_defects.tlef:7: want 'RECT x1 y1 x2 y2 ;' after a LAYER, got 'RECT -0.1 -0.1 0.1 ;'}
+    GARBLED_NUMBER {a garbled number}          {*via_defects.tlef:14: want 'RECT x1 y1 x2 y2 ;' after a LAYER, got 'RECT -0.1 -0.1 0,1 0.1 ;'}
+    RECT_FIRST     {a RECT before any LAYER}   {*via_defects.tlef:18: want 'RECT x1 y1 x2 y2 ;' after a LAYER, *}
+    OFF_CENTRE     {a met2 shape off centre}   {VIA OFF_CENTRE in *: the met2 shape '-0.14 -0.18 0.14 0.19' is not centred on the via}
+    TWO_MET2       {two met2 shapes}           {VIA TWO_MET2 in * has 2 met2 shapes, not one}
+    OFF_GRID       {a shape off the grid}      {VIA OFF_GRID in *: met2 at -0.142 um, off the 0.005 um grid}
+    POLYGON_CUT    {a POLYGON}                 {*via_defects.tlef:53: VIA POLYGON_CUT: 'POLYGON *' is not read}
+    WRONG_END      {the END of another VIA}    {*via_defects.tlef:59: VIA WRONG_END ends with 'END M2M3_PR'}
+    TWICE          {a VIA defined twice}       {*via_defects.tlef:66: VIA TWICE is defined twice}
+    NO_END         {a VIA with no END}         {*via_defects.tlef: VIA NO_END has no END}
+    NOKIT_VIA      {a VIA that is not there}   {no VIA NOKIT_VIA in *via_defects.tlef}
+} {
+    test via-[string tolower $via] "the VIA reader refuses $what" -body {
+        elr::via_enclosure [file join $cases via_defects.tlef] $via met2 via2 x
+    } -returnCodes error -match glob -result $message
+}
+
+test via-narrow-met2 "a met2 shape narrower than its cut fails the enclosure" -body {
+    elr::via_enclosure [file join $cases via_defects.tlef] NARROW_MET2 met2 via2 x
+} -returnCodes error -match glob -result {VIA NARROW_MET2 in *: its met2 shape does not enclose its via2 along x}
+
+test via-narrow-met2-y "the same VIA's met2 reaches 0.085 um past its cut along y" -body {
+    elr::via_enclosure [file join $cases via_defects.tlef] NARROW_MET2 met2 via2 y
+} -result 0.085
+
+test grid-text "grid steps print with two decimals, three for an odd count" -body {
+    lmap steps {0 1 8 17 40 66 200 341} {elr::grid_text $steps}
+} -result {0.00 0.005 0.04 0.085 0.20 0.33 1.00 1.705}
 
 # --- the PHI bar and the phase-bus tracks -----------------------------------
 
@@ -303,10 +492,6 @@ test block-value-missing "a missing block entry fails naming it" -body {
 test block-value-garbled "a garbled number in a block list fails naming the entry" -body {
     lindex [in_copy {dict set elr::block phase_stripe_x {0.46 1.38 x 3.22}; elr::block_value phase_stripe_x}] 1
 } -result "elramp block: entry 'phase_stripe_x' is not a number list: '0.46 1.38 x 3.22'"
-
-test block-tracks-short "a routing_tracks layer with three numbers fails naming it" -body {
-    lindex [in_copy {dict set elr::block routing_tracks {met1 {0.17 0.34 0.17}}; elr::block_value routing_tracks}] 1
-} -result "elramp block: routing_tracks met1 wants 4 numbers: '0.17 0.34 0.17'"
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
