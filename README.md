@@ -1,18 +1,58 @@
 # Elramp
 
 Elramp is a Positive Feedback Adiabatic Logic (PFAL) standard-cell library for SKY130
-(sky130A). Each cell is painted, labelled and written by Magic Tcl procedures; each gate is
+(sky130A). Each cell is painted, labelled and written by Magic Tcl procedures. Each gate is
 a cross-coupled latch with NMOS evaluation trees, powered and clocked by one of four
 trapezoidal power-clocks PHI1..PHI4. Cells are double height (5.44 um, site `elr_site`
 0.46 x 5.44 um) with VGND on both outer met1 rails, VPWR (n-well bias only) on the middle
 rail, signal pins on li1 on the kit's routing grid and PHI on a met2 bar.
 
-Cells now: `elr_pfal_buf_1`, `elr_pfal_and2_1` (AND/NAND, and OR/NOR with the input
-pairs swapped), `elr_pfal_xor2_1`, `elr_tap_2`, and the fills `elr_fill_1` and `elr_fill_2`.
-The LVT latch option, `elr_pfal_lvt_buf_1`, `elr_pfal_lvt_and2_1` and `elr_pfal_lvt_xor2_1`,
-is a second family with the same trees and sky130_fd_pr__pfet_01v8_lvt latch pfets: faster,
-with a lower Wait plateau and higher load limits, but more leakage in Hold, so it suits high
-frequencies and routed wiring. See docs/datasheet.md.
+The cells are `elr_pfal_buf_1`, `elr_pfal_and2_1` (AND/NAND, and OR/NOR with the input
+pairs swapped), `elr_pfal_xor2_1`, the tap `elr_tap_2` and the fills `elr_fill_1` and
+`elr_fill_2`. The LVT latch option (`elr_pfal_lvt_buf_1`, `elr_pfal_lvt_and2_1` and
+`elr_pfal_lvt_xor2_1`) is a second family with the same trees and
+sky130_fd_pr__pfet_01v8_lvt latch pfets. It is faster, has a lower Wait plateau and higher
+load limits, but leaks more in Hold, so it suits high frequencies and routed wiring. The
+figures are in docs/datasheet.md.
+
+## The plan and the references
+
+The plan and the reference documents are kept outside the repository, in the folder
+`shared/` beside the project's checkout (`../shared` from its root):
+
+| document | where | cited as |
+|---|---|---|
+| the plan | ../shared/architecture.md | "architecture section 7.1" |
+| the design review of the plan | ../shared/design-review.md | "design review M4" (by finding) |
+| the reference documents | ../shared/references/, listed with their titles in its README.md | by title and section, e.g. "the reference paper, section V-A" |
+
+The reference paper is *A systematic evaluation of Positive Feedback Adiabatic Logic (PFAL)
+in a 1 nm FinFET process, with a quadrature-VCO power-clock*. Project files cite the
+references by title, never by file name.
+
+## Prerequisites
+
+.ci/run checks for each of these and fails when one is missing. It installs only the two
+Debian packages itself (with apt-get, when dpkg does not list them).
+
+| what | used for | how .ci/run gets it |
+|---|---|---|
+| the sky130A kit under `$PDK_ROOT` (default /opt/pdk) | device models, Magic's tech file, the kit's cell views | expected |
+| Magic | layout, GDS and LEF of every cell, the block's GDS | expected on PATH |
+| netgen | signoff's LVS | expected on PATH |
+| ngspice | the benches and the own tests' decks | expected on PATH |
+| Icarus Verilog (`iverilog`, `vvp`) | the benches' expected outputs from the Verilog models | expected on PATH |
+| KLayout, with its Python module at `$PYTHON_EXE` (default /opt/eda/bin/python3) | signoff's DRC, the layout tests' GDS reader | expected |
+| OpenROAD | the routed block, the phase check, the LEF test | expected on PATH |
+| tclsh 8.6 with tcltest | every generator, judge and test | Debian package tcl8.6 |
+| GNU make | the flow, its recipes run by bash | Debian package make |
+| `signoff` | the project's sign-off | expected on PATH |
+
+`signoff run signoff/elramp.toml` judges the drawn layouts (DRC, abutment, LVS,
+extraction, LEF, originality), the models, the specification rows and the routed block. Its
+last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list (signoff/pending), and SIGNOFF FAIL means that
+something failed that is not on it.
 
 ## Commands
 
@@ -28,31 +68,20 @@ bench/logic_vectors.tcl from the de Bruijn order).
 
 ## Routed block
 
-`make block` places and routes the 2x2 multiplier's gates (block/mul2x2.v) with OpenROAD in
-elr_site rows: explicit met1 rails, VGND and VPWR straps over the tap columns, four met3
-phase buses per row with a via2 from every gate's PHI bar to the bus of its phase, and the
-GDS written by Magic with the cells' own GDS in it (build/block/6_final.{odb,gds}).
-`make phase-check` fails unless every gate is fed only from the phase before its own
-(block/phase_check.tcl). See docs/block.md.
-
-## Tools it needs
-
-Magic, netgen, ngspice, Icarus Verilog, KLayout (with its Python module at $PYTHON_EXE),
-OpenROAD (the block, the phase check and the LEF test), tclsh (Tcl 8.6, whose tcltest package the
-tests use), GNU make, the sky130A kit under $PDK_ROOT, and **`signoff`**, the machine's
-sign-off command. `signoff run signoff/elramp.toml` judges drawn layouts
-(DRC, abutment, LVS, extraction, LEF, originality), models, the specification rows and the
-routed block. Its last line is the verdict: only **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means every failing item is on the pending list (signoff/pending), and
-SIGNOFF FAIL means something failed that is not.
+`make block` places and routes the gates of the 2x2 multiplier (block/mul2x2.v, the
+reference paper, section V-A) with OpenROAD in elr_site rows. The rows get explicit met1
+rails, VGND and VPWR straps over the tap columns, and four met3 phase buses with a via2 from
+every gate's PHI bar to the bus of its phase. Magic writes the GDS with the cells' own GDS
+in it (build/block/6_final.{odb,gds}). `make phase-check` fails unless every gate is fed
+only from the phase before its own (block/phase_check.tcl). See docs/block.md.
 
 ## Benches
 
-Each PFAL gate has a correctness bench (architecture section 7.1): `make` writes its deck,
+Each PFAL gate has a correctness bench (architecture section 7.1). `make` writes its deck,
 a Verilog testbench of the models and the expected outputs under build/bench/
-(bench/gen_correct.tcl, with iverilog); `signoff run` simulates the deck at tt and ss on the
-extracted netlists and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `pairs`,
-`vectors` and `delay_ps`. For a run by hand at a corner:
+(bench/gen_correct.tcl, with iverilog). `signoff run` simulates the deck at tt and ss on the
+extracted netlists, and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `pairs`,
+`vectors` and `delay_ps`. A run by hand at one corner:
 
     tclsh bench/gen_correct.tcl DIR elr_pfal_xor2_1 --corner ss
     (cd DIR && ngspice -b correct_xor2_1.spice)
@@ -62,24 +91,26 @@ extracted netlists and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `
 
 A gate that computes at fan-out 1 can still fail with wiring on its outputs, so each output
 has load limits in four classes (architecture section 6): capacitance to ground, between
-the two rails of its pair, to each power-clock, and to a signal of the stage before. `make
--j N loads` (outside `make` and CI, about 1 h 45 min for both families at six jobs at once) searches each limit at tt and
-ss and at 25, 50 and 100 MHz with the section 7.1 deck (bench/load_sweep.tcl), then
+the two rails of its pair, to each power-clock, and to a signal of the stage before.
+`make -j N loads` searches each limit at tt and ss and at 25, 50 and 100 MHz with the
+section 7.1 deck (bench/load_sweep.tcl). It is not part of `make` or CI. With six jobs at
+once on an 8-core machine it took about 1 h 45 min for both families (`make -j6 loads` at
+commits a1eed16 and edf04bb on 2026-12-20, docs/ci-budget.md). Then
 
     tclsh bench/load_limits.tcl write "RUN"
 
-writes tech/load_limits.txt (the figures the characteriser and the load check read),
+writes tech/load_limits.txt (the figures that the characteriser and the load check read),
 signoff/load_limits.toml (the rows that sign off each 100 MHz limit on the short load deck,
-build/bench/load_CELL.spice) and the tables of docs/loads.md. `tclsh bench/load_check.tcl
-NETLIST VERILOG DECLARATIONS tech/load_limits.txt` sorts every capacitor of an extracted
-slice or block by class and reports each net against its driver's limits.
+build/bench/load_CELL.spice) and the tables of docs/loads.md, where RUN names the run
+(command, commit, date and machine kind). `tclsh bench/load_check.tcl NETLIST VERILOG
+DECLARATIONS tech/load_limits.txt` sorts every capacitor of an extracted slice or block by
+class and reports each net against its driver's limits.
 
 ## Open now
 
 signoff/pending lists every open item with its reason, and every cell, slice, figure and
-fault of the plan not built yet; `make test` prints it. At this point the drawn checks, the
-logic check, the nine correctness rows of the three gates at tt and ss, the stated load
-limits of buf_1 and and2_1 at both corners and of xor2_1 at tt, the routed block and both
-faults pass, and so do the LVT option's nine correctness rows. xor2_1 has no load limit at
-ss and 100 MHz (docs/loads.md); Liberty, the slices, the block's own bench and the study are
-open.
+fault of the plan that is not built yet. `make test` prints it. The drawn checks, the logic
+check, the nine correctness rows of the three gates at tt and ss, the stated load limits of
+buf_1 and and2_1 at both corners and of xor2_1 at tt, the routed block and both faults pass
+now, and so do the LVT option's nine correctness rows. xor2_1 has no load limit at ss and
+100 MHz (docs/loads.md). Liberty, the slices, the block's own bench and the study are open.

@@ -1,24 +1,25 @@
 # Sizing record
 
-Each device widened beyond the template's R5 sizes (nfets W 0.36 um, latch pfets W 0.42 um,
-all L 0.15 um), with the run that failed and the run that passed. The rule (issue 3,
-architecture sections 7.1 and 7.2): widen only the device whose failure the waveforms show,
-by the least step that passes, in schematic and layout together; the bench, its frequency
-and its limits stay as they are.
+This record lists each device widened beyond the template's sizes (requirement R5 of
+architecture section 1: nfets W 0.36 um, latch pfets W 0.42 um, all L 0.15 um), with the run
+that failed and the run that passed. The rule follows architecture sections 7.1 and 7.2. We
+widen only the device whose failure the waveforms show, by the least step that passes, in
+schematic and layout together. The bench, its frequency and its limits stay as they are.
 
 ## elr_pfal_xor2_1: nfet strips 0.36 to 0.385 um
 
-**Failing run.** `signoff run signoff/elramp.toml` at commit 7316659, 2026-12-20, this
-session's machine: correct_xor2_1 at ss (1.6 V, 100 C, 100 MHz) gave `wrong = 3`,
+**Failing run.** `signoff run signoff/elramp.toml` at commit 7316659, 2026-12-20, on an
+8-core machine: correct_xor2_1 at ss (1.6 V, 100 C, 100 MHz) gave `wrong = 3`,
 `residual_pct = 100.152`. The judge's lines (build/signoff/elramp/spec/correct_xor2_1/ss/post.log
 of that run) name the cycles: 11 (combination 1 -> 3), 14 (2 -> 3) and 15 (3 -> 3) hold OUT
 at 1.601 V where 0 is due; cycle 4 (0 -> 2) is right at mid-Hold but its old rail is still
 at 0.808 V when the judged window opens (50.5 % of VCLK). At tt the same deck passed
 (`residual_pct = 0.008`). buf_1 and and2_1 passed at both corners.
 
-**What the waveforms show.** A study run on copies of the extracted netlist of commit
-9ca08df (the same xor2 layout as 7316659), the section 7.1 arrangement at ss with the
-gate's inner nodes probed; its decks stayed in a scratch folder and are not committed.
+**What the waveforms show.** A study ran by hand on 2026-12-20, on an 8-core machine, on
+copies of the extracted netlist of commit 9ca08df (the same xor2 layout as 7316659). It used
+the section 7.1 arrangement at ss with the gate's inner nodes probed. Its decks stayed in a
+scratch folder and are not committed, so their command is not recorded.
 E0 is the start of PHI3's Evaluate, H0 the start of its Hold.
 
 - The inputs are not the cause: a2, a2_n, b2 and b2_n stand at 1.39 to 1.57 V at E0 and
@@ -55,10 +56,10 @@ Widening the latch nfets or the input buffers makes it worse, which confirms tha
 the cause. Wider latch pfets also pass, but the waveforms show the tree's slow rise as what
 fails, so the tree is the device widened.
 
-**Least step.** Runs of this session on copies of the extracted netlist of commit 8b978c0
-(tree W edited, the generated deck at ss by hand: `tclsh bench/gen_correct.tcl DIR
-elr_pfal_xor2_1 --corner ss`, its include pointed at the copy, then bench/judge_correct.tcl),
-on the 0.005 um manufacturing grid:
+**Least step.** Runs by hand on 2026-12-20, on an 8-core machine, on copies of the
+extracted netlist of commit 8b978c0, on the 0.005 um manufacturing grid. The tree's W was
+edited in the copy, and the generated deck was run at ss (`tclsh bench/gen_correct.tcl DIR
+elr_pfal_xor2_1 --corner ss`, its include pointed at the copy, then bench/judge_correct.tcl):
 
 | eight tree nfets | 0.37 | 0.375 | 0.38 |
 |---|---|---|---|
@@ -81,11 +82,11 @@ The cell stays 6 sites wide.
 
 The drawn 0.38 um strip is a trial of commit 9c3a5f3 with `xor2_nfet_width` set to 0.38 in
 tech/elramp.tcl and the schematic to match (`make all`, then
-`signoff sim signoff/elramp.toml correct_xor2_1 --corner ss`); it failed (wrong = 0,
-residual 7.319 %).
+`signoff sim signoff/elramp.toml correct_xor2_1 --corner ss`, 2026-12-20, an 8-core
+machine). It failed (wrong = 0, residual 7.319 %).
 
-**Passing run.** `signoff run signoff/elramp.toml` at commit 9c3a5f3, 2026-12-20, this
-session's machine: drc, abutment, lvs, pex, lef and logic pass for all cells, and
+**Passing run.** `signoff run signoff/elramp.toml` at commit 9c3a5f3, 2026-12-20, on an
+8-core machine: drc, abutment, lvs, pex, lef and logic pass for all cells, and
 correct_xor2_1 gives `wrong = 0`, `residual_pct = 2.557`, `pairs = 16` at ss and
 `wrong = 0`, `residual_pct = 0.008` at tt; delay_ps 1169.7 at ss, 299.8 at tt. The 10
 nfets of the cell extract as sky130_fd_pr__special_nfet_01v8 W 0.385 um (its bins reach
@@ -97,21 +98,22 @@ the tree at 0.38 to 0.42 um failed with 1 fF more on each output, and only a who
 0.48 um (a wider device, sky130_fd_pr__nfet_01v8, with the n-well moved up in every cell)
 held 3 fF, as elr_pfal_buf_1 does. A stronger xor2 is a _2 drive, not this cell.
 
-**What the load sweep found (issue 15).** With no load at all, the cell fails at ss and
-100 MHz when two output changes come back to back (3 -> 1 after 2 -> 3: 19.0 % residual),
-through charge left on the F-bar tree's inner node fb_b_n (docs/loads.md). The section 7.1
-deck passes because its de Bruijn order never has that history. No device was changed
-here: the remedy waits for the LVT latch option (issue 16) or a wider tree, each with a run
-that shows it helps, and the load deck's ss row stands in signoff/pending until then.
+**What the load sweep found.** With no load at all, the cell fails at ss and 100 MHz when
+two output changes come back to back (3 -> 1 after 2 -> 3: 19.0 % residual), through charge
+left on the F-bar tree's inner node fb_b_n (docs/loads.md). The section 7.1 deck passes
+because its de Bruijn order never has that history. No device of this cell was changed. The
+remedy is the LVT latch option below or a wider tree, each with a run that shows it helps,
+and the load deck's ss row stands in signoff/pending until then.
 
 ## The LVT latch option: elr_pfal_lvt_buf_1, _and2_1 and _xor2_1
 
 **Why it exists.** The first routed block (architecture section 2, design review M1 and M2)
 computes wrongly after extraction. In Wait the rail that was high floats on the |Vth,p|
 plateau with its cross-coupled nfet already on, and coupling or load on either rail decides
-the next Evaluate's race. On edited copies of that block's extracted netlist (outside the
-project), LVT latch pfets alone made tt 100 MHz and ss 50 and 25 MHz correct, and together
-with keeping the rails apart ss 100 MHz too, where doubling every device corrected nothing.
+the next Evaluate's race. Architecture section 2 reports runs on edited copies of that
+block's extracted netlist, made outside the project. LVT latch pfets alone made tt 100 MHz
+and ss 50 and 25 MHz correct, and together with keeping the rails apart ss 100 MHz too,
+where doubling every device corrected nothing.
 So the option is a second family with the standard cells' trees, nfets and sizes (xor2's
 0.385 um strips included) and latch pfets sky130_fd_pr__pfet_01v8_lvt W 0.42 um, L 0.35 um,
 the kit's least LVT length.
@@ -120,9 +122,10 @@ the kit's least LVT length.
 layout/pfal.tcl; the length is `lvt_latch_length` in tech/elramp.tcl). The latch gate is
 widened over the pfet away from the drain, which stays on the output's spine, so the PHI
 contact moves 0.20 um outward. Each strip then needs 0.46 um from the cell side to its
-first column, and every cell takes one more site. Moving the drain instead does not fit,
-worked out from the drawing's coordinates (not drawn and checked): in the buffer its diffusion comes within 0.02 um of the other latch gate's poly contact, in
-xor2 it runs into the carried B_N poly, and in and2 its li1 comes within 0.125 um of A's row.
+first column, and every cell takes one more site. Moving the drain instead does not fit.
+This was worked out from the drawing's coordinates, not drawn and checked. In the buffer the
+drain's diffusion comes within 0.02 um of the other latch gate's poly contact, in xor2 it
+runs into the carried B_N poly, and in and2 its li1 comes within 0.125 um of A's row.
 With one more site the spine falls between two grid columns, so each output pin sits on a
 short li1 stub from the spine to the next column. Magic grows the LVTN layer 0.18 um around
 each LVT gate; it stays 0.25 um inside the cell sides, so LVTN keeps lvtn.3b's 0.235 um from
@@ -134,15 +137,17 @@ a standard neighbour's pfet diffusion and lvtn.2's 0.38 um from an LVT neighbour
 | elr_pfal_lvt_and2_1 | 5 | 4 |
 | elr_pfal_lvt_xor2_1 | 7 | 6 |
 
-**What it bought.** `signoff sim signoff/elramp.toml correct_* correct_lvt_* --corner tt`
-and `--corner ss` at commit edf04bb, 2026-12-20 (extracted netlists, section 7.1 bench at
-100 MHz, each family with its own buffers as drivers and load):
+**What it bought.** The section 7.1 bench on the extracted netlists at 100 MHz, each family
+with its own buffers as drivers and load, gives the figures below.
 
 | gate | plateau_v tt, standard / LVT (V) | plateau_v ss (V) | delay_ps tt | delay_ps ss | residual_pct ss |
 |---|---|---|---|---|---|
 | buf_1 | 0.751 / 0.468 | 0.671 / 0.434 | 82.3 / 83.9 | 744.1 / 385.8 | 0.024 / 0.027 |
 | and2_1 | 0.753 / 0.483 | 0.675 / 0.453 | 159.9 / 136.9 | 952.5 / 505.2 | 0.025 / 0.029 |
 | xor2_1 | 0.763 / 0.563 | 0.690 / 0.503 | 299.8 / 191.2 | 1169.7 / 662.4 | 2.557 / 0.007 |
+
+Runs: `signoff sim signoff/elramp.toml correct_* correct_lvt_* --corner tt` and
+`--corner ss` at commit edf04bb, 2026-12-20, on an 8-core machine.
 
 The plateau falls by 0.24 V at ss for buf_1 (0.671 to 0.434 V), close to the 0.22 V the
 schematic study of section 2 found (0.62 to 0.40 V). The ss delay halves, since the latch
