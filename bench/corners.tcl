@@ -1,9 +1,4 @@
-# The corners of the locked specification: the [[corner]] blocks of
-# signoff/elramp.limits.toml, each with name, process, vdd and temp.
-#   elr::corners::table ?PATH?        -> dict: name -> {process P vdd V temp T}, file order
-#   elr::corners::corner NAME ?PATH?  -> {process P vdd V temp T} of one corner
-# vdd and temp come back as written, so a deck shows the file's own figures.
-# A file this reader cannot read as written is a Tcl error, never a guess.
+# Corners of the locked limits file
 
 namespace eval elr::corners {}
 
@@ -11,6 +6,8 @@ if {[info commands ::elr::toml::blocks] eq ""} {
     source [file join [file dirname [file normalize [info script]]] toml_blocks.tcl]
 }
 
+# Corners by name, in file order
+# vdd and temp are kept as written, so that a deck shows the file's own figures.
 proc elr::corners::table {{path ""}} {
     set path [elr::toml::limits_file $path elr::corners]
     set blocks [elr::toml::blocks $path corner elr::corners {corner}]
@@ -41,7 +38,7 @@ proc elr::corners::table {{path ""}} {
     return $corners
 }
 
-# How an error names a corner: by name once it is read, else by its line.
+# Corner as an error names it
 proc elr::corners::corner_label {corner start} {
     if {[dict exists $corner name]} {
         return "corner [dict get $corner name]"
@@ -49,6 +46,7 @@ proc elr::corners::corner_label {corner start} {
     return "the corner at line $start"
 }
 
+# One corner's process, vdd and temp
 proc elr::corners::corner {name {path ""}} {
     set corners [table $path]
     if {![dict exists $corners $name]} {

@@ -1,10 +1,4 @@
-# Input orders in which every ordered pair of k input combinations follows once
-# (architecture section 7.1: only cycles where a bit changes fail, so every change is driven).
-#   elr::de_bruijn::pairs K         -> K*K+1 symbols 0..K-1; (s[n-1], s[n]) for n = 1..K*K
-#                                      is each ordered pair exactly once, repeats included
-#   elr::de_bruijn::missing SEQ K   -> the ordered pairs {a b} that SEQ never steps through
-#   elr::de_bruijn::flips TRUTH     -> from 0, each ordered pair of combinations whose outputs differ
-# A K that is not a whole number of at least 1 is an error.
+# Input orders of the correctness bench
 
 namespace eval elr::de_bruijn {}
 
@@ -14,8 +8,10 @@ proc elr::de_bruijn::check_k {k} {
     }
 }
 
-# The cyclic sequence is the Lyndon words of length 1 and 2 in order (0, 0 1, 0 2, ...,
-# 1, 1 2, ...); its first symbol again makes it linear, closing the last pair.
+# Every ordered pair of k combinations once, in k*k+1 symbols
+# Only a cycle in which an input changes can fail, so every change must be driven
+# (architecture section 7.1). The Lyndon words of length 1 and 2 in order (0, 0 1, 0 2, ...,
+# 1, 1 2, ...) give the cyclic sequence, and its first symbol again closes the last pair.
 proc elr::de_bruijn::pairs {k} {
     check_k $k
     set seq {}
@@ -27,6 +23,7 @@ proc elr::de_bruijn::pairs {k} {
     return $seq
 }
 
+# Ordered pairs that seq never steps through
 proc elr::de_bruijn::missing {seq k} {
     check_k $k
     set seen {}
@@ -42,10 +39,10 @@ proc elr::de_bruijn::missing {seq k} {
     return $missing
 }
 
-# truth: each combination's outputs (a list, by combination). The order starts at
-# combination 0 and steps through each ordered pair whose outputs differ exactly once, an
-# Euler circuit of those pairs (Hierholzer's walk); they join up, since every combination
-# of one output value flips to every combination of another.
+# Every flip once, from combination 0
+# truth lists each combination's outputs. The flips (ordered pairs whose outputs differ) are
+# walked as an Euler circuit by Hierholzer's method. They form one circuit, because every
+# combination of one output value flips to every combination of another.
 proc elr::de_bruijn::flips {truth} {
     set k [llength $truth]
     check_k $k

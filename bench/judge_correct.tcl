@@ -1,28 +1,4 @@
-# The judge of the correctness bench (architecture section 7.1): reads the expected outputs
-# that bench/gen_correct.tcl wrote and the waveform that the deck wrote, and prints
-#   wrong = N          output pairs, over the judged cycles, whose rail due high is below
-#                      VCLK/2 or whose rail due low is above VCLK/2 at the middle of Hold
-#   residual_pct = X   the highest level of a rail due low over the middle hold_window share
-#                      of Hold (tech/elramp.tcl), as % of VCLK
-#   pairs = N          distinct ordered pairs (previous, this) of input combinations judged
-#   vectors = N        distinct input combinations judged
-#   delay_ps = X       the longest time, over the right cycles, from the gate's PHI rising
-#                      through VCLK/2 in Evaluate to the rail due high rising through VCLK/2
-#                      (Evaluate lasts hold_ns, as every quarter of the trapezoid); with no
-#                      right cycle it is not printed, and a note says so
-#   plateau_v = X      the highest level, over the right cycles, of the rail that was due
-#                      high while PHI is low after that cycle's Recovery (its Wait): the
-#                      |Vth,p| plateau that the models read as 0 (not printed with no right
-#                      cycle either)
-# Cycle 0 settles and is not judged. A missing, truncated or garbled file is an error: the
-# judge prints no figure and exits 1.
-# Run: tclsh bench/judge_correct.tcl EXPECTED WAVE VCLK
-#   elr::judge::read_expected PATH      -> dict: period_ns hold_start_ns hold_ns phi outputs rows
-#   elr::judge::read_wave PATH COLUMNS  -> dict: time, and each column's values
-#   elr::judge::judge EXPECTED WAVE VCLK ?ONLY? -> dict: wrong residual_pct pairs vectors
-#                                          delay_ps plateau_v notes (ONLY: the outputs judged)
-#     (notes: a line per judged cycle and output, the worst residual's cycle, the count of
-#     each kind of change; the command prints them above the figures)
+# Judge of the correctness bench
 
 namespace eval elr::judge {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -35,6 +11,7 @@ proc elr::judge::positive {value} {
     return [expr {[string is double -strict $value] && $value > 0}]
 }
 
+# Expected-output file: period_ns hold_start_ns hold_ns phi outputs rows
 proc elr::judge::read_expected {path} {
     if {![file isfile $path]} { error "no expected-output file $path" }
     set expected {}
@@ -89,8 +66,7 @@ proc elr::judge::read_expected {path} {
     return $expected
 }
 
-# The waveform as ngspice's wrdata writes it with wr_singlescale and wr_vecnames: a header
-# 'time COLUMN...', then one line of numbers per time point, time rising.
+# Waveform of wrdata with wr_singlescale and wr_vecnames: time and each column's values
 proc elr::judge::read_wave {path columns} {
     if {![file isfile $path]} { error "no waveform file $path" }
     set lines [split [string trim [read_text $path]] \n]
@@ -129,7 +105,7 @@ proc elr::judge::read_wave {path columns} {
     return $wave
 }
 
-# Value of a column at time t (s), linear between the points around it.
+# Column value at t (s), interpolated
 proc elr::judge::at {times list t} {
     set i [lsearch -sorted -real -bisect $times $t]
     if {$i < 0 || $i >= [llength $times] - 1} { error "time $t s lies outside the waveform" }
@@ -140,8 +116,7 @@ proc elr::judge::at {times list t} {
     return [expr {$v0 + ([lindex $list $i+1] - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# The first time in [from, to] (s) at which a column rises through level, between points;
-# empty if it does not.
+# First rise through level in [from, to] (s), empty if none
 proc elr::judge::rise_time {times list from to level} {
     set i [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]
     while {$i < [llength $times] - 1 && [lindex $times $i] <= $to} {
@@ -157,7 +132,7 @@ proc elr::judge::rise_time {times list from to level} {
     return ""
 }
 
-# Highest value of a column over [from, to] (s), the ends taken between points.
+# Highest value over [from, to] (s), ends interpolated
 proc elr::judge::highest {times list from to} {
     set high [expr {max([at $times $list $from], [at $times $list $to])}]
     set i [expr {[lsearch -sorted -real -bisect $times $from] + 1}]
@@ -168,8 +143,9 @@ proc elr::judge::highest {times list from to} {
     return $high
 }
 
-# only: the outputs to judge, by default all of them (the load sweep judges each copy of
-# the chain apart).
+# Figures and notes of one run
+# only names the outputs to judge, by default all of them. The load sweep judges each copy
+# of the chain apart.
 proc elr::judge::judge {expected_path wave_path vclk {only ""}} {
     if {![positive $vclk]} { error "VCLK must be a positive number of volts, not '$vclk'" }
     set expected [read_expected $expected_path]
@@ -207,8 +183,9 @@ proc elr::judge::judge {expected_path wave_path vclk {only ""}} {
     set pairs {}
     set vectors {}
     set notes {}
-    # Per output and kind of change ("out 0->1"): how many cycles were judged.
+    # Judged cycles per output and change ("out 0->1")
     set changes {}
+    # Judged cycles, from 1 (cycle 0 settles)
     for {set n 1} {$n < [llength $rows]} {incr n} {
         set previous [lindex $rows $n-1]
         set row [lindex $rows $n]
@@ -231,17 +208,22 @@ proc elr::judge::judge {expected_path wave_path vclk {only ""}} {
             lassign [expr {$due ? [list $true $complement] : [list $complement $true]}] high low
             set high_mid [at $times $high $mid]
             set low_mid [at $times $low $mid]
+            # residual_pct: the rail due low's peak over the middle hold_window share of Hold
             set low_peak [highest $times $low $from $to]
+            # wrong: the rail due high below VCLK/2 or the rail due low above it at mid-Hold
             set failed [expr {$high_mid < $half || $low_mid > $half}]
             set delay ""
             set plateau ""
             if {!$failed} {
+                # delay_ps: from PHI to the rail due high, each rising through VCLK/2
                 set high_rise [rise_time $times $high [expr {$start - $hold}] $mid $half]
                 if {$high_rise eq ""} {
                     error "$wave_path: cycle $n's rail due high is above VCLK/2 at mid-Hold but does not rise through it"
                 }
                 set delay [expr {($high_rise - $phi_rise) * 1e12}]
                 if {$delay_ps eq "" || $delay > $delay_ps} { set delay_ps $delay }
+                # plateau_v: the rail due high in its Wait, the |Vth,p| plateau that the
+                # models read as 0
                 set plateau [highest $times $high [expr {$start + 2 * $hold}] [expr {$start + 3 * $hold}]]
                 if {$plateau_v eq "" || $plateau > $plateau_v} { set plateau_v $plateau }
             }

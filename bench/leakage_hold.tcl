@@ -1,6 +1,4 @@
-# Hold leakage of the PFAL gates: a deck per gate, its reader and the figures file
-# Run: tclsh bench/leakage_hold.tcl OUTDIR ?--corner NAME?   (make leakage: build/leakage, tt)
-# A deck runs by hand as well: cd OUTDIR/CELL && ngspice -b leakage_CELL.spice
+# Hold leakage of the PFAL gates
 
 namespace eval elr::leakage {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -26,9 +24,7 @@ proc elr::leakage::extracted {cell} {
     return [file join $root build extracted $cell.spice]
 }
 
-# Input pairs of the extracted netlist
-# Ports are inputs in pairs, PHI, OUT, OUT_N, VPWR, VGND (architecture section 2); returns
-# the true input rails.
+# True input rails of the extracted netlist
 proc elr::leakage::inputs {cell netlist} {
     if {![file isfile $netlist]} {
         error "elr::leakage: no extracted netlist $netlist (make extract writes it)"
@@ -48,8 +44,7 @@ proc elr::leakage::inputs {cell netlist} {
     return $trues
 }
 
-# Function of the Verilog model
-# The expression the model samples on PHI's rising edge, as Tcl takes it.
+# Function of the Verilog model, as a Tcl expression
 proc elr::leakage::function {cell} {
     variable root
     set model [file join $root cells $cell.v]
@@ -63,7 +58,7 @@ proc elr::leakage::function {cell} {
     return [string map {~ !} [string trim $expression]]
 }
 
-# The first input combination (first input most significant) that puts the latch in state.
+# First input combination that sets a state
 proc elr::leakage::combination {cell inputs state} {
     variable states
     if {$state ni $states} { error "elr::leakage: a state is [join $states { or }], not '$state'" }
@@ -160,9 +155,7 @@ proc elr::leakage::deck_text {cell corner_name} {
     return [join $lines \n]\n
 }
 
-# Results of a log
-# Each state's .meas figures as a dict; a missing result or a line that is not a number
-# is an error.
+# Each state's .meas figures from a log
 proc elr::leakage::read_log {text} {
     variable states
     set figures {}
@@ -173,7 +166,7 @@ proc elr::leakage::read_log {text} {
             if {![llength $found]} { error "elr::leakage: no result $name in the log" }
             if {[llength $found] > 1} { error "elr::leakage: [llength $found] results $name in the log" }
             set line [lindex $found 0]
-            # Tcl takes nan and inf as doubles; a figure here is a finite number.
+            # Match a finite number, since Tcl also takes nan and inf as doubles.
             if {![regexp "^\\s*$name\\s*=\\s*(\\S+)(\\s+(at|from)=.*)?\$" $line - value]
                     || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "elr::leakage: garbled .meas line '[string trim $line]'"
@@ -184,7 +177,7 @@ proc elr::leakage::read_log {text} {
     return $figures
 }
 
-# One state's power in nW, once its rails and its settling are as due.
+# Power of a held, settled state: {nW change_pct}
 proc elr::leakage::state_power {state figures vdd} {
     variable settled_share
     set high [dict get {out_high out_v out_n_high out_n_v} $state]
@@ -203,7 +196,7 @@ proc elr::leakage::state_power {state figures vdd} {
     return [list [expr {$power * 1e9}] [expr {100 * $change}]]
 }
 
-# The gate's figure: {nW state} of the state that draws more.
+# Greater state as {nW state}
 proc elr::leakage::greater {powers} {
     set best ""
     dict for {state nw} $powers {
@@ -213,7 +206,7 @@ proc elr::leakage::greater {powers} {
     return $best
 }
 
-# Each state's {nW change_pct} and the figure of one gate from its run's log.
+# Judge one gate's log
 proc elr::leakage::judge {text vdd} {
     set figures [read_log $text]
     set states {}
@@ -224,8 +217,9 @@ proc elr::leakage::judge {text vdd} {
     return [dict create states $states figure $figure]
 }
 
-# Runs every gate's deck at a corner in outdir/CELL and writes outdir/leakage.txt; any
-# gate that fails leaves no figures file and an error naming each.
+# Every gate at one corner, into outdir/leakage.txt
+# The old table is deleted first and written only when every gate passes, so that a
+# failed run leaves no figures file.
 proc elr::leakage::run {outdir corner_name gates} {
     set outdir [file normalize $outdir]
     set table [file join $outdir leakage.txt]
@@ -274,6 +268,7 @@ proc elr::leakage::run {outdir corner_name gates} {
     return $table
 }
 
+# By hand: cd OUTDIR/CELL && ngspice -b leakage_CELL.spice
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set usage "usage: tclsh bench/leakage_hold.tcl OUTDIR ?--corner NAME?"
     set options [lassign $argv outdir]

@@ -1,6 +1,4 @@
-# Load check of an extracted slice or block against the gates' stated load limits.
-# Run: tclsh bench/load_check.tcl NETLIST VERILOG DECLARATIONS FIGURES
-# Exit 0: no net over; 1: a net over a stated limit; 2: an input it cannot read.
+# Load check of an extracted slice or block
 
 namespace eval elr::load_check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -26,10 +24,8 @@ proc elr::load_check::is_supply {net} {
 
 # --- netlist ---
 
-# One .subckt of X, M and C lines as a dict:
-#   name, capacitors {{name a b ff line} ...}, transistors {dict ...} (elr::netlist::transistor),
-#   nodes {lower-case node -> 1}
-# Node names are kept in lower case, as SPICE reads them.
+# Flat .subckt: name, capacitors {{name a b ff line} ...}, transistors, nodes
+# Node names are lower-cased, as SPICE reads them.
 proc elr::load_check::read_netlist {path} {
     set statements [elr::netlist::statements $path]
     set name ""
@@ -99,14 +95,11 @@ proc elr::load_check::read_netlist {path} {
 
 # --- structural Verilog ---
 
-# The one module of named port connections as a dict:
-#   module NAME, instances {INSTANCE {cell CELL pins {PIN NET ...} line N}}
-# A net is a plain or escaped identifier, with an optional bit select; anything else
-# (a constant, a concatenation, assign, positional ports) is an error.
+# One module of named connections: module, instances {NAME {cell pins line}}
 proc elr::load_check::read_verilog {path} {
     if {![file isfile $path]} { error "no Verilog file $path" }
     set text [read_text $path]
-    # Comments become blanks, newlines kept, so that line numbers still hold.
+    # Blank out comments but keep their newlines, so that line numbers still hold.
     foreach pattern {{/\*.*?\*/} {//[^\n]*}} {
         foreach span [lreverse [regexp -all -indices -inline $pattern $text]] {
             lassign $span from to
@@ -168,8 +161,7 @@ proc elr::load_check::read_verilog {path} {
 
 # --- declarations ---
 
-# phases, corner, frequency_mhz and input lines as a dict:
-#   phases {P1 P2 P3 P4}, corner WORD, frequency NUMBER, inputs {NET {cell pin phase line}}
+# Declarations: phases, corner, frequency, inputs {NET {cell pin phase line}}
 proc elr::load_check::read_declarations {path} {
     if {![file isfile $path]} { error "no declarations file $path" }
     set shapes {
@@ -229,9 +221,7 @@ proc elr::load_check::read_declarations {path} {
 
 # --- figures ---
 
-# The load sweep's figures file as a dict:
-#   gate_ff {CORNER ff/um}, deck_fanout {{CELL CORNER} ff}, own {{CELL RAIL CLASS} ff},
-#   limits {{CELL CORNER F_MHZ CLASS RAIL} {ff BOUND line}}, max_capacitance {{CELL CORNER RAIL} ff}
+# Figures of the load sweep: gate_ff, deck_fanout, own, limits, max_capacitance
 # F_MHZ is kept as a double, so that 100 and 100.0 are one frequency.
 proc elr::load_check::read_figures {path} {
     variable classes
@@ -319,7 +309,7 @@ proc elr::load_check::read_figures {path} {
     return $figures
 }
 
-# What the load sweep's deck of CELL put on each output rail in class ground, in fF.
+# Ground load of a gate's own deck on each rail, fF
 proc elr::load_check::deck_fanout {figures cell corner} {
     if {![dict exists $figures deck_fanout [list $cell $corner]]} {
         error "figures: no deck_fanout of $cell at $corner"
@@ -327,9 +317,9 @@ proc elr::load_check::deck_fanout {figures cell corner} {
     return [dict get $figures deck_fanout [list $cell $corner]]
 }
 
-# The limit that judges CLASS on rail PIN of CELL: {value bound from}. The ground class
-# takes the smaller of the rail's own and both rails' limit. A floor is judged as 0 fF
-# whatever its figure, because no added load was seen to pass.
+# Limit of one class on one rail: {value bound from}
+# Ground takes the lesser of the rail's own limit and the both-rails one. A floor counts
+# as 0 fF whatever its figure, because no added load was seen to pass.
 proc elr::load_check::class_limit {figures cell corner frequency class pin} {
     set frequency [expr {double($frequency)}]
     switch -- $class {
@@ -359,8 +349,7 @@ proc elr::load_check::limit_below {a b} {
     return [expr {$a_value < $b_value}]
 }
 
-# The cell's own capacitance on PIN in CLASS, 0 when the figures give none; the ground
-# class must be given, because every cell has one.
+# Cell's own capacitance on a pin, 0 if not given
 proc elr::load_check::own {figures cell pin class} {
     foreach rail [expr {$class eq "pair" ? [list $pin both] : [list $pin]}] {
         if {[dict exists $figures own [list $cell $rail $class]]} {
@@ -373,10 +362,9 @@ proc elr::load_check::own {figures cell pin class} {
 
 # --- design ---
 
-# The rails of the design as a dict, keyed by lower-case net:
-#   rails {net {name instance pin cell phase complement}} (phase: index into phases;
-#          instance "" for a declared input; complement: the other rail, lower case, or "")
-#   phases {P1 P2 P3 P4}, phase_nets {lower-case net -> index}, used_phases {net ...}
+# Rails and phases of the design, nets in lower case
+# A rail is {name instance pin cell phase complement}, with phase an index into phases and
+# instance empty for a declared input.
 proc elr::load_check::design {verilog declarations} {
     variable supply_pins
     set phases [dict get $declarations phases]
@@ -447,7 +435,7 @@ proc elr::load_check::design {verilog declarations} {
         }
     }
 
-    # Declared inputs, each with the complement its readers take with it
+    # Declared inputs and their complements
     set inputs [dict get $declarations inputs]
     dict for {net input} $inputs {
         set key [string tolower $net]
@@ -490,7 +478,7 @@ proc elr::load_check::design {verilog declarations} {
     return [dict create phases $phases phase_nets $phase_nets used_phases [dict keys $used_phases] rails $rails]
 }
 
-# The class of a capacitor on rail NET whose other end is OTHER (both lower case).
+# Class of a capacitor from a rail to another net
 proc elr::load_check::classify {design net other} {
     variable phase_classes
     set rail [dict get $design rails $net]
@@ -507,7 +495,7 @@ proc elr::load_check::classify {design net other} {
     return other
 }
 
-# Each rail's capacitors by class: {net {class {total count}}}, totals in fF.
+# Capacitance per rail and class: {net {class {total_ff count}}}
 proc elr::load_check::totals {design netlist} {
     set totals {}
     foreach capacitor [dict get $netlist capacitors] {
@@ -525,8 +513,9 @@ proc elr::load_check::totals {design netlist} {
     return $totals
 }
 
-# W in um of every transistor gate on NET, less the driver's own latch devices (gate on
-# the rail, drain or source on its complement).
+# Fan-out gate width on a rail, um
+# The driver's own latch devices (gate on the rail, drain or source on its complement)
+# are left out.
 proc elr::load_check::fanout_width {design netlist net} {
     set complement [dict get $design rails $net complement]
     set width 0.0
@@ -540,10 +529,9 @@ proc elr::load_check::fanout_width {design netlist net} {
 
 # --- judging ---
 
-# Every judged (net, class) row as a dict, worst first, then the rows of class other:
-#   net driver cell phase class total own fanout added limit bound from excess verdict
-# The ground class is always judged (its fan-out gates load it); another class when a
-# capacitor of it is on the net.
+# Judged rows, worst first, then the unjudged class other
+# Ground is judged on every rail, since its fan-out gates load it. Another class is judged
+# where a capacitor of it sits on the rail.
 proc elr::load_check::judge {design netlist figures corner frequency} {
     variable classes
     set frequency [expr {double($frequency)}]
@@ -555,7 +543,7 @@ proc elr::load_check::judge {design netlist figures corner frequency} {
     if {![dict exists $figures gate_ff $corner]} { error "figures: no gate_ff_per_um for corner $corner" }
     set gate_ff [dict get $figures gate_ff $corner]
 
-    # A rail or a driving phase that the extraction does not name would load nothing.
+    # Every rail and driving phase must be in the netlist, or it would load nothing.
     foreach net [concat [lsort [dict keys [dict get $design rails]]] [dict get $design used_phases]] {
         if {![dict exists $netlist nodes $net]} {
             set name [expr {[dict exists $design rails $net] ? [dict get $design rails $net name] : $net}]
@@ -601,7 +589,7 @@ proc elr::load_check::judge {design netlist figures corner frequency} {
                 verdict [expr {$over ? "over" : "within"}]]]
         }
     }
-    # Ties keep net and class order: lsort is stable and the rows are in that order.
+    # Ties keep net and class order, because lsort is stable and the rows come in that order.
     set order [lsort -indices -decreasing -real [lmap row $judged {dict get $row excess}]]
     set rows [lmap i $order {lindex $judged $i}]
     set order [lsort -indices -decreasing -real [lmap row $unjudged {dict get $row total}]]
@@ -618,7 +606,7 @@ proc elr::load_check::ff {value} {
     return $text
 }
 
-# The report's text and the count of nets over: {text over}.
+# Report text and count of nets over
 proc elr::load_check::report {inputs declarations rows} {
     lassign $inputs netlist verilog declarations_path figures
     set lines [list "load_check: netlist      $netlist" "load_check: verilog      $verilog" \
@@ -665,7 +653,7 @@ proc elr::load_check::report {inputs declarations rows} {
     return [list [join $lines \n] [dict size $over]]
 }
 
-# The whole check on four paths: {report_text over_count}.
+# Whole check: {report_text over_count}
 proc elr::load_check::check {netlist_path verilog_path declarations_path figures_path} {
     set declarations [read_declarations $declarations_path]
     set figures [read_figures $figures_path]
@@ -676,6 +664,7 @@ proc elr::load_check::check {netlist_path verilog_path declarations_path figures
     return [report [list $netlist_path $verilog_path $declarations_path $figures_path] $declarations $rows]
 }
 
+# Exit status: 0 none over, 1 a net over its limit, 2 an input it cannot read
 proc elr::load_check::main {arguments} {
     if {[llength $arguments] != 4} {
         puts stderr "usage: tclsh bench/load_check.tcl NETLIST VERILOG DECLARATIONS FIGURES"

@@ -1,15 +1,10 @@
-# The load limits of the PFAL gates from the sweep's results (architecture section 6).
-# Run: tclsh bench/load_limits.tcl jobs        the result files `make loads` builds
-#      tclsh bench/load_limits.tcl write RUN   tech/load_limits.txt, signoff/load_limits.toml
-#                                              and docs/loads.md's tables from build/loads;
-#                                              RUN names the run (commit, date, machine)
+# Load limits of the PFAL gates from the sweep results
 
 namespace eval elr::load_limits {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # Bound of a limit: found (the next probe failed within the tolerance), ceiling (no
-    # failure up to the search's top), floor (failed at the lowest probe).
+    # Bounds of a limit, as bench/load_sweep.tcl finds them
     variable bounds {found ceiling floor}
-    # The frequency at which Liberty states max_capacitance and the rows sign off limits.
+    # Frequency of max_capacitance and the signoff rows
     variable stated_mhz 100
 }
 
@@ -17,11 +12,12 @@ foreach {command file} {::elr::correct::write bench/gen_correct.tcl ::elr::netli
     if {[info commands $command] eq ""} { source [file join $elr::load_limits::root $file] }
 }
 
-# One sweep's folder under build/loads: CELL/CORNER/F/CLASS-RAIL.
+# One sweep's folder, build/loads/CELL/CORNER/F/CLASS-RAIL
 proc elr::load_limits::job_dir {cell corner f_mhz class rail} {
     return [file join build loads $cell $corner $f_mhz $class-$rail]
 }
 
+# Result file of every sweep
 proc elr::load_limits::jobs {} {
     set jobs {}
     foreach cell [elr::correct::gates] {
@@ -36,8 +32,7 @@ proc elr::load_limits::jobs {} {
     return $jobs
 }
 
-# The limit line of one sweep's result file: {limit_ff bound next_ff}. The file must be the
-# sweep's for that job, with its probes, and one limit line.
+# Limit of one sweep's result file: {limit_ff bound next_ff}
 proc elr::load_limits::read_result {path cell corner f_mhz class rail} {
     variable bounds
     if {![file isfile $path]} { error "no sweep result $path (run make loads)" }
@@ -70,7 +65,7 @@ proc elr::load_limits::read_result {path cell corner f_mhz class rail} {
     return [lindex $limits 0]
 }
 
-# Every sweep's limit: dict {cell corner f class rail} -> {limit bound next}.
+# Every sweep's limit, {cell corner f class rail} -> {limit bound next}
 proc elr::load_limits::results {} {
     variable root
     set results {}
@@ -88,7 +83,7 @@ proc elr::load_limits::results {} {
     return $results
 }
 
-# The class of a capacitor on a cell's output pin, by the pin at its other end.
+# Class of a capacitor from an output pin to another pin
 proc elr::load_limits::own_class {cell pin other} {
     set complement [expr {$pin eq "OUT" ? "OUT_N" : "OUT"}]
     set inputs {}
@@ -101,7 +96,7 @@ proc elr::load_limits::own_class {cell pin other} {
     return other
 }
 
-# A cell's wiring capacitors from the netlist that `make extract` wrote: {A B fF} each.
+# Wiring capacitors of a cell, {A B fF} each
 proc elr::load_limits::wiring {cell {netlist ""}} {
     variable root
     if {$netlist eq ""} { set netlist [file join $root build extracted $cell.spice] }
@@ -117,8 +112,8 @@ proc elr::load_limits::wiring {cell {netlist ""}} {
     return $found
 }
 
-# A cell's own wiring capacitance on each output pin by class, in fF: dict {pin class} ->
-# fF, the pair class under pin both. The deck holds it already.
+# Own wiring capacitance per output pin and class, fF (pair under pin both)
+# The deck holds it already, so the load check takes it off the extracted total.
 proc elr::load_limits::own {cell {netlist ""}} {
     set own {}
     foreach capacitor [wiring $cell $netlist] {
@@ -139,7 +134,7 @@ proc elr::load_limits::own {cell {netlist ""}} {
     return $own
 }
 
-# gate_ff_per_um of each corner by bench/gate_cap.sp, one ngspice run a corner.
+# gate_ff_per_um of each corner from bench/gate_cap.sp
 proc elr::load_limits::gate_caps {} {
     variable root
     set caps {}
@@ -162,9 +157,8 @@ proc elr::load_limits::gate_caps {} {
     return $caps
 }
 
-# The class ground load in fF that a gate's deck already holds on each output rail, which
-# is the input of its family's fan-out buffer (the transistor gate and the wiring from A to
-# the supplies). netlist is the buffer's, by default the one `make extract` wrote.
+# Ground load of the deck's fan-out buffer on each rail, fF
+# It is the buffer's input A, its transistor gate and its wiring from A to the supplies.
 proc elr::load_limits::deck_fanout {cell gate_ff_per_um {netlist ""}} {
     set wiring 0.0
     foreach capacitor [wiring [elr::correct::buffer $cell] $netlist] {
@@ -176,8 +170,9 @@ proc elr::load_limits::deck_fanout {cell gate_ff_per_um {netlist ""}} {
     return [expr {[elr::tech nfet_width] * $gate_ff_per_um + $wiring}]
 }
 
-# A limit as the tables show it. A floor failed at 0 fF (next 0), or passed there and failed
-# down to the least probe (next).
+# Limit as the tables show it
+# A floor with next 0 failed at 0 fF. Any other floor passed at 0 fF and failed down to the
+# least probe, next.
 proc elr::load_limits::shown {limit bound next} {
     switch -- $bound {
         ceiling { return "≥ [format %.3g $limit]" }
@@ -186,9 +181,9 @@ proc elr::load_limits::shown {limit bound next} {
     }
 }
 
-# The figures file. fanouts holds each gate's deck fan-out as {cell {corner fF}}, and
-# max_capacitance is class ground at stated_mhz (the lesser of the rail alone and both
-# rails) plus that fan-out.
+# Figures file
+# max_capacitance is the lesser ground limit at stated_mhz, of the rail alone or both rails,
+# plus the deck fan-out.
 proc elr::load_limits::figures_text {results own gate_caps fanouts run} {
     variable stated_mhz
     set lines [list "# Load limits of the PFAL gates (architecture section 6): fF added beyond fan-out 1," \
@@ -225,9 +220,9 @@ proc elr::load_limits::figures_text {results own gate_caps fanouts run} {
     return [join $lines \n]\n
 }
 
-# The spec rows that sign off the stated limits at stated_mhz on the load deck: per gate and
-# corner, one run with every class on its own copy at its limit, a row on wrong and one on
-# residual_pct.
+# Signoff rows of the stated limits
+# Each gate and corner gets one load-deck run, every class on its own copy at its limit,
+# judged on wrong and on residual_pct.
 proc elr::load_limits::rows_text {results run} {
     variable stated_mhz
     set lines [list "# Stated load limits at $stated_mhz MHz (docs/loads.md), signed off on each gate's load deck" \
@@ -257,8 +252,7 @@ proc elr::load_limits::rows_text {results run} {
     return [join $lines \n]\n
 }
 
-# docs/loads.md's tables: one per gate, a row a class and rail, a column a corner and
-# frequency.
+# Tables of docs/loads.md, one per gate
 proc elr::load_limits::tables_text {results run} {
     set corners [dict keys [elr::corners::table]]
     set frequencies [elr::load_value frequencies_mhz]
@@ -286,7 +280,7 @@ proc elr::load_limits::tables_text {results run} {
     return [join $lines \n]\n
 }
 
-# Puts the tables between the markers of docs/loads.md, or at its end.
+# Tables between the markers of docs/loads.md, or at its end
 proc elr::load_limits::update_doc {path tables} {
     set text [expr {[file isfile $path] ? [read_text $path] : "# Load limits\n"}]
     if {[regexp -indices {<!-- tables: .*?<!-- tables end -->} $text span]} {
@@ -297,6 +291,7 @@ proc elr::load_limits::update_doc {path tables} {
     write_text $path [string trimright $text]\n
 }
 
+# All three outputs of one run
 proc elr::load_limits::write {run} {
     variable root
     set results [results]
@@ -312,6 +307,9 @@ proc elr::load_limits::write {run} {
     update_doc [file join $root docs loads.md] [tables_text $results $run]
 }
 
+# jobs lists the result files that make loads builds. write RUN writes tech/load_limits.txt,
+# signoff/load_limits.toml and the tables of docs/loads.md from build/loads, and RUN names
+# the run (commit, date, machine).
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
         jobs    { puts [join [elr::load_limits::jobs] " "] }

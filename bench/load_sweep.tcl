@@ -1,13 +1,8 @@
-# Load sweep of one gate, corner, frequency and load class (architecture section 6).
-# Run: tclsh bench/load_sweep.tcl OUTDIR CELL CORNER F_MHZ CLASS RAIL
-# (needs PDK_ROOT, ngspice, iverilog and the netlists of `make extract`). It writes the
-# section 7.1 deck with one load as a parameter, in de Bruijn order and then the flips, and
-# keeps one ngspice session open (pipe mode) so that the models load once; each probe is
-# judged by bench/judge_correct.tcl. OUTDIR/result.txt holds every probe and the limit.
+# Load sweep of one gate, corner, frequency and load class
 
 namespace eval elr::load_sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # Pass rule of a probe: the section 7.1 criterion.
+    # Pass rule of a probe, as on the correctness bench
     variable wrong_max 0
     variable residual_max_pct 5.0
 }
@@ -16,7 +11,7 @@ foreach {command file} {::elr::correct::write bench/gen_correct.tcl ::elr::judge
     if {[info commands $command] eq ""} { source [file join $elr::load_sweep::root $file] }
 }
 
-# True when a probe's figures pass; a figure missing or not a number is an error.
+# Whether a probe's figures pass
 proc elr::load_sweep::passes {figures} {
     variable wrong_max
     variable residual_max_pct
@@ -29,16 +24,15 @@ proc elr::load_sweep::passes {figures} {
     return [expr {[dict get $figures wrong] <= $wrong_max && [dict get $figures residual_pct] <= $residual_max_pct}]
 }
 
-# A probe value, to three significant digits.
+# Probe load to three digits
 proc elr::load_sweep::round_ff {value} {
     return [expr {double([format %.3g $value])}]
 }
 
-# The search: probe is a command prefix that takes a load (fF) and returns 1 when the gate
-# passes with it. Returns a dict: limit (the largest passing probe), bound, next (the least
-# failing probe above it, or "") and points ({load pass} in probe order). bound: found
-# (next lies within the tolerance), ceiling (no failure up to top_ff), floor (failed at 0,
-# or passed at 0 but failed down to bottom_ff; limit 0).
+# Limit search
+# probe takes a load in fF and returns 1 on a pass. The result holds limit (the largest
+# passing load), bound, next (the least failing load above it, or empty) and points
+# ({load pass} in probe order).
 proc elr::load_sweep::search {probe} {
     set points {}
     set try [list apply {{probe load points_name} {
@@ -48,6 +42,7 @@ proc elr::load_sweep::search {probe} {
         lappend points [list $load $pass]
         return $pass
     }} $probe]
+    # floor: failed at 0 fF
     if {![{*}$try 0.0 points]} {
         return [dict create limit 0.0 bound floor next 0.0 points $points]
     }
@@ -62,6 +57,7 @@ proc elr::load_sweep::search {probe} {
             set load [expr {min($top, 2 * $load)}]
             if {[{*}$try $load points]} { set low $load } else { set high $load }
         }
+        # ceiling: no failure up to top_ff
         if {$high eq ""} { return [dict create limit $low bound ceiling next "" points $points] }
     } else {
         set high $load
@@ -69,8 +65,10 @@ proc elr::load_sweep::search {probe} {
             set load [expr {max($bottom, $load / 2)}]
             if {[{*}$try $load points]} { set low $load } else { set high $load }
         }
+        # floor: passed at 0 fF but failed down to bottom_ff
         if {$low eq ""} { return [dict create limit 0.0 bound floor next $high points $points] }
     }
+    # found: bisected until next lies within the tolerance
     set tolerance [elr::load_value tolerance]
     for {set step 0} {$high > $low * (1 + $tolerance) && $step < [elr::load_value bisections]} {incr step} {
         set load [round_ff [expr {sqrt($low * $high)}]]
@@ -85,7 +83,7 @@ proc elr::load_sweep::search {probe} {
 
 # --- the ngspice session ---
 
-# Reads the session's output up to a line that is exactly marker; returns what came before.
+# Session output up to a marker line
 proc elr::load_sweep::read_to {chan marker log} {
     set text {}
     while {1} {
@@ -96,7 +94,7 @@ proc elr::load_sweep::read_to {chan marker log} {
     }
 }
 
-# Error lines of a stretch of the session's output.
+# Error lines of session output
 proc elr::load_sweep::faults {text} {
     set found {}
     foreach line [split $text \n] {
@@ -107,7 +105,9 @@ proc elr::load_sweep::faults {text} {
     return $found
 }
 
-# Sweeps one load class; returns the search's dict. The deck's own run is load 0.
+# Sweep of one load class
+# One ngspice session in pipe mode serves every probe, so that the models load once. The
+# deck's own run is the probe at load 0.
 proc elr::load_sweep::sweep {dir cell corner f_mhz class rail} {
     variable log_chan
     file mkdir $dir
@@ -166,6 +166,7 @@ proc elr::load_sweep::sweep {dir cell corner f_mhz class rail} {
     return $result
 }
 
+# Needs PDK_ROOT, ngspice, iverilog and the netlists of make extract
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 6} {
         puts stderr "usage: tclsh bench/load_sweep.tcl OUTDIR CELL CORNER F_MHZ CLASS RAIL"

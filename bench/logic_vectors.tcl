@@ -1,5 +1,4 @@
-# signoff's logic vectors, a [[cell]] block for every PFAL gate.
-# Run: tclsh bench/logic_vectors.tcl OUTFILE ?--models DIR? ?CELL ...?
+# Logic vectors of the PFAL gates for signoff
 
 namespace eval elr::logic_vectors {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,9 +15,9 @@ proc elr::logic_vectors::legal {trues} {
     return [join [lmap term $terms {string cat ( $term )}] " & "]
 }
 
-# One four-phase cycle for combination c, as a gate on the next phase sees its drivers.
-# The inputs are set while PHI is low (Wait), PHI rises (Evaluate, Hold), the inputs return
-# to 0 while PHI is high (the drivers' Recovery), and PHI falls (Recovery, Wait).
+# One four-phase cycle of combination c
+# The inputs return to 0 while PHI is still high, because the drivers recover while the
+# gate holds.
 proc elr::logic_vectors::cycle {trues c} {
     set n [llength $trues]
     set driven {}
@@ -31,8 +30,7 @@ proc elr::logic_vectors::cycle {trues c} {
     return [list [join $driven] PHI=1 [join $returned] PHI=0]
 }
 
-# A gate's block, its inputs read from the model's port list. The combinations follow the
-# de Bruijn order of the correctness benches, so every ordered pair of them is driven.
+# One gate's block, in de Bruijn order
 proc elr::logic_vectors::block {cell model} {
     if {[catch {elr::correct::pins $cell $model} pins]} {
         if {[string first $model $pins] < 0} { set pins "$model: $pins" }
@@ -47,7 +45,8 @@ proc elr::logic_vectors::block {cell model} {
     return [join $lines \n]
 }
 
-# The whole file. Its header names no output path, so every copy of it is the same.
+# Whole file
+# The header names no output path, so that every copy of the file is the same.
 proc elr::logic_vectors::text {cells models} {
     set blocks [lmap cell $cells {block $cell [file join $models $cell.v]}]
     set header [list \

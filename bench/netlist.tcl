@@ -1,14 +1,8 @@
-# Reads one .subckt of a SPICE netlist (a schematic in cells/ or a netlist that
-# `signoff extract` wrote) and checks its transistors against the template.
-#   elr::netlist::read_subckt PATH CELL  -> dict: name ports transistors others
-#   elr::netlist::check PATH CELL EXPECTATION -> list of findings, empty = pass
-# A file this reader cannot read as written is a Tcl error, never a guess.
-# Sizes follow the kit's '.option scale=1.0u': w=360000u and w=0.36 are both
-# 0.36 um, so a parameter's SPICE value is its size in um.
+# SPICE .subckt reader and template check
 
 namespace eval elr::netlist {
     variable here [file dirname [file normalize [info script]]]
-    # The kit's devices the template allows, by kind.
+    # Template devices by kind
     variable template_models {
         nfet sky130_fd_pr__special_nfet_01v8
         pfet sky130_fd_pr__pfet_01v8
@@ -20,8 +14,7 @@ if {[info commands ::elr::tech] eq ""} {
     source [file join [file dirname $::elr::netlist::here] tech elramp.tcl]
 }
 
-# A SPICE number with an optional scale suffix (0.36, 360000u, 1e-3, 2meg) as
-# a double; anything else is an error.
+# SPICE number with scale suffix (360000u, 2meg) as a double
 proc elr::netlist::number {text} {
     if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
             $text - mantissa suffix]} {
@@ -29,12 +22,11 @@ proc elr::netlist::number {text} {
     }
     set scale {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     set value [expr {double($mantissa) * [dict get $scale [string tolower $suffix]]}]
-    # Nine significant digits: 360000u and 0.36 give the same double.
+    # Round to nine digits, so that 360000u and 0.36 give the same double.
     return [expr {double([format %.9g $value])}]
 }
 
-# The file's statements as {line text}: comments removed, '+' lines joined to
-# the statement before them, line = the file line where the statement starts.
+# Statements of a file as {first_line text}, continuations joined
 proc elr::netlist::statements {path} {
     if {![file isfile $path]} {
         error "elr::netlist: no netlist file $path"
@@ -47,7 +39,7 @@ proc elr::netlist::statements {path} {
     foreach raw [split $text \n] {
         incr number
         set line [string trim $raw]
-        # Whole-line comments; ngspice's inline comments start at ';', ' $' or '//'.
+        # Comments: whole lines, and ngspice's inline ';', ' $' and '//'
         if {$line eq "" || [string index $line 0] eq "*"} continue
         regsub {(;|\s\$|//).*$} $line "" line
         set line [string trim $line]
@@ -64,10 +56,10 @@ proc elr::netlist::statements {path} {
     return $statements
 }
 
-# One transistor statement (X or M) as a dict:
-# instance d g s b model w l parameters, model in lower case, w and l in um.
+# Transistor line (X or M): instance d g s b model w l parameters
+# Sizes follow the kit's .option scale=1.0u, so w=360000u and w=0.36 are both 0.36 um.
 proc elr::netlist::transistor {where text} {
-    # 'w = 0.36' and 'w=0.36' are the same parameter.
+    # Join 'w = 0.36' into 'w=0.36'
     regsub -all {\s*=\s*} $text = text
     set words [regexp -all -inline {\S+} $text]
     set first [lsearch -glob $words *=*]
@@ -105,8 +97,7 @@ proc elr::netlist::transistor {where text} {
     return $device
 }
 
-# The .subckt named cell in path (case as SPICE has it: none) as a dict:
-#   name ports transistors {dict ...} others {{instance kind text} ...}
+# One .subckt, its name in any case: name ports transistors others
 # others holds every element that is not an X or M line (Magic's Cw parasitics).
 proc elr::netlist::read_subckt {path cell} {
     set found {}
@@ -124,7 +115,7 @@ proc elr::netlist::read_subckt {path cell} {
                 }
                 set ports {}
                 foreach word [lrange $words 2 end] {
-                    # Parameters of the subcircuit follow its ports.
+                    # Parameters after the ports
                     if {[string match -nocase params:* $word] || [string match *=* $word]} break
                     lappend ports $word
                 }
@@ -162,16 +153,11 @@ proc elr::netlist::read_subckt {path cell} {
     return $found
 }
 
-# Findings of the .subckt cell in path against an expectation dict:
-#   transistors N   (required) the transistor count
-#   ports {...}     (optional) the port order
-#   widened {KEY {INSTANCE ...}} (optional) devices whose W is the template entry KEY
-#                   in place of the template's nfet or pfet width (a widening that
-#                   docs/sizing.md records)
-#   latch lvt       (optional) the LVT latch option: its pfets are pfet_01v8_lvt at
-#                   lvt_latch_length, and no pfet is the standard one
-# Every transistor must be the template's nfet or pfet at its width, at gate_length
-# but for an LVT latch pfet; numbers come from tech/elramp.tcl. Empty list = pass.
+# Findings of one .subckt against the template, none on a pass
+# The expectation holds transistors (the count) and may hold ports (their order), widened
+# {KEY {INSTANCE ...}} (devices at the template entry KEY in place of the nfet or pfet
+# width, as docs/sizing.md records) and latch lvt (pfet_01v8_lvt latch pfets at
+# lvt_latch_length, and no standard pfet).
 proc elr::netlist::check {path cell expectation} {
     variable template_models
     if {![dict exists $expectation transistors]} {

@@ -1,21 +1,13 @@
-# Runs ngspice decks in batch mode for benches and tests: each run in a folder of its
-# own with its log there, one thread each, at most two at once; and lists what a log
-# reports as an error.
-#   elr::ngspice::library SECTION         -> the kit's combined model library, holding SECTION
-#   elr::ngspice::queue NAME DIR DECK     -> queues `ngspice -b DECK` in DIR, log DIR/ngspice.log
-#   elr::ngspice::result NAME             -> {status log} of that run, waiting for it
-#   elr::ngspice::record NAME STATUS LOG  -> gives NAME a result without a run (a deck not written)
-#   elr::ngspice::faults RESULT           -> each error line of the log, and a non-zero exit
-# A run that cannot start has status -1 and the log "not started: WHY".
+# Batch ngspice runs of the benches and tests
 
 namespace eval elr::ngspice {
-    # At most this many runs at once, each on one thread.
+    # Runs at once, one thread each
     variable slots 2
-    # {name dir deck} of each run not started yet, oldest first.
+    # Queued runs {name dir deck}, oldest first
     variable waiting {}
-    # {name {chan dir}} of each started run, oldest first.
+    # Started runs {name {chan dir}}, oldest first
     variable running {}
-    # name -> {status log}
+    # Results, name -> {status log}
     variable results {}
 }
 
@@ -23,6 +15,7 @@ if {[info commands ::read_text] eq ""} {
     source [file join [file dirname [file normalize [info script]]] text_files.tcl]
 }
 
+# Kit's combined model library, holding section
 proc elr::ngspice::library {section} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "elr::ngspice: PDK_ROOT is not set"
@@ -37,6 +30,7 @@ proc elr::ngspice::library {section} {
     return $library
 }
 
+# Queue ngspice -b deck in dir, log dir/ngspice.log
 proc elr::ngspice::queue {name dir deck} {
     variable waiting
     variable running
@@ -49,15 +43,17 @@ proc elr::ngspice::queue {name dir deck} {
     fill_slots
 }
 
+# Result without a run (a deck not written)
 proc elr::ngspice::record {name status log} {
     variable results
     dict set results $name [list $status $log]
 }
 
+# Result of a run {status log}, once it ends
 proc elr::ngspice::result {name} {
     variable running
     variable results
-    # Runs end oldest first: waiting for the oldest frees a slot for the next in line.
+    # Wait oldest first, each end freeing a slot
     while {![dict exists $results $name]} {
         if {![llength $running]} {
             error "elr::ngspice: no run named $name"
@@ -70,6 +66,7 @@ proc elr::ngspice::result {name} {
     return [dict get $results $name]
 }
 
+# Error lines of a log, and a non-zero exit
 proc elr::ngspice::faults {result} {
     lassign $result status log
     set faults {}
@@ -77,8 +74,8 @@ proc elr::ngspice::faults {result} {
         lappend faults "ngspice exited with $status"
     }
     foreach line [split $log \n] {
-        # The device listing's "<<NAN, error = 7>>" marks a figure the model does not
-        # define, not an error.
+        # Drop the device listing's "<<NAN, error = 7>>" first. It marks a figure the model
+        # does not define, not an error.
         set line [regsub -all {<<NAN, error = [0-9]+>>} $line ""]
         if {[regexp -nocase {\yerror\y|^\s*(fatal|warning)\y|could not find a valid modelname|simulation interrupted|not started} $line]} {
             lappend faults [string trim $line]
@@ -87,6 +84,7 @@ proc elr::ngspice::faults {result} {
     return $faults
 }
 
+# Start queued runs into free slots
 proc elr::ngspice::fill_slots {} {
     variable slots
     variable waiting
@@ -103,14 +101,14 @@ proc elr::ngspice::fill_slots {} {
     }
 }
 
-# Starts ngspice on deck in dir in the background; returns {chan dir}.
+# Background ngspice run: {chan dir}
 proc elr::ngspice::start {dir deck} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
     file mkdir $dir
     set ::env(OMP_NUM_THREADS) 1
-    # ngspice reads .spiceinit from its working folder: a run folder has none.
+    # Start in the run folder, which holds no .spiceinit for ngspice to read.
     set here [pwd]
     cd $dir
     try {
@@ -121,7 +119,7 @@ proc elr::ngspice::start {dir deck} {
     return [list $chan $dir]
 }
 
-# {status log} of a started run, once it has ended.
+# Status and log of an ended run
 proc elr::ngspice::finish {started} {
     lassign $started chan dir
     set status 0

@@ -1,6 +1,4 @@
-# Whole text files in one step, for benches and tests alike.
-#   read_text PATH        -> the file's text
-#   write_text PATH TEXT  -> PATH holds TEXT as given (no newline added)
+# Whole text files in one step
 
 proc read_text {path} {
     set chan [open $path r]

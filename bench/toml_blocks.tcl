@@ -1,12 +1,4 @@
-# The array-of-tables blocks of one kind ([[corner]], [[spec]]) in the locked limits file,
-# in the small TOML subset that file is written in: one 'key = value' a line, values a
-# quoted string with no escapes or a bare word, '#' comments. Used by bench/corners.tcl,
-# which reads the corners only; no project file reads a locked figure to judge one.
-#   elr::toml::limits_file PATH WHO        -> PATH, or the project's signoff/elramp.limits.toml
-#                                             when PATH is empty; an error if there is no file
-#   elr::toml::blocks PATH TABLE WHO WHAT -> list of {start_line {key {line value} ...}}
-# WHO starts each error message, WHAT names a block in it ("corner", "spec row"). A line
-# of a wanted block that is not 'key = value', or a key given twice, is an error.
+# Blocks of the locked limits file
 
 namespace eval elr::toml {
     variable limits_path [file join [file dirname [file dirname [file normalize [info script]]]] \
@@ -17,6 +9,7 @@ if {[info commands ::read_text] eq ""} {
     source [file join [file dirname [file normalize [info script]]] text_files.tcl]
 }
 
+# PATH, or the locked limits file when PATH is empty
 proc elr::toml::limits_file {path who} {
     variable limits_path
     if {$path eq ""} {
@@ -28,6 +21,10 @@ proc elr::toml::limits_file {path who} {
     return $path
 }
 
+# Blocks of one table ([[corner]], [[spec]]): {start_line {key {line value} ...}} each
+# The file keeps to a small TOML subset: one 'key = value' a line, a value a quoted string
+# without escapes or a bare word, and '#' comments. who starts each error message and what
+# names a block in it ("corner", "spec row").
 proc elr::toml::blocks {path table who what} {
     set blocks {}
     set inside 0
@@ -44,7 +41,7 @@ proc elr::toml::blocks {path table who what} {
             continue
         }
         if {!$inside} continue
-        # Anything after a value is a comment.
+        # Anything after a value is a comment
         if {![regexp {^([A-Za-z_][A-Za-z0-9_-]*)\s*=\s*("[^"]*"|[^\s#"]+)\s*(#.*)?$} $line - key value]} {
             error "$who: $path:$number: not a line 'key = value': $line"
         }

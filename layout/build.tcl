@@ -1,8 +1,7 @@
-# Build one cell in Magic: elramp template and procedures, then the cell's own file.
-# Run by `make` as: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/build.tcl
-# with ELR_CELL (cell name) and ELR_BUILD (output folder) in the environment.
-# Design rules are signoff's drc; this build only draws and writes the views.
+# Magic build of one cell
 set root [file dirname [file dirname [file normalize [info script]]]]
+# make runs magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/build.tcl, with
+# ELR_CELL (cell name) and ELR_BUILD (output folder) set.
 foreach var {ELR_CELL ELR_BUILD} {
     if {![info exists ::env($var)]} { puts stderr "layout/build.tcl: $var is not set"; exit 2 }
 }

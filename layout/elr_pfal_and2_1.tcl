@@ -1,6 +1,6 @@
-# elr_pfal_and2_1: OUT = A & B, OUT_N = !(A & B); F = A, B in series, F-bar = A_N || B_N.
-# A sits on the PHI side of the series pair, as in the schematic. 8 transistors, 4 sites. OR/NOR is this cell with (A, A_N) and (B, B_N) swapped.
-# B_N's contact steps 0.10 um toward its pin, clear of A_N's contact on the same row (poly.2).
+# AND2, OUT = A & B
+# A sits on the PHI side of the series pair, as in the schematic. B_N's contact steps
+# 0.10 um toward its pin, clear of A_N's contact on the same row (poly.2).
 elr::pfal_gate elr_pfal_and2_1 4 {
     nodes   {VGND OUT - PHI}
     gates   {OUT_N B A}

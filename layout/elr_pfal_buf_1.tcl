@@ -1,4 +1,4 @@
-# elr_pfal_buf_1: OUT = A (F = A, F-bar = A_N), 6 transistors, 3 sites.
+# Buffer, OUT = A
 elr::pfal_gate elr_pfal_buf_1 3 {
     nodes   {VGND OUT PHI}
     gates   {OUT_N A}

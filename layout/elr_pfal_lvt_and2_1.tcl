@@ -1,4 +1,4 @@
-# elr_pfal_lvt_and2_1: elr_pfal_and2_1's trees with pfet_01v8_lvt latch pfets, 5 sites.
+# AND2 with LVT latch pfets
 # B_N's contact steps 0.10 um toward its pin, clear of A_N's contact on the same row (poly.2).
 set elr::latch lvt
 elr::pfal_gate elr_pfal_lvt_and2_1 5 {

@@ -1,6 +1,6 @@
-# elr_pfal_lvt_buf_1: elr_pfal_buf_1's trees with pfet_01v8_lvt latch pfets, 4 sites. The
-# longer latch gate pushes the PHI contact 0.2 um out, which the buffer's 3 sites cannot hold;
-# centred in 4, the spine falls between grid columns, so each output pin sits on a stub.
+# Buffer with LVT latch pfets
+# The longer latch gate pushes the PHI contact 0.2 um out, which 3 sites cannot hold. Centred
+# in 4 sites the spine falls between grid columns, so each output pin sits on a stub.
 set elr::latch lvt
 elr::pfal_gate elr_pfal_lvt_buf_1 4 {
     nodes   {VGND OUT PHI}

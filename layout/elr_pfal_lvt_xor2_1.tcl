@@ -1,8 +1,7 @@
-# elr_pfal_lvt_xor2_1: elr_pfal_xor2_1's trees with pfet_01v8_lvt latch pfets, 7 sites.
-# The trees cross the middle as layout/xor2.tcl draws them; each output pin sits on a stub.
-# A_N's contacts step 0.11 um toward its pin, clear of B's contact on the same row (poly.2).
+# XOR2 with LVT latch pfets
 source [file join [file dirname [info script]] xor2.tcl]
 set elr::latch lvt
+# A_N's contacts step 0.11 um toward its pin, clear of B's contact on the same row (poly.2).
 set xor2_lower {
     nodes   {VGND OUT - PHI - OUT}
     gates   {OUT_N B_N A B A_N}

@@ -1,7 +1,6 @@
-# elr_pfal_xor2_1: OUT = A ^ B; F = B_N.A || B.A_N, F-bar = A.B || A_N.B_N.
-# 12 transistors, 6 sites; the trees cross the middle as layout/xor2.tcl draws them.
-# A_N's contacts step 0.11 um toward its pin, clear of B's contact on the same row (poly.2).
+# XOR2, OUT = A ^ B
 source [file join [file dirname [info script]] xor2.tcl]
+# A_N's contacts step 0.11 um toward its pin, clear of B's contact on the same row (poly.2).
 set xor2_lower {
     nodes   {VGND OUT - PHI - OUT}
     gates   {OUT_N B_N A B A_N}

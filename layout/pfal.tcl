@@ -1,40 +1,14 @@
-# A PFAL gate from its F and F-bar trees (architecture section 2, reference paper section III).
-#
-# Lower half (OUT side): N1 and the F tree on one nfet strip by the VGND rail, P1 in the
-# n-well band below the VPWR rail. The upper half (OUT_N side) is drawn by the same code
-# turned 180 degrees about the cell centre: N2, the F-bar tree and P2. Each latch gate is
-# one poly line that runs from its nfet through its pfet into the other half, where a poly
-# contact meets the other output; the two lines never cross, so the latch needs no metal.
-#
-# A half is described by:
-#   nodes   diffusion nodes of the nfet strip, left to right: VGND first, then the half's
-#           output, then the tree; "-" is an uncontacted node between series devices
-#   gates   the gate between each pair of nodes: the latch gate (other output) first
-#   self    the half's output net (OUT or OUT_N)
-#   inputs  {name side dx pin_kx} per tree input: a poly contact dx um from its gate (0, or
-#           a step toward the pin that clears a neighbouring contact) on the contact row
-#           below or above the strip (both rows are routing-grid rows), li1 along the row to
-#           the pin on grid column pin_kx, in the half's own frame;
-#           or {name through}: the gate only, carried on by the cell's own poly
-#   out_pin {pin_kx pin_ky ?stub?}: where the output's label sits on its li1 spine; with
-#           "stub", on a grid point beside the spine, joined to it by li1 along row pin_ky
-#   strip_width (optional) the template entry of the nfet strip's W where a cell widens
-#           it (docs/sizing.md): the strip grows downward, its top staying at the n-well
-#           spacing (diff/tap.9), and the contacts of the row below drop as far, keeping
-#           their spacing to the strip (licon.14); their pins stay on the grid row, joined
-#           by li1. The whole strip, N1 too: a step in its edge between N1 and the tree
-#           cannot keep both the tree gate's diffusion overhang (poly.7) and N1's poly
-#           spacing to diffusion (poly.4)
-#   phi_bar x of the met2 PHI bar, in the lower half's frame: a met2 track, [grid_x k]
+# PFAL gate from its F and F-bar trees
 
 namespace eval elr {
-    # Latch pfets of the gate being drawn: standard, or lvt (the LVT latch option).
+    # Latch pfets of the gate being drawn, standard or lvt
     variable latch standard
 }
 
-# Magic type and gate length of the latch pfets. pfet_01v8_lvt has no bin at the standard
-# length, so an LVT gate is longer; the layout widens the poly over the pfet away from the
-# drain, which stays on the output's spine, and moves the PHI contact out by as much.
+# Magic type and gate length of the latch pfets
+# pfet_01v8_lvt has no bin at the standard length, so an LVT gate is longer. The poly over
+# the pfet widens away from the drain, which stays on the output's spine, and the PHI contact
+# moves out by as much.
 proc elr::latch_pfet {} {
     variable latch
     switch -- $latch {
@@ -44,7 +18,7 @@ proc elr::latch_pfet {} {
     }
 }
 
-# x of contact column k and gate k of a half with n nodes.
+# x of contact column k and gate k of a half with n nodes
 proc elr::column_x {n k} {
     variable cell_w
     set p [tech contacted_pitch]
@@ -56,6 +30,25 @@ proc elr::gate_x {n k} {
 proc elr::grid_x {kx} { return [expr {[tech pin_grid_x0] + $kx * [tech pin_grid_dx]}] }
 proc elr::grid_y {ky} { return [expr {[tech pin_grid_y0] + $ky * [tech pin_grid_dy]}] }
 
+# One half of a gate
+# The lower half (OUT side) holds N1 and the F tree on one nfet strip by the VGND rail, and P1
+# in the n-well band below the VPWR rail. The upper half (OUT_N side) is the same code turned
+# 180 degrees about the cell centre. Each latch gate runs from its nfet through its pfet into
+# the other half, where a poly contact meets the other output. The two latch gates never
+# cross, so the latch needs no metal. A half is described by:
+#   nodes   diffusion nodes of the nfet strip, left to right: VGND, the half's output, then
+#           the tree, "-" for an uncontacted node between series devices
+#   gates   the gate between each pair of nodes, the latch gate (other output) first
+#   self    the half's output net (OUT or OUT_N)
+#   inputs  {name side dx pin_kx} per tree input: a poly contact dx um from its gate (0, or
+#           a step toward the pin that clears a neighbouring contact) on the contact row
+#           below or above the strip, li1 along the row to the pin on grid column pin_kx, in
+#           the half's own frame; or {name through}, the gate only, carried on by the cell
+#   out_pin {pin_kx pin_ky ?stub?}, the output's label on its li1 spine, or with "stub" on
+#           a grid point beside the spine, joined to it by li1 along row pin_ky
+#   strip_width (optional) the template entry of the nfet strip's W where a cell widens it
+#           (docs/sizing.md)
+# phi_bar_x is the x of the met2 PHI bar in the lower half's frame, on a met2 track.
 proc elr::draw_half {frame_name half phi_bar_x} {
     variable cell_w
     variable frame $frame_name
@@ -77,6 +70,12 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     if {$strip_w < [tech nfet_width]} {
         error "elramp layout: a strip W of $strip_w um is below the template's [tech nfet_width]"
     }
+    # Strip bottom, lower for a widened strip
+    # A widened strip grows downward, its top staying at the n-well spacing (diff/tap.9), and
+    # the contacts of the row below drop as far, keeping their spacing to the strip (licon.14).
+    # Their pins stay on the grid row, joined by li1. N1 widens too, because a step in the
+    # strip's edge between N1 and the tree could not keep both the tree gate's diffusion
+    # overhang (poly.7) and N1's poly spacing to diffusion (poly.4).
     set ny1 [expr {$ny2 - $strip_w}]
     set drop [expr {[tech nfet_y_bottom] - $ny1}]
     # Contacts stay on the template strip's centre line, where the straps and spines meet them.
@@ -90,7 +89,7 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     set c0 [column_x $n 0]
     set c1 [column_x $n 1]
 
-    # nfet strip: N1 then the tree.
+    # nfet strip, N1 then the tree
     diff_strip n [expr {$c0 - $enc_diff}] $ny1 [expr {[column_x $n [expr {$n - 1}]] + $enc_diff}] $ny2
     set phi_taps {}
     for {set k 0} {$k < $n} {incr k} {
@@ -113,7 +112,7 @@ proc elr::draw_half {frame_name half phi_bar_x} {
         }
     }
 
-    # Latch pfet P1 (S = PHI, G = other output, D = own output) beside the VPWR rail.
+    # Latch pfet P1 by the VPWR rail (S = PHI, G = other output, D = own output)
     lassign [latch_pfet] pfet_type pfet_length
     set longer [expr {$pfet_length - [tech gate_length]}]
     set p_source [expr {$c0 - $longer}]
@@ -122,7 +121,7 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     diff_contact p $c1 $pyc
     lappend phi_taps [list $p_source $pyc]
 
-    # Latch gate: N1 and P1, then on into the other half to its poly contact.
+    # Latch gate over N1 and P1, on to its poly contact in the other half
     set g0 [gate_x $n 0]
     gate n $g0 $ny1 $ny2 [expr {$ny1 - $poly_endcap}] $x_hi
     if {$longer > 0} {
@@ -131,13 +130,13 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     rect $pfet_type [expr {$g0 - $hl - $longer}] $py1 [expr {$g0 + $hl}] $py2
     poly_contact $g0 $x_hi
 
-    # Own output: li1 spine from the nfet drain past P1's drain to the other latch gate.
+    # Output spine in li1, nfet drain to the other latch gate
     rect locali [expr {$c1 - $cut/2}] $nyc [expr {$c1 + $cut/2}] [expr {$x_lo + $cut/2}]
     rect locali [expr {$c1 - $cut/2}] [expr {$x_lo - $cut/2}] [expr {$cell_w - $g0 + $cut/2}] [expr {$x_lo + $cut/2}]
 
-    # Tree inputs: gate line to a contact row below or above the strip, li1 along the row
-    # to the pin. A "through" input has only its gate here: the cell draws the poly that
-    # carries it on to the same input's gate in the other half.
+    # Tree inputs
+    # A "through" input has only its gate here. The cell draws the poly that carries it on to
+    # the same input's gate in the other half.
     set drawn_gates {0}
     set pins {}
     foreach in [dict get $half inputs] {
@@ -167,18 +166,18 @@ proc elr::draw_half {frame_name half phi_bar_x} {
         if {![on_pin_grid $px $pin_y]} { error "elramp layout: pin $name at ($px, $pin_y) is off the routing grid" }
         lappend pins [list $name $px $pin_y]
     }
-    # Series devices share a gate line per input; every gate must have been drawn.
+    # Every gate drawn, series devices sharing a gate line per input
     for {set gi 0} {$gi < $n - 1} {incr gi} {
         if {$gi ni $drawn_gates} { error "elramp layout: gate $gi ([lindex $gates $gi]) has no input entry" }
     }
 
-    # PHI: a contact under the bar stacks straight up to it; others get a metal1 strap.
+    # PHI taps, each stacked under the bar or strapped to it in metal1
     if {[llength $phi_taps] < 2} { error "elramp layout: the tree never reaches PHI: $nodes" }
     set strap_h 0.28
     foreach tap $phi_taps {
         lassign $tap x y
         mcon $x $y
-        # 0.06 um of metal1 past the mcon, 0.085 um past the via1 cut along the strap.
+        # 0.06 um of metal1 past the mcon, 0.085 um past the via1 cut along the strap
         rect metal1 [expr {min($x - 0.145, $bar_x - 0.16)}] [expr {$y - $strap_h/2}] \
             [expr {max($x + 0.145, $bar_x + 0.16)}] [expr {$y + $strap_h/2}]
         via1 $bar_x $y
@@ -201,9 +200,9 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     return [list $pins [list $self $ox $oy]]
 }
 
-# Whole gate: template, both halves, the PHI bar, ports in the order of architecture section 2.
-# "extra" is a cell's own drawing, run in the lower frame after both halves: poly that
-# carries an input between the halves, or a jumper.
+# Whole gate
+# extra is a cell's own drawing (carried poly or a jumper), run in the lower frame after
+# both halves.
 proc elr::pfal_gate {name sites lower upper phi_bar_x builddir {extra ""}} {
     variable frame
     variable cell_w
@@ -226,14 +225,15 @@ proc elr::pfal_gate {name sites lower upper phi_bar_x builddir {extra ""}} {
     }
     rect metal2 [expr {$phi_bar_x - $bw/2}] $by [expr {$phi_bar_x + $bw/2}] [expr {$h - $by}]
 
-    # Ports: inputs in pairs (each input's complement follows it), PHI, OUT, OUT_N, VPWR, VGND.
+    # Ports: inputs in pairs, each complement after its input, then PHI, OUT, OUT_N, VPWR,
+    # VGND (architecture section 2)
     set index 1
     set input_pins {}
     foreach fr {lower upper} pins [list $lower_pins $upper_pins] {
         foreach p $pins {
             lassign $p pname px py
-            # An input with a contact in both halves is joined inside the cell; its port
-            # label goes on the lower one.
+            # An input with a contact in both halves is joined inside the cell, so its
+            # port label goes on the lower one.
             if {![dict exists $input_pins $pname]} { dict set input_pins $pname [list $fr $px $py] }
         }
     }
@@ -257,8 +257,7 @@ proc elr::pfal_gate {name sites lower upper phi_bar_x builddir {extra ""}} {
     finish_cell $name $builddir
 }
 
-# nsdm over each nfet strip and its contact rows, psdm over the n-well band (both latch
-# pfets), each reaching the cell sides.
+# Implants: nsdm over the nfet strips and contact rows, psdm over the n-well band
 proc elr::gate_implants {} {
     set h [tech cell_height]
     set n1 [expr {[tech nfet_y_bottom] - 0.19}]
@@ -267,9 +266,9 @@ proc elr::gate_implants {} {
     implant_bands [list $n1 $n2 [expr {$h - $n2}] [expr {$h - $n1}]] [list $p1 [expr {$h - $p1}]]
 }
 
-# Poly that carries a "through" input's gate line at x from y_from up to y_to, stepping dx
-# aside between rows y1 and y2 (their outer edges; each row one gate length high) to pass
-# a latch pfet.
+# Poly carrying a through input from y_from to y_to
+# It steps dx aside between rows y1 and y2 (their outer edges, each row one gate length
+# high) to pass a latch pfet.
 proc elr::carry_poly {x y_from y_to dx y1 y2} {
     set gl [tech gate_length]
     set hl [expr {$gl / 2.0}]

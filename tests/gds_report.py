@@ -1,20 +1,17 @@
-# Report of one GDS file for the layout tests, flattened from the top cell, in um: per
-# layer its bounding box and the box of each merged polygon, marked if it is a plain
-# rectangle (so that a check can tell one bar from the other shapes on its layer), and
-# every text label with its layer and position.
-# KLayout's reader is only offered as a Python module, hence Python here.
-# Run: $PYTHON_EXE tests/gds_report.py FILE.gds
-# Prints lines of the form
+# GDS report for the layout tests
+import sys
+
+# KLayout's reader is offered only as a Python module, hence Python here.
+import klayout.db as db
+
+
+# Report lines, flattened from the top cell, in um:
 #   top NAME
 #   layer L/D X1 Y1 X2 Y2
 #   polygon L/D X1 Y1 X2 Y2 box|other
 #   text L/D STRING X Y
-# and exits 1 with a message on stderr when the file cannot be read as GDS.
-import sys
-
-import klayout.db as db
-
-
+# A merged polygon is marked box when it is a plain rectangle, so that a check can tell a
+# bar from the other shapes on its layer.
 def report(path):
     layout = db.Layout()
     layout.read(path)
@@ -39,7 +36,7 @@ def report(path):
         while not shapes.at_end():
             shape = shapes.shape()
             if shape.is_text():
-                # The label's position in the top cell's frame.
+                # Label position in the top cell's frame
                 text = shape.text.transformed(shapes.trans())
                 lines.append("text %d/%d %s %.3f %.3f"
                              % (info.layer, info.datatype, text.string, text.x * dbu, text.y * dbu))

@@ -1,12 +1,4 @@
-# What the test files share. Each one starts with
-#   source [file join [file dirname [file normalize [info script]]] lib.tcl]
-# and gets tcltest, root (the repository), read_text and write_text, the ngspice runner
-# of bench/ngspice.tcl, and:
-#   run_folder NAME                -> build/tests/NAME, emptied, with tcltest's own tmpdir
-#   queue_deck NAME DIR SCRIPT     -> writes SCRIPT's result as DIR/deck.spice and queues it
-#   run_logged DIR LOG CMD ...     -> {exit_status log_text}: CMD run in DIR, output in DIR/LOG
-#   op_deck CELL NETLIST PORTS CORNER WHAT -> a .op deck of one cell (text)
-#   op_faults RESULT PORTS         -> what went wrong in an op_deck run; empty = none
+# Shared setup of the test files
 package require tcltest 2
 namespace import tcltest::*
 
@@ -14,19 +6,20 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench text_files.tcl]
 source [file join $root bench ngspice.tcl]
 
+# Empty run folder build/tests/NAME
 # The test file's arguments go to tcltest here, after its tmpdir is set.
 proc run_folder {name} {
     set run [file join $::root build tests $name]
     file delete -force $run
-    # tcltest warns of files that appear in its temporary folder: give it one of its own.
+    # tcltest warns of files that appear in its temporary folder, so it gets one of its own.
     file mkdir [file join $run tcltest]
     tcltest::configure -tmpdir [file join $run tcltest] {*}$::argv
     return $run
 }
 
-# SCRIPT runs in the caller and returns the deck's text. A deck that cannot be written
-# (no PDK_ROOT, say) becomes its run's result, so that only the tests of that run fail.
-# Each deck runs by hand as well: cd DIR && ngspice -b deck.spice
+# Write DIR/deck.spice from the caller's script and queue it
+# A deck that cannot be written (no PDK_ROOT, say) becomes its run's result, so that only
+# the tests of that run fail. By hand: cd DIR && ngspice -b deck.spice
 proc queue_deck {name dir script} {
     if {[catch {uplevel 1 $script} text]} {
         elr::ngspice::record $name -1 "not started: $text"
@@ -37,8 +30,8 @@ proc queue_deck {name dir script} {
     elr::ngspice::queue $name $dir deck.spice
 }
 
-# Runs a command in dir with its standard and error output in dir/log and no terminal
-# input. A tool that is not on PATH or cannot start is an error; a non-zero exit is not.
+# Command run in dir, output in dir/log: {exit_status log_text}
+# A tool that is not on PATH or cannot start is an error, and a non-zero exit is not.
 proc run_logged {dir log args} {
     if {[auto_execok [lindex $args 0]] eq ""} { error "[lindex $args 0] is not on PATH" }
     set path [file join $dir $log]
@@ -54,10 +47,9 @@ proc run_logged {dir log args} {
     return [list $status [read_text $path]]
 }
 
-# A .op deck of one cell on sources, ports in the order given. PHI sits at 0 V as in Wait:
-# with PHI held at vdd the latch is bistable and .op may settle in a contended state. The
-# levels are the transient benches' business; the run shows that every device finds a
-# model. corner is a dict of bench/corners.tcl; what names the netlist in the title.
+# Operating-point deck of one cell
+# PHI sits at 0 V as in Wait, because with PHI at vdd the latch is bistable and .op may
+# settle in a contended state.
 proc op_deck {cell netlist ports corner what} {
     set vdd [dict get $corner vdd]
     set process [dict get $corner process]
@@ -86,8 +78,7 @@ proc op_deck {cell netlist ports corner what} {
     return [join $lines \n]\n
 }
 
-# Each error ngspice reported, a non-zero exit, and each port with no operating point
-# (a deck that did not run).
+# Faults of an op_deck run, and each port with no operating point
 proc op_faults {result ports} {
     set faults [elr::ngspice::faults $result]
     foreach port $ports {

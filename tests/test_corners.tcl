@@ -1,8 +1,4 @@
-# bench/corners.tcl on the small files in tests/cases/ and on the locked
-# specification: a good file gives each corner in file order with its figures as
-# written; a missing file, a missing corner, a corner without vdd, a vdd that is
-# not a number and a name given twice are errors that say so.
-# Run: tclsh tests/test_corners.tcl
+# Tests of the corners reader
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cases [file join $root tests cases]
 set run [run_folder corners]

@@ -1,8 +1,4 @@
-# The correctness bench's own parts (architecture section 7.1): the input order
-# (bench/de_bruijn.tcl), the deck and expected-output generator (bench/gen_correct.tcl)
-# and the judge (bench/judge_correct.tcl). The judge runs on made-up waveforms with one
-# rail just past each threshold; signoff runs the real decks at every corner.
-# Run: tclsh tests/test_correct.tcl   (the generator's cases need iverilog and vvp)
+# Tests of the correctness bench
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder correct]
 source [file join $root bench gen_correct.tcl]
@@ -27,9 +23,9 @@ test de-bruijn-bad-k "a number of combinations that is not a whole number is an 
     elr::de_bruijn::pairs 2.5
 } -returnCodes error -match glob -result {*whole number of at least 1, not '2.5'}
 
-# --- generator ---
+# --- generator (needs iverilog and vvp) ---
 
-# Each cell's bench, written once into the run folder.
+# Each cell's bench, written once
 set generated {}
 foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_and2_1 elr_pfal_lvt_xor2_1} {
     set dir [file join $run generated]
@@ -45,7 +41,7 @@ proc generated {cell suffix} {
     return [read_text $base$suffix]
 }
 
-# Each judged row of an expected file as {combination value}.
+# Judged rows of an expected file, {combination value} each
 proc expected_rows {text} {
     set rows {}
     foreach line [split $text \n] {
@@ -56,8 +52,8 @@ proc expected_rows {text} {
     return $rows
 }
 
-# The models' answer must be the gate's function of the same cycle's combination (first
-# input most significant): a latency off by one cycle gives another combination's value.
+# Expected OUT against the gate's function of the same cycle (first input most significant)
+# A latency off by one cycle gives another combination's value.
 foreach {cell function} {elr_pfal_buf_1 {$c} elr_pfal_and2_1 {$c == 3} elr_pfal_xor2_1 {$c == 1 || $c == 2}
         elr_pfal_lvt_buf_1 {$c} elr_pfal_lvt_and2_1 {$c == 3} elr_pfal_lvt_xor2_1 {$c == 1 || $c == 2}} {
     test expected-$cell "$cell: the models' expected OUT is F of the same cycle's combination" -body {
@@ -87,7 +83,7 @@ test deck-no-family "a deck of a cell outside both families is an error" -body {
     elr::correct::deck_text nokit_buf_1 [elr::de_bruijn::pairs 2] ""
 } -returnCodes error -match glob -result {elr::correct: nokit_buf_1 is not a PFAL gate*}
 
-# The cell of every instance line of a deck, by instance.
+# Cell of each instance line of a deck
 proc deck_cells {text} {
     set cells {}
     foreach line [regexp -all -line -inline {^X\S+ .*$} $text] {
@@ -138,7 +134,7 @@ test expected-lvt-stuck-buffer "an LVT gate's expected outputs are run through t
         [list [file join $root cells elr_pfal_lvt_and2_1.v] [file join $root cells elr_pfal_buf_1.v]]
 } -returnCodes error -match glob -result {elr::correct: the models of elr_pfal_lvt_and2_1 did not run: *elr_pfal_lvt_buf_1*}
 
-# The load deck of an LVT gate, with the stage-before aggressor chain.
+# LVT load deck, with the stage-before aggressor chain
 set lvt_load_dir [file join $run load_lvt]
 if {[catch {elr::correct::write $lvt_load_dir elr_pfal_lvt_xor2_1 "" [elr::correct::load_deck_options]} message]} {
     set lvt_load_text "not written: $message"
@@ -152,8 +148,7 @@ test load-deck-lvt "the LVT xor2 load deck: 14 copies of 6 instances and 2 aggre
         [lsort -unique [lmap {instance cell} $cells { if {![string match Xaggressor* $instance]} continue; set cell }]]
 } -result {90 {elr_pfal_lvt_buf_1 elr_pfal_lvt_xor2_1} 0 elr_pfal_lvt_buf_1}
 
-# The gate's instance line: each port of its model meets the node the arrangement
-# means (inputs from the second buffer stage, PHI3, the outputs that the judge reads).
+# Gate's instance line: inputs from the second buffer stage, PHI3, the judged outputs
 test deck-gate-ports "the deck joins each and2 port to its node, in the model's order" -body {
     regexp -line {^Xdut (.*) elr_pfal_and2_1$} [generated elr_pfal_and2_1 .spice] - nodes
     set nodes
@@ -199,7 +194,7 @@ foreach {case options message} {
     } -returnCodes error -match glob -result $message
 }
 
-# Every consecutive pair of the order is a flip of F, and every flip occurs once.
+# Each step of the order a flip of F, each flip once
 foreach {cell function flips} {
         elr_pfal_buf_1 {$c} 2
         elr_pfal_and2_1 {$c == 3} 6
@@ -243,8 +238,9 @@ test load-deck-parameters "the load deck holds the 14 loads as parameters at 0 f
     lmap word $line { lindex [split $word =] 1 }
 } -result [lrepeat 14 0]
 
-# Each class's capacitor between the right nodes: the gate is on PHI3, so own is phi3, next
-# phi4, opposite phi1 and before phi2; the aggressor is the copy's PHI2 buffer.
+# Each class's capacitor and its nodes
+# The gate is on PHI3, so own is phi3, next phi4, opposite phi1 and before phi2. The
+# aggressor is the copy's PHI2 buffer.
 foreach {class line} {
         gnd_b {Cground_out_gnd_b out_gnd_b 0 {gnd_b*1e-15}}
         gnd_c {Cground_out_gnd_c_n out_gnd_c_n 0 {gnd_c*1e-15}}
@@ -302,12 +298,12 @@ test generator-stuck-model "a model whose outputs are x gives no expected file" 
         [list [file join $cases elr_pfal_and2_1_stuck.v] [file join $root cells elr_pfal_buf_1.v]]
 } -returnCodes error -result {elr::correct: the models give OUT = x, OUT_N = x in cycle 0 of elr_pfal_and2_1}
 
-# --- judge ---
+# --- judge, on made-up waveforms ---
 
 set vclk 1.8
 set expected [file join $cases buf.expected.txt]
 
-# Value at t of a piecewise-linear wave given as sorted {t v} points (flat beyond its ends).
+# Value at t of a PWL wave of sorted {t v} points, flat beyond its ends
 proc pwl_at {points t} {
     lassign [lindex $points 0] t0 v0
     if {$t <= $t0} { return $v0 }
@@ -322,10 +318,10 @@ proc pwl_at {points t} {
     return $v0
 }
 
-# A made-up waveform for buf.expected.txt (times in ns; cycle n's Hold from 10 n + 10,
-# 2.5 long). phi3 rises over the 2.5 ns before each Hold, holds, and falls over the next
-# 2.5 ns. The rail due high rises from 0 V to VCLK as PHI does, delay ns behind it, holds
-# to the end of Hold and falls with PHI; the rail due low stays at 0 V.
+# Made-up waveform for buf.expected.txt
+# Times are in ns, and cycle n's Hold runs 2.5 ns from 10 n + 10. phi3 rises over the 2.5 ns
+# before each Hold, holds and falls over the next 2.5 ns. The rail due high follows PHI,
+# delay ns behind it, and the rail due low stays at 0 V. Options:
 #   -levels: cycle -> {out V out_n V}, the two rails' Hold levels in that cycle in place of
 #           VCLK and 0 V (a raised low rail steps up at Hold's start)
 #   -delays: cycle -> ns behind PHI (default 0.1)
@@ -412,7 +408,7 @@ foreach {case rail cycle level result} [list \
     } -result $result
 }
 
-# 5 % of 1.8 V is 0.09 V: a point 1 mV either side reads 5.056 or 4.944 %.
+# Residual limit of 5 % of 1.8 V (0.09 V), 1 mV either side
 foreach {case rail cycle level result} {
         out-residual-past out 4 0.091 5.056
         out-residual-under out 4 0.089 4.944
@@ -423,8 +419,8 @@ foreach {case rail cycle level result} {
     } -result $result
 }
 
-# The judged window is Hold's middle 80 %, from 10 % to 90 %; each 20 ps peak below lies
-# wholly on one side of an edge, on the rail due low of cycle 4.
+# Edges of the judged window at 10 % and 90 % of Hold
+# Each 20 ps peak below lies wholly on one side of an edge, on the rail due low of cycle 4.
 foreach {case share result} {
         before-start 0.09 0.000
         after-start 0.11 50.000
@@ -460,7 +456,7 @@ test judge-rails-inverted "rails that each hold the other's level are wrong in a
     judged [fake_wave inverted -levels $levels]
 } -result {wrong 4 residual_pct 100.000 pairs 4 vectors 2 delay_ps {} plateau_v {}}
 
-# PHI crosses VCLK/2 1.25 ns before Hold; a rail delay ns behind it crosses delay later.
+# PHI crosses VCLK/2 1.25 ns before Hold, and a rail delay ns behind it crosses delay later.
 test judge-delay "a rail 0.3 ns behind PHI in every cycle: delay_ps 300.0" -body {
     dict get [judged [fake_wave delay-300 -delays {1 0.3 2 0.3 3 0.3 4 0.3}]] delay_ps
 } -result 300.0
@@ -478,7 +474,7 @@ test judge-delay-wrong-cycle "a wrong cycle's late rail is not a delay: only rig
     list [dict get $result wrong] [dict get $result delay_ps]
 } -result {1 100.0}
 
-# The plateau: the rail due high in a right cycle, read over the Wait after its Recovery.
+# Wait plateau of a right cycle
 test judge-plateau "a rail left at 0.700 V through its Wait in cycle 2: plateau_v 0.700" -body {
     dict get [judged [fake_wave plateau -plateaus {2 0.7}]] plateau_v
 } -result 0.700
@@ -553,7 +549,7 @@ foreach {case file message} {
     } -returnCodes error -match glob -result $message
 }
 
-# Two outputs in one deck, the second wrong in every judged cycle: only the named one is judged.
+# Two outputs in one deck, the second wrong in every judged cycle
 proc two_output_files {name} {
     set lines [split [string trim [read_text [fake_wave $name]]] \n]
     set wave [list " time  v(out) v(out_n) v(second) v(second_n) v(phi3)"]
@@ -588,8 +584,7 @@ test judge-bad-vclk "a VCLK that is not a positive number is an error" -body {
     elr::judge::judge $expected [fake_wave vclk] 0
 } -returnCodes error -result {VCLK must be a positive number of volts, not '0'}
 
-# The command line, as signoff's post step calls it: figures on a good pair of files,
-# none and exit 1 on a bad one.
+# Command line, as signoff's post step calls it
 test judge-command-figures "the command prints the six figures as 'name = number'" -body {
     lassign [run_logged $run judge-good.log tclsh [file join $root bench judge_correct.tcl] \
         $expected [fake_wave command] $vclk] status log

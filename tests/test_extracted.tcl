@@ -1,8 +1,4 @@
-# The netlists that `signoff extract` wrote in build/extracted/: each one is there and
-# loads in ngspice at tt (a .op with no error), so that the benches can simulate it.
-# Devices, sizes and ports are signoff's lvs. This test does not build them: `make all` does.
-# Run: tclsh tests/test_extracted.tcl   (needs PDK_ROOT and ngspice on PATH)
-# Each deck runs by hand: cd build/tests/extracted/CELL && ngspice -b deck.spice
+# Extracted netlists load in ngspice (needs PDK_ROOT and ngspice)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set extracted [file join $root build extracted]
 set run [run_folder extracted]
@@ -28,7 +24,7 @@ proc schematic_of {cell} {
 
 set corner [elr::corners::corner tt]
 
-# The deck connects the cell by the schematic's port order, as signoff extract writes it.
+# Ports in the schematic's order, as signoff extract writes them
 set ports {}
 foreach cell $cells {
     dict set ports $cell [dict get [elr::netlist::read_subckt [schematic_of $cell] $cell] ports]

@@ -1,11 +1,10 @@
-# The template's own rules on each built cell (needs magic and PYTHON_EXE with KLayout)
+# Template rules on each built cell (needs magic, and KLayout in PYTHON_EXE)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder layout]
 
 source [file join $root tech elramp.tcl]
 
-# Sites of each cell, as its layout file draws it, and its ports in the order of architecture
-# section 2; "fill 1" marks a fill, which holds the template's frame and nothing else.
+# Sites and ports of each cell, "fill 1" marking a fill (the template's frame only)
 set cells {
     elr_pfal_buf_1  {sites 3 ports {A A_N PHI OUT OUT_N VPWR VGND}}
     elr_pfal_and2_1 {sites 4 ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}}
@@ -18,7 +17,7 @@ set cells {
     elr_fill_2      {sites 2 ports {VPWR VGND} fill 1}
 }
 set supplies {VPWR VGND}
-# GDS layers (layer/datatype) of sky130.
+# GDS layers of sky130 (layer/datatype)
 set gds_layer {
     prboundary      235/4
     areaid_sc       81/4
@@ -33,7 +32,7 @@ set gds_layer {
     met2_label      69/5
 }
 
-# Two lengths in um are the same: far closer than the 0.001 um database unit.
+# Equal lengths in um, far within the 0.001 um database unit
 proc same_um {a b} { expr {abs($a - $b) < 1e-6} }
 
 proc magicrc {} {
@@ -43,14 +42,13 @@ proc magicrc {} {
     return $rc
 }
 
-# Builds one cell with the build.tcl of a source tree (the repository or a broken copy),
-# its views into out and Magic's output into out/magic.log, run from out so that nothing
-# lands elsewhere. Returns {exit_status log_text}.
+# Magic build of one cell from a source tree: {exit_status log_text}
+# The build runs from out, so that nothing lands elsewhere.
 proc magic_build {source_tree cell out} {
     file mkdir $out
     set ::env(ELR_CELL) $cell
     set ::env(ELR_BUILD) $out
-    # No terminal input: a Magic that stops at its prompt meets end of file and leaves.
+    # No terminal input, so that a Magic that stops at its prompt meets end of file and leaves.
     try {
         return [run_logged $out magic.log magic -dnull -noconsole -rcfile [magicrc] \
             [file join $source_tree layout build.tcl]]
@@ -59,8 +57,7 @@ proc magic_build {source_tree cell out} {
     }
 }
 
-# Runs tests/gds_report.py on a GDS file. Returns {exit_status output}; the output holds
-# the report, or the script's message when it failed.
+# tests/gds_report.py run: {exit_status output}
 proc gds_report_run {gds} {
     if {![info exists ::env(PYTHON_EXE)]} { error "PYTHON_EXE is not set" }
     set dir [file join $::run gds_report]
@@ -68,8 +65,7 @@ proc gds_report_run {gds} {
     run_logged $dir [file tail $gds].txt $::env(PYTHON_EXE) [file join $::root tests gds_report.py] $gds
 }
 
-# The report of a GDS file as a dict: top (name), layer (L/D -> box), polygon (L/D ->
-# list of {x1 y1 x2 y2 box|other}), text (list of {L/D string x y}).
+# GDS report as a dict: top, layer (L/D -> box), polygon (L/D -> boxes), text
 proc gds_report {gds} {
     lassign [gds_report_run $gds] status output
     if {$status} { error "gds_report.py failed on $gds: $output" }
@@ -88,7 +84,7 @@ proc gds_report {gds} {
     return [dict create top $top layer $layers polygon $polygons text $texts]
 }
 
-# Labels of one port name in a report: {layer x y} each.
+# Labels of one port, {layer x y} each
 proc labels_of {report name} {
     set found {}
     foreach t [dict get $report text] {
@@ -98,12 +94,12 @@ proc labels_of {report name} {
     return $found
 }
 
-# The polygons on one layer, each {x1 y1 x2 y2 box|other}; none is an empty list.
+# Polygons on one layer, {x1 y1 x2 y2 box|other} each
 proc polygons_on {report ld} {
     expr {[dict exists $report polygon $ld] ? [dict get $report polygon $ld] : {}}
 }
 
-# For each wanted rail box, 1 if a met1 rectangle lies exactly there, else 0.
+# Met1 rectangle found at each rail box, 1 or 0
 proc rails_found {report rail_boxes} {
     set met1 [polygons_on $report [dict get $::gds_layer met1_drawing]]
     lmap want $rail_boxes {
@@ -115,7 +111,7 @@ proc rails_found {report rail_boxes} {
     }
 }
 
-# For each wanted centre {x y}, 1 if an mcon cut (a rectangle) is centred there, else 0.
+# Mcon cut found at each centre {x y}, 1 or 0
 proc mcons_found {report centres} {
     set cuts [polygons_on $report [dict get $::gds_layer mcon_drawing]]
     lmap want $centres {
@@ -131,12 +127,11 @@ proc mcons_found {report centres} {
     }
 }
 
-# A fill's frame: the boundary, marker, n-well band, li1 rail strips, mcons and met1 rails
-# with their port labels and pins (template.tcl), so no diffusion, tap, poly or implant.
+# Layers of a fill's frame, with no diffusion, tap, poly or implant
 set fill_layers [lsort [lmap key {prboundary areaid_sc nwell_drawing li1_drawing mcon_drawing met1_drawing met1_label met1_pin} {
     dict get $gds_layer $key}]]
 
-# The layers of a report that are not among allowed, sorted.
+# Layers of a report beyond the allowed ones
 proc layers_beyond {report allowed} {
     lmap ld [lsort [dict keys [dict get $report layer]]] {if {$ld in $allowed} continue; set ld}
 }
@@ -147,8 +142,7 @@ proc box_is {box want} {
     return 1
 }
 
-# A LEF macro: its name, its statements before the first PIN (head), its pins in order,
-# and each pin's lines.
+# LEF macro: name, head (before the first PIN), pins in order, pin_text
 proc lef_macro {lef} {
     set name ""
     set head {}
@@ -194,7 +188,7 @@ dict for {cell spec} $cells {
     set width [elr::cell_width $sites]
     set height [elr::tech cell_height]
     set cell_box [list 0 0 $width $height]
-    # For test titles: the box as a LEF or GDS report prints it.
+    # Cell box as LEF prints it, for test titles
     set size_text [format "%.3f BY %.3f" $width $height]
     set gate [expr {"PHI" in [dict get $spec ports]}]
     set signals [lmap p [dict get $spec ports] {if {$p in [list PHI {*}$supplies]} continue; set p}]
@@ -221,8 +215,7 @@ dict for {cell spec} $cells {
         } -result {1 1 1 box}
     }
 
-    # The template's met1 rails: VGND centred on both outer edges, VPWR on the middle,
-    # each rail_width wide across the whole cell.
+    # Template met1 rails: VGND on both outer edges, VPWR in the middle
     set rail_half [expr {[elr::tech rail_width] / 2.0}]
     set rail_boxes [lmap y [list 0.0 [expr {$height / 2.0}] $height] {
         list 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]}]
@@ -314,7 +307,7 @@ dict for {cell spec} $cells {
         } -result {}
     }
 
-    # c. LEF: the library's port order (architecture section 2) and the supplies' use.
+    # c. LEF
     test lef-pins-$cell "$cell: LEF pins in the library's order: [dict get $spec ports]" -body {
         dict get [lef_macro [lef_of $cell]] pins
     } -result [dict get $spec ports]
@@ -333,7 +326,7 @@ dict for {cell spec} $cells {
 
 # --- the rail and well checks on made-up reports ----------------------------------
 
-# A buf_1-sized report (1.38 x 5.44 um) with three met1 rails, one edited.
+# buf_1-sized report (1.38 x 5.44 um), three met1 rails, one edited
 proc fake_rail_report {vpwr_box} {
     set met1 [dict get $::gds_layer met1_drawing]
     dict create polygon [dict create $met1 [list \
@@ -357,14 +350,14 @@ test rails-missing "a report with no met1 at all finds no rail" -body {
     rails_found [dict create polygon {}] $fake_rails
 } -result {0 0 0}
 
-# A report with the frame's layers and one made-up diffusion rectangle (65/20).
+# Frame layers plus one made-up diffusion rectangle (65/20)
 test fill-layers-diffusion "a made-up fill report with diffusion has it beyond the frame's layers" -body {
     set layers {}
     foreach ld [list {*}$fill_layers 65/20] { dict set layers $ld {0 0 0.46 5.44} }
     layers_beyond [dict create layer $layers] $fill_layers
 } -result 65/20
 
-# Made-up mcons of a 2-site cell's lower rail: one in place, one 0.005 um off its column.
+# Mcons of a 2-site cell's lower rail, one 0.005 um off its column
 test mcons-off-column "an mcon 0.005 um off its site column is not found" -body {
     set cuts [list {0.145 -0.085 0.315 0.085 box} {0.610 -0.085 0.780 0.085 box}]
     mcons_found [dict create polygon [dict create [dict get $gds_layer mcon_drawing] $cuts]] {{0.23 0.0} {0.69 0.0}}
@@ -372,8 +365,7 @@ test mcons-off-column "an mcon 0.005 um off its site column is not found" -body 
 
 # --- d. broken copies: each in its own run folder, from a copy of tech/ and layout/ ----
 
-# A copy of the generator's sources under dir/src, one file edited by a regsub that
-# must match exactly once. Returns the copy's root.
+# Copy of tech/ and layout/ under dir/src, one file edited by a regsub that matches once
 proc broken_copy {dir file pattern replacement} {
     set src [file join $dir src]
     file mkdir $src
@@ -387,8 +379,7 @@ proc broken_copy {dir file pattern replacement} {
     return $src
 }
 
-# Builds a broken copy of one cell; the build must stop, with the message matched by
-# pattern in Magic's log, and write no GDS. Returns {stopped message_found gds_written}.
+# Build of a broken copy: {stopped message_found gds_written}
 proc broken_build {name cell file pattern replacement message} {
     set dir [file join $::run $name]
     set src [broken_copy $dir $file $pattern $replacement]
@@ -407,7 +398,7 @@ test fault-gate-no-input "a half with a tree gate but no input entry for it stop
         {inputs  \{\{A below 0 2\}\}} {inputs  {}} {gate 1 \(A\) has no input entry}
 } -result {1 1 0}
 
-# xor2's output pins sit 0.045 um off their spines: a limit of 0.040 is 0.005 um short.
+# xor2's output pins sit 0.045 um off their spines, so a limit of 0.040 is 0.005 um short.
 test fault-out-pin-offset "an output pin just past the allowed offset from its spine stops the build" -body {
     broken_build fault-out-pin-offset elr_pfal_xor2_1 tech/elramp.tcl \
         {out_pin_offset_max  0.05} {out_pin_offset_max  0.04} {is 0.045 um off its spine}
@@ -424,7 +415,7 @@ test fault-no-nfet-width "a tech file without nfet_width stops the build, naming
     broken_build fault-no-nfet-width elr_pfal_buf_1 tech/elramp.tcl {^\s*nfet_width\s.*\n} "" {'nfet_width'}
 } -result {1 1 0}
 
-# xor2 widens its nfet strips (docs/sizing.md); a strip narrower than the template's is refused.
+# xor2 widens its nfet strips (docs/sizing.md), and a strip narrower than the template's is refused.
 test fault-strip-narrow "an nfet strip 0.005 um below the template's W stops the build" -body {
     broken_build fault-strip-narrow elr_pfal_xor2_1 tech/elramp.tcl \
         {xor2_nfet_width     0.385} {xor2_nfet_width     0.355} {a strip W of 0.355 um is below the template's 0.36}

@@ -1,5 +1,4 @@
-# Hold leakage bench (bench/leakage_hold.tcl): its reader and a second measure from single devices
-# Run: tclsh tests/test_leakage.tcl   (the second measure needs PDK_ROOT, ngspice and `make all`)
+# Tests of the hold leakage bench
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder leakage]
 source [file join $root bench leakage_hold.tcl]
@@ -100,14 +99,12 @@ test bad-state "a state other than out_high or out_n_high is an error" -body {
     elr::leakage::combination elr_pfal_buf_1 A out_low
 } -returnCodes error -result {elr::leakage: a state is out_high or out_n_high, not 'out_low'}
 
-# Second measure: off devices alone
-# The buffers' OUT high figures at tt against the currents of their off devices, each
-# alone on the kit's model at its Hold bias (one deck per buffer) with W and L from the
-# schematic, summed and times vdd. With OUT high every node of a buffer sits at a rail:
-# PHI, OUT and VPWR at vdd, OUT_N, the inputs and VGND at 0 V. An nfet with its gate at 0 V
-# or a pfet with its gate at vdd is off, and it leaks when its drain and source differ: the
-# latch pfet P2, the latch nfet N1 and the tree nfet on A_N. Its current is the one drawn
-# from its end at vdd, which PHI supplies.
+# Second measure: off devices alone (needs PDK_ROOT, ngspice and make all)
+# Each buffer's OUT high figure at tt is held against the summed currents of its off devices,
+# each alone on the kit's model at its Hold bias, times vdd. With OUT high, PHI, OUT and VPWR
+# sit at vdd and OUT_N, the inputs and VGND at 0 V. The off devices that leak are those whose
+# drain and source differ (the latch pfet P2, the latch nfet N1 and the tree nfet on A_N),
+# each drawing from its end at vdd, which PHI supplies.
 # We hold the two within 1 %. They differ by 0.13 % (standard) and less than 0.01 % (LVT),
 # while twice the current, or a second latch pfet counted off, is 100 % away. A buffer's two
 # states are mirror images and draw alike, so the state is held by the off set (case
@@ -117,7 +114,7 @@ set corner [elr::corners::corner $corner_name]
 set vdd [dict get $corner vdd]
 set buffers {elr_pfal_buf_1 elr_pfal_lvt_buf_1}
 
-# A port's level in a state: PHI, VPWR and the rail due high at vdd, every other port at 0 V.
+# Port level in a state: PHI, VPWR and the rail due high at vdd, the rest at 0 V
 proc hold_level {port state vdd} {
     set port [string toupper $port]
     if {$port in {PHI VPWR} || $port eq [dict get {out_high OUT out_n_high OUT_N} $state]} {
@@ -126,7 +123,7 @@ proc hold_level {port state vdd} {
     return 0
 }
 
-# The off devices of a schematic in a state: {instance model w l levels {d g s b}}.
+# Off devices of a schematic in a state: {instance model w l levels {d g s b}}
 proc off_devices {cell state vdd} {
     set subckt [elr::netlist::read_subckt [file join $::root cells $cell.spice] $cell]
     set ports [dict get $subckt ports]
@@ -150,8 +147,7 @@ proc off_devices {cell state vdd} {
     return $off
 }
 
-# The off devices of a cell in one deck, each alone on its own sources at its bias (nodes
-# prefixed by its instance), with the bench's own solver options: one model load per cell.
+# Off devices of a cell in one deck, each on its own sources, with the bench's solver options
 proc device_deck {cell devices} {
     set corner $::corner
     set process [dict get $corner process]
@@ -177,7 +173,7 @@ proc device_deck {cell devices} {
     return [join $lines \n]\n
 }
 
-# Current drawn from the device's end at vdd, A.
+# Current from the device's end at vdd, A
 proc device_current {cell device} {
     lassign $device instance model w l levels
     lassign $levels d g s b
@@ -208,7 +204,7 @@ if {[catch {elr::leakage::run $bench_run $corner_name $buffers} bench_table]} {
     set bench_table "not run: $bench_table"
 }
 
-# The bench's figure for a gate and state, nW.
+# Bench figure of a gate and state, nW
 proc bench_figure {cell state} {
     if {[string match "not run:*" $::bench_table]} { error $::bench_table }
     set pattern "^state $cell $state (\\S+) \\S+\$"
@@ -218,7 +214,7 @@ proc bench_figure {cell state} {
     return $nw
 }
 
-# Sum of the off devices' currents times vdd, nW.
+# Off devices' current times vdd, nW
 proc device_sum {cell} {
     set devices [dict get $::off_sets $cell]
     if {[string match "not read:*" $devices]} { error $devices }
@@ -227,7 +223,7 @@ proc device_sum {cell} {
     return [expr {$total * $::vdd * 1e9}]
 }
 
-# {first second} agree, or an error naming both, within share of the second.
+# Agreement within a share of the second, or an error naming both
 proc within {first second share} {
     if {abs($first - $second) > $share * abs($second)} {
         error "bench $first nW, single devices $second nW: more than [expr {100 * $share}] % apart"

@@ -1,15 +1,10 @@
-# The LEF a router reads. OpenROAD reads the kit's technology LEF, tech/elr_site.lef and
-# every lef/*.lef with no warning or error and finds each macro; in each gate PHI's PIN is
-# its met2 bar only (USE CLOCK) and its li1 and met1 are OBS. elr::lef_rewrite
-# (layout/lef_rewrite.tcl) moves exactly PHI's other geometry into OBS and refuses text
-# that is not as Magic writes it. Broken copies in the run folder must fail.
-# Run: tclsh tests/test_lef.tcl   (needs PDK_ROOT and openroad on PATH)
+# LEF as a router reads it (needs PDK_ROOT and openroad)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder lef]
 
 source [file join $root layout lef_rewrite.tcl]
 
-# The library's cells, as the Makefile finds them: one layout file each.
+# Library cells, one layout file each, as the Makefile finds them
 set cells [lsort [lmap f [glob -directory [file join $root layout] elr_*.tcl] {file rootname [file tail $f]}]]
 set gates [lsearch -all -inline $cells elr_pfal_*]
 set magic_case [file join $root tests cases lef_magic_xor2.lef]
@@ -21,10 +16,8 @@ proc tech_lef {} {
     return $tlef
 }
 
-# Reads the technology LEF, the site LEF and the given cell LEF files in OpenROAD, in the
-# folder dir (dir/read.tcl, its output in dir/openroad.log), and prints what its database
-# holds: each site, each macro, each pin's type and layers, each macro's OBS layers.
-# Returns {exit_status log_text}. By hand: cd DIR && openroad -no_init -no_splash -exit read.tcl
+# OpenROAD read of the LEF files, printing its database: {exit_status log_text}
+# By hand: cd DIR && openroad -no_init -no_splash -exit read.tcl
 proc openroad_read {dir lefs} {
     file mkdir $dir
     set script ""
@@ -58,9 +51,7 @@ puts elr-read-done
     run_logged $dir openroad.log openroad -no_init -no_splash -exit read.tcl
 }
 
-# What is wrong with one OpenROAD read of lefs: a non-zero exit, a line that is a warning
-# or an error, no end marker (a crash), a LEF file not reported as one library cell, a
-# macro (named as its file) or the site missing from the database. Empty when all is well.
+# Problems of one OpenROAD read, none when all is well
 proc read_problems {status log lefs} {
     set problems {}
     if {$status != 0} { lappend problems "exit status $status" }
@@ -79,8 +70,7 @@ proc read_problems {status log lefs} {
     return $problems
 }
 
-# Problems of one gate's PHI in an OpenROAD read: its pin is not USE CLOCK on met2 alone,
-# or its OBS lacks li1 or met1 (the taps and straps).
+# Problems of one gate's PHI: pin USE CLOCK on met2 alone, li1 and met1 in OBS
 proc phi_problems {log macro} {
     set pin [lsearch -all -inline -glob [split $log \n] "elr-pin $macro PHI *"]
     set obs [lsearch -all -inline -glob [split $log \n] "elr-obs $macro *"]
@@ -98,7 +88,7 @@ proc phi_problems {log macro} {
     return $problems
 }
 
-# A copy of a LEF file in dir, its text changed by a regsub that must match exactly once.
+# Copy of a LEF file, changed by a regsub that matches once
 proc broken_lef {dir lef pattern replacement} {
     file mkdir $dir
     set text [read_text $lef]
@@ -110,8 +100,7 @@ proc broken_lef {dir lef pattern replacement} {
     return $copy
 }
 
-# The lines strictly between the first line that reads first and the next that reads last
-# (both trimmed); an error if either is missing.
+# Lines strictly between the markers first and last, trimmed
 proc block_lines {text first last} {
     set lines [split $text \n]
     set trimmed [lmap l $lines {string trim $l}]
@@ -122,7 +111,7 @@ proc block_lines {text first last} {
     return [lrange $lines $from+1 $to-1]
 }
 
-# The geometry among lines as {layer RECT x1 y1 x2 y2} each, in the order written.
+# Geometry of lines, {layer RECT x1 y1 x2 y2} each, in order
 proc geometry {lines} {
     set shapes {}
     set layer ""
@@ -256,7 +245,7 @@ test rewrite-no-phi "a macro without PHI keeps its pins as written and only lose
         [expr {[block_lines $after OBS END] eq [block_lines $text OBS END]}] [regexp NOWIREEXTENSIONATPIN $after]
 } -result {1 1 0}
 
-# Broken cases: each must stop the rewrite with a message naming the fault.
+# Broken cases, each stopping the rewrite
 foreach {name what pattern replacement message} {
     no-met2      "PHI with no met2"            {(\n\s*LAYER met2 ;\n\s*RECT 1.010 0.800 1.290 4.640 ;)(\n\s*END\n\s*END PHI)} {\2} {pin PHI has no geometry on met2}
     no-pin-end   "PHI with no END PHI"         {\n\s*END PHI\n} "\n" {pin PHI has no END PHI}

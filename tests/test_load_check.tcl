@@ -1,5 +1,4 @@
-# bench/load_check.tcl on the small designs of tests/cases/load_check/ (no ngspice run)
-# Run: tclsh tests/test_load_check.tcl
+# Tests of the load check on small designs
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder load_check]
 set cases [file join $root tests cases load_check]
@@ -194,7 +193,7 @@ test fanout-none "y drives no gate in the netlist: its own latch alone has its g
 
 # --- deck fan-out by gate ---
 
-# figures.txt with its deck_fanout lines replaced by lines, written in the run folder.
+# Copy of figures.txt with other deck_fanout lines
 proc figures_with {name lines} {
     set old "deck_fanout elr_pfal_and2_1 ss 1.2\ndeck_fanout elr_pfal_and2_1 tt 1.1\ndeck_fanout elr_pfal_buf_1 ss 1.2\ndeck_fanout elr_pfal_buf_1 tt 1.1\n"
     set text [read_text [case figures.txt]]
@@ -204,9 +203,9 @@ proc figures_with {name lines} {
     return $path
 }
 
-# Unequal figures in both orders. p (and2), y and the input a (buf) each take off their own
-# cell's figure, so p = 1.49 + 1.2 - and2 and y = 1.85 + 1.2 - buf, where figures.txt gives
-# 1.2 to both.
+# Unequal figures in both orders
+# p (and2), y and the input a (buf) each take off their own cell's figure, so
+# p = 1.49 + 1.2 - and2 and y = 1.85 + 1.2 - buf, where figures.txt gives 1.2 to both.
 foreach {order and2 buf p y} {and2-lower 1.0 1.3 1.690 1.750 buf-lower 1.3 1.0 1.390 2.050} {
     test deck-fanout-per-gate-$order "each driver takes off its own gate's deck fan-out (and2 $and2, buf $buf fF)" -body {
         set path [figures_with per-gate-$order [list "deck_fanout elr_pfal_and2_1 ss $and2" \

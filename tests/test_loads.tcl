@@ -1,6 +1,4 @@
-# The load sweep's pass rule and search (bench/load_sweep.tcl) and the figures written from
-# its results (bench/load_limits.tcl), on made-up probes, result files and netlists.
-# Run: tclsh tests/test_loads.tcl
+# Tests of the load sweep and the limits written from it
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder loads]
 source [file join $root bench load_sweep.tcl]
@@ -28,7 +26,7 @@ foreach {case figures} {no-residual {wrong 0} not-a-number {wrong 0 residual_pct
 
 # --- search ---
 
-# A gate that passes up to threshold fF.
+# Gate passing up to threshold fF
 proc up_to {threshold load} { expr {$load <= $threshold} }
 
 test search-found "a gate that passes up to 3.36 fF: limit 3.36, the next probe failing within 10 %" -body {
@@ -52,8 +50,7 @@ test search-below-bottom "a gate that fails down to 0.125 fF: limit 0, floor, ne
     list [dict get $result limit] [dict get $result bound] [dict get $result next]
 } -result {0.0 floor 0.125}
 
-# Thresholds across the range, found going up and going down: every limit passes, the next
-# probe fails, and it lies within 10 % above.
+# Thresholds across the range, found going up and going down
 test search-tolerance "for 40 thresholds from 0.13 to 60 fF, limit <= threshold < next <= 1.1 limit" -body {
     set bad {}
     for {set i 0} {$i < 40} {incr i} {
@@ -71,9 +68,10 @@ test search-bad-probe "a probe that answers neither 0 nor 1 is an error" -body {
     elr::load_sweep::search {apply {{load} { return maybe }}}
 } -returnCodes error -result {elr::load_sweep: the probe at 0.0 fF gave 'maybe', not 0 or 1}
 
-# A gate that fails only between 0.9 and 1.1 fF: the search never probes there and states
-# 64 fF. Listed in tests/known_misses.txt: the search assumes that a failure at one load
-# means failure at every larger one, and the load deck signs off the stated point only.
+# Failure window between 0.9 and 1.1 fF, a known miss
+# The search never probes there and states 64 fF. It assumes that a failure at one load means
+# failure at every larger one, and the load deck signs off the stated point only, so the case
+# is listed in tests/known_misses.txt.
 test search-window-below "a failure window below the first probes is found (limit under 0.9 fF)" -body {
     set result [elr::load_sweep::search {apply {{load} { expr {$load < 0.9 || $load > 1.1} }}}]
     expr {[dict get $result limit] < 0.9}
@@ -215,7 +213,7 @@ foreach {case limit bound next text} {
     } -result $text
 }
 
-# Every job of one gate at 100 MHz with made-up limits, for the rows and the tables.
+# Every job of one gate at 100 MHz, made-up limits
 proc made_up_results {} {
     set results {}
     set value 1.0

@@ -1,17 +1,16 @@
-# bench/logic_vectors.tcl on the gates' models and the made-up ones of tests/cases/logic_vectors/
-# Run: tclsh tests/test_logic_vectors.tcl
+# Tests of the logic vector writer
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder logic_vectors]
 set cases [file join $root tests cases logic_vectors]
 set script [file join $root bench logic_vectors.tcl]
 source $script
 
-# The command line: {exit_status output}
+# Command line: {exit_status output}
 proc generate {name args} {
     return [run_logged $::run $name.log tclsh $::script {*}$args]
 }
 
-# Each [[cell]] block of a generated file: name -> {legal L rows {ROW ...}}
+# [[cell]] blocks of a generated file, name -> {legal L rows {ROW ...}}
 proc cell_blocks {text} {
     set blocks {}
     set pattern {\[\[cell\]\]\nname = "([^"]+)"\nlegal = "([^"]+)"\nvectors = \[\n((?:    [^\n]*\n)*)\]}
@@ -23,8 +22,8 @@ proc cell_blocks {text} {
     return $blocks
 }
 
-# The input combination of each four-phase cycle (first pair most significant), after
-# checking that every cycle is: pairs set, PHI=1, every rail at 0, PHI=0.
+# Input combination of each four-phase cycle (first pair most significant)
+# Every cycle must be: pairs set, PHI=1, every rail at 0, PHI=0.
 proc combinations {rows trues} {
     if {[llength $rows] % 4} { error "[llength $rows] rows is not a whole number of cycles" }
     set returned [join [lmap true $trues {string cat $true=0 " " ${true}_N=0}]]

@@ -1,18 +1,15 @@
-# The Verilog models in cells/: each model's ports, in order and with their directions,
-# are its schematic's (the library's port order of architecture section 2), and the check
-# fails on broken copies. Truth tables against the transistors are signoff's logic check.
-# Run: tclsh tests/test_models.tcl
+# Ports of the Verilog models against their schematics
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cells [file join $root cells]
 set run [run_folder models]
 
-# Complaint for a model that iverilog refuses, naming its first error lines.
+# Message for a model iverilog refuses, with its first error lines
 proc rejected {model log} {
     set lines [lrange [split [string trim [read_text $log]] \n] 0 2]
     return "iverilog rejected [file tail $model]: [join $lines {; }]"
 }
 
-# The model's ports in order, each as {name direction}, as iverilog reads them.
+# Model ports as iverilog reads them, {name direction} each
 proc model_ports {cell model dir} {
     file mkdir $dir
     if {[lindex [run_logged $dir iverilog.log iverilog -g2012 -s $cell -o ports.vvp $model] 0] != 0} {
@@ -26,7 +23,7 @@ proc model_ports {cell model dir} {
     return $ports
 }
 
-# The ports of the schematic's .subckt line, each with the direction it implies.
+# Schematic ports, each with the direction it implies
 proc schematic_ports {cell} {
     set text [read_text [file join $::cells $cell.spice]]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text - ports]} {
@@ -43,13 +40,13 @@ proc schematic_ports {cell} {
     return $directed
 }
 
-# "same" when the model's ports are the schematic's, else both lists.
+# "same", or both port lists
 proc port_check {cell model dir} {
     set ports [model_ports $cell $model $dir]
     expr {$ports eq [schematic_ports $cell] ? "same" : "model $ports, schematic [schematic_ports $cell]"}
 }
 
-# A copy of a model, changed by a string map, in the run folder; fails if the map changed nothing.
+# Copy of a model, changed by a string map that must change something
 proc broken_copy {cell folder changes} {
     set text [read_text [file join $::cells $cell.v]]
     set broken [string map $changes $text]
@@ -68,7 +65,7 @@ foreach cell {elr_pfal_buf_1 elr_pfal_and2_1 elr_pfal_xor2_1 elr_pfal_lvt_buf_1 
     } -result same
 }
 
-# Broken copies: each change must turn "same" into a named difference.
+# Broken copies, each turning "same" into a named difference
 test ports-swapped "a model with A and A_N swapped in its port list fails the port check" -body {
     set folder [file join $run swapped]
     set model [broken_copy elr_pfal_and2_1 $folder {"(A, A_N, B," "(A_N, A, B,"}]

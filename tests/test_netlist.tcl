@@ -1,7 +1,4 @@
-# bench/netlist.tcl on the small netlists in tests/cases/: a good buffer in
-# both unit forms passes; one fault per copy is a finding; a file it cannot
-# read as written is an error.
-# Run: tclsh tests/test_netlist.tcl
+# Tests of the netlist reader and template check
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cases [file join $root tests cases]
 set run [run_folder netlist]
@@ -13,9 +10,9 @@ set unit_form [file join $cases netlist_buf.spice]
 set extracted_form [file join $cases netlist_buf_extracted.spice]
 set broken [file join $cases netlist_broken.spice]
 set buffer {transistors 6 ports {A A_N PHI OUT OUT_N VPWR VGND}}
-# The cases are written at the template's sizes; the expected values below come from it.
+# The cases are written at the template's sizes, so the expected values come from it.
 
-# {model w l} of each transistor, in file order.
+# {model w l} of each transistor, in file order
 proc sizes {path cell} {
     lmap device [dict get [elr::netlist::read_subckt $path $cell] transistors] {
         list [dict get $device model] [dict get $device w] [dict get $device l]

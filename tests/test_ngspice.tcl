@@ -1,8 +1,4 @@
-# bench/ngspice.tcl, the runner that decides whether an ngspice run went wrong: an error,
-# fatal or warning line, a missing model bin, an interrupted run, a non-zero exit or a
-# run that never started is a fault; the device listing's <<NAN, error = 7>> entries are
-# not. A model library without the asked section, or no PDK_ROOT, is an error.
-# Run: tclsh tests/test_ngspice.tcl
+# Tests of the ngspice runner
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder ngspice]
 

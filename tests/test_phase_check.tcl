@@ -1,10 +1,4 @@
-# The phase check (architecture R18, section 8): block/phase_check.tcl on odbs that OpenROAD
-# builds from the small netlists of tests/cases/phase_check/ (read_verilog, link_design,
-# write_db: no placement, the check reads connectivity), each judged against a declarations
-# file there. Each odb is built once and judged under one or more declarations; builds and
-# checks run two at once. Every failing case asserts its fault lines, all of them; a file the
-# check cannot read must give no PASS.
-# Run: tclsh tests/test_phase_check.tcl   (needs PDK_ROOT, openroad and patch on PATH)
+# Tests of the phase check (needs PDK_ROOT, openroad and patch)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder phase_check]
 set cases [file join $root tests cases phase_check]
@@ -17,8 +11,8 @@ proc kit_file {args} {
     return $path
 }
 
-# The build of run/NAME/NAME.odb from the netlist VERILOG, top module TOP, with the library's
-# LEF and, if kit is 1, the kit's cell LEF: writes run/NAME/build.tcl and returns the folder.
+# Build script of run/NAME/NAME.odb, with the kit's cell LEF if kit is 1
+# No placement is needed, because the check reads connectivity only.
 # By hand: cd build/tests/phase_check/NAME && openroad -no_init -exit build.tcl
 proc build_script {name verilog top {kit 0}} {
     set dir [file join $::run $name]
@@ -33,8 +27,8 @@ proc build_script {name verilog top {kit 0}} {
     return $dir
 }
 
-# Runs each job {dir log command...} in its folder with its output in dir/log, two at once.
-# Returns dir -> exit status (-1: it did not start or did not end with a status).
+# Jobs {dir log command...}, two at once: dir -> exit status
+# A job that did not start or ended without a status gets -1.
 proc run_all {jobs} {
     set statuses {}
     set running {}
@@ -66,8 +60,8 @@ proc run_all {jobs} {
     return $statuses
 }
 
-# An odb of each netlist, built once, two builds at once. A build that fails leaves its check
-# cases no odb (so they fail), and the builds case names it.
+# One odb per netlist
+# A build that fails leaves its check cases no odb, so they fail, and the builds case names it.
 set builds {}
 foreach {name kit} {
     chain_1_1 0 chain_1_3 0 chain_1_4 0 chain_2_1 0 chain_4_3 0
@@ -77,7 +71,7 @@ foreach {name kit} {
 } {
     dict set builds $name [list [file join $cases $name.v] $name $kit]
 }
-# The block's netlist, and the same with the re-phase fault patched in (in a copy).
+# Block netlist, and a copy with the re-phase fault patched in
 dict set builds mul2x2 [list [file join $root block mul2x2.v] mul2x2]
 set patched [file join $run rephased_copy]
 file mkdir [file join $patched block]
@@ -103,13 +97,11 @@ dict for {dir status} [run_all $jobs] {
         dict set odbs $name $odb
     }
 }
-# A built odb's path (a failed build's leaves the check nothing to read).
+# Path of a built odb
 proc odb {name} { file join $::run $name $name.odb }
 
-# Each check case runs the check as its usage says, in run/checks/TEST, with the environment
-# given (ELR_ODB and ELR_PORT_PHASES unset first); the case's result is {exit_status {lines}},
-# the lines being those the check prints ("phase_check: ...") in order. The cases are written
-# down first, run two at once, then judged as tcltest cases.
+# Check cases, each {exit_status {lines}} of one run in run/checks/TEST
+# The cases are written down first, run two at once, then judged as tcltest cases.
 set check_cases {}
 proc check_case {test description environment result {match exact}} {
     lappend ::check_cases [list $test $description $environment $result $match]
@@ -130,7 +122,7 @@ foreach {pair} {4_1 1_2 2_3 3_4} {
         [list 0 {{phase_check: PASS (2 gates, 4 inputs judged)}}]
 }
 
-# Failing pairs: equal, two apart both ways, and one later in both orders around the wrap.
+# Failing pairs: equal, two apart both ways, and one later in both orders around the wrap
 foreach {pair needs} {1_1 PHI4 1_3 PHI2 1_4 PHI3 2_1 PHI4 4_3 PHI2} {
     lassign [split $pair _] x y
     check_case chain-$pair-fails "a PHI$x gate feeding a PHI$y gate fails at both rails, naming both phases" \
@@ -143,7 +135,7 @@ foreach {pair needs} {1_1 PHI4 1_3 PHI2 1_4 PHI3 2_1 PHI4 4_3 PHI2} {
 
 # --- block inputs and outputs ------------------------------------------------------
 
-# chain_1_2: inputs into the PHI1 gate, outputs from the PHI2 gate.
+# chain_1_2: inputs into the PHI1 gate, outputs from the PHI2 gate
 foreach {phase why} {PHI1 "the gate's own phase" PHI2 "one phase after it" PHI3 "two phases before it"} {
     set lower [string tolower $phase]
     check_case input-$lower-fails "an input declared $phase ($why) into a PHI1 gate fails" \

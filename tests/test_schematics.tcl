@@ -1,9 +1,4 @@
-# The schematics in cells/: each holds one .subckt with the library's port order
-# (architecture section 2) and the transistors its circuit needs, every one the template's
-# device at its R5 size (bench/netlist.tcl), and loads in ngspice on the kit's tt models
-# with no error. What the transistors compute is signoff's logic check; layout against
-# schematic is its lvs. Broken copies in the run folder must fail.
-# Run: tclsh tests/test_schematics.tcl   (needs PDK_ROOT and ngspice on PATH)
+# Schematics in cells/ (needs PDK_ROOT and ngspice)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cells [file join $root cells]
 set run [run_folder schematics]
@@ -11,7 +6,7 @@ set run [run_folder schematics]
 source [file join $root bench netlist.tcl]
 source [file join $root bench corners.tcl]
 
-# Ports and transistor counts of architecture section 2.
+# Ports and transistor counts
 set schematics {
     elr_pfal_buf_1  {ports {A A_N PHI OUT OUT_N VPWR VGND}         transistors 6}
     elr_pfal_and2_1 {ports {A A_N B B_N PHI OUT OUT_N VPWR VGND}   transistors 8}
@@ -28,12 +23,12 @@ set schematics {
 
 set corner [elr::corners::corner tt]
 
-# Every run is queued here and waited for in its test.
+# Runs queued, each waited for in its test
 foreach cell [dict keys $schematics] {
     queue_deck $cell [file join $run $cell] [list op_deck $cell [file join $cells $cell.spice] [dict get $schematics $cell ports] $corner schematic]
 }
 
-# The kit models special_nfet_01v8 from W 0.36 um up only; this copy sits below.
+# The kit models special_nfet_01v8 from W 0.36 um up only, and this copy sits below.
 set missized_schematic [file join $run missized elr_pfal_buf_1.spice]
 file mkdir [file dirname $missized_schematic]
 set missized_count [regsub -all {(special_nfet_01v8\s+w=)\S+} \
@@ -63,8 +58,7 @@ test missized-nfet "a copy with its nfets at W 0.3 um fails: below R5 and no mod
         [join [elr::ngspice::faults [elr::ngspice::result missized]] \n]
 } -match glob -result {4 {XN1 (sky130_fd_pr__special_nfet_01v8) W=0.3 um, the template has 0.36} {ngspice exited with *could not find a valid modelname*}}
 
-# The xor2's nfets are widened (docs/sizing.md): unnamed, or named with one left at the
-# template's W, the check fails.
+# Widened xor2 nfets (docs/sizing.md), failing unnamed or with one left at the template's W
 test widened-undeclared "the xor2 schematic checked with no widening named: its 10 nfets are off the template" -body {
     llength [elr::netlist::check [file join $cells elr_pfal_xor2_1.spice] elr_pfal_xor2_1 {transistors 12}]
 } -result 10

@@ -1,5 +1,4 @@
-# Second measures of the correctness judge: written-apart .meas decks against generated decks
-# Run: tclsh tests/test_second_measure.tcl   (needs PDK_ROOT, ngspice, iverilog, `make all`)
+# Second measures of the correctness judge
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder second_measure]
 source [file join $root bench gen_correct.tcl]
@@ -9,8 +8,9 @@ source [file join $root bench judge_correct.tcl]
 # Each point is a gate, a corner and the written-apart deck that measures it. elr_pfal_buf_1
 # is taken at ss with a ground load on each output rail, where the residual is about a third
 # of VCLK. The LVT buffer is taken with no load at ss and at tt for its lower Wait plateau.
-# Within 5 %, a factor of 2, a swapped rail (residual near 0 or near 100 %), a delay from the
-# wrong edge or a plateau read in the wrong quarter (0 V or VCLK there) fails.
+# The two must agree within 5 %, so a factor of 2, a swapped rail (residual near 0 or near
+# 100 %), a delay from the wrong edge or a plateau read in the wrong quarter (0 V or VCLK
+# there) fails.
 set points {
     buf_ss     {cell elr_pfal_buf_1     corner ss deck second_measure_buf_1.sp}
     lvt_buf_ss {cell elr_pfal_lvt_buf_1 corner ss deck second_measure_lvt_buf_1.sp}
@@ -27,7 +27,7 @@ proc hand_ground_ff {deck} {
     return $ff
 }
 
-# Decks queued
+# Decks queued (needs PDK_ROOT, ngspice, iverilog and make all)
 dict for {name point} $points {
     set cell [dict get $point cell]
     set corner_name [dict get $point corner]
@@ -81,14 +81,14 @@ proc measured_apart {name figure} {
     return $value
 }
 
-# Cells placed by the generated deck, in instance order.
+# Cells of the generated deck, in instance order
 proc generated_cells {name} {
     set bench [elr::correct::bench_name [point $name cell]]
     set text [read_text [file join $::run generated_$name $bench.spice]]
     lmap {line cell} [regexp -all -inline -line {^X\S+\s.*\s(\S+)$} $text] { set cell }
 }
 
-# {first second}, or an error naming both, when they differ by more than 5 % of the second.
+# Agreement within 5 % of the second, or an error naming both
 proc agree {first second} {
     if {abs($first - $second) > 0.05 * abs($second)} {
         error "judge $first, written-apart deck $second: more than 5 % apart"

@@ -1,12 +1,9 @@
-# tests/total.tcl, which writes the last line of `make test`: the own tests' count plus
-# signoff's verdict as one case. OPEN and PASS with exit 0 count as passed; FAIL, PARTIAL,
-# a crash, a non-zero exit and missing or garbled logs count as failed.
-# Run: tclsh tests/test_total.tcl
+# Tests of the closing count
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set run [run_folder total]
 set cases [file join $root tests cases total]
 
-# Runs tests/total.tcl; returns {exit_status last_line output}.
+# tests/total.tcl run: {exit_status last_line output}
 proc total {own signoff exit_status} {
     set code [catch {exec tclsh [file join $::root tests total.tcl] \
         [file join $::cases $own] [file join $::cases $signoff] $exit_status 2>@1} out]

@@ -1,10 +1,4 @@
-# The last line of `make test`: the own tests' count plus signoff's verdict as one more
-# case, so that CI's closing line counts both.
-# Run: tclsh tests/total.tcl OWN_TESTS_LOG SIGNOFF_LOG SIGNOFF_EXIT
-# SIGNOFF PASS, or SIGNOFF OPEN (every failing item pending) with exit 0, counts as passed;
-# any other verdict, a non-zero exit, or a log with no verdict counts as failed. An own-tests
-# log whose last line is not "N passed, N failed" counts as one failure. Prints the verdict
-# line, then "N passed, N failed"; exits 1 when anything failed.
+# Closing count of make test, signoff as one more case
 
 proc last_line {path} {
     if {![file isfile $path]} { return "" }
@@ -21,6 +15,7 @@ if {$argc != 3} {
 }
 lassign $argv own_log signoff_log signoff_exit
 
+# Own tests' count (a log without one is one failure)
 set own [last_line $own_log]
 if {[regexp {^(\d+) passed, (\d+) failed$} $own -> passed failed]} {
     puts "own tests: $passed passed, $failed failed"
@@ -29,6 +24,7 @@ if {[regexp {^(\d+) passed, (\d+) failed$} $own -> passed failed]} {
     lassign {0 1} passed failed
 }
 
+# Signoff passes on PASS or OPEN (every failing item pending) with exit 0
 set verdict [last_line $signoff_log]
 set word [lindex [regexp -inline {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\M} $verdict] 1]
 if {![string is integer -strict $signoff_exit]} {
