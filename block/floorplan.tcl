@@ -1,6 +1,4 @@
-# Block stage 1: the floorplan of the 2x2 multiplier's gates (architecture section 8).
-# elr_site rows, alternate rows flipped, the kit's tracks, tap columns by tapcell, the row
-# rails and supply straps, the phase buses and the block's pins. Writes 2_floorplan.odb.
+# Block stage 1: rows, taps, rails, straps, phase buses and pins
 source block/block_lib.tcl
 
 elr::blk::read_views
@@ -38,7 +36,7 @@ dict for {layer t} [elr::block_value routing_tracks] {
 
 tapcell -distance [elr::block_value tapcell_distance] -tapcell_master $elr::blk::tap_master
 
-# Supply pins of every instance on the block's VPWR and VGND.
+# Supply pins on VPWR and VGND
 elr::blk::special_net VPWR POWER
 elr::blk::special_net VGND GROUND
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power

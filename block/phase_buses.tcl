@@ -1,11 +1,6 @@
-# Phase buses of the block (architecture section 8, requirement R4): in every row four met3
-# special wires, one per power-clock, on the met3 tracks of tech/elramp.tcl phase_bus_tracks
-# (PHI1 lowest); the tracks are symmetric about the VPWR rail, so flipped rows keep the same
-# order. Each bus runs from its phase's met4 stripe left of the core to the core's right
-# edge; a via3 ties it to the stripe, which carries the block's PHI pin at the die's top.
-# After placement, a via2 joins each instance's PHI bar to the bus of the phase on its PHI
-# pin. No rail carries a phase.
+# Phase buses, their met4 stripes and the PHI bars' vias
 
+# Met3 buses in every row, met4 stripes and PHI pins
 proc elr::blk::draw_phase_buses {} {
     variable phases
     set tracks [elr::tech phase_bus_tracks]
@@ -15,7 +10,7 @@ proc elr::blk::draw_phase_buses {} {
     }
     set bus_half [expr {[elr::block_value bus_width] / 2.0}]
     set stripe_half [expr {[elr::block_value stripe_width] / 2.0}]
-    # The bus reaches past the stripe's centre by the via3's met3 pad.
+    # Bus reaches past the stripe by the via3's met3 pad
     set via3_reach [via_reach M3M4_PR met3]
     set pin [elr::block_value pin_length]
     set rows [rows]
@@ -35,7 +30,7 @@ proc elr::blk::draw_phase_buses {} {
     }
 }
 
-# The bus track (um above the row base) of a phase net; an instance on any other net fails.
+# Bus track (um above the row base) of a phase net
 proc elr::blk::bus_track {phase} {
     variable phases
     set k [lsearch -exact $phases $phase]
@@ -43,7 +38,7 @@ proc elr::blk::bus_track {phase} {
     return [lindex [elr::tech phase_bus_tracks] $k]
 }
 
-# A via2 from each placed instance's PHI bar to the bus of its phase, at the bar's centre line.
+# Via2 from each PHI bar to its phase's bus
 proc elr::blk::strap_phi_bars {} {
     set count 0
     foreach inst [[ord::get_db_block] getInsts] {

@@ -1,7 +1,49 @@
-# Block figures for docs/block.md (architecture section 8), read from the routed database:
-# die and core area, utilisation, signal wire length, the special wires' length per net,
-# and the instances by cell and the gates by phase. Reads 6_final.odb, writes report.txt.
+# Block figures for docs/block.md, read from the routed database
 source block/block_lib.tcl
+
+# Signal nets and their total length (um) from report_wire_length's file: {nets total}.
+proc elr::blk::signal_wire_length {text} {
+    set lines [split [string trimright $text \n] \n]
+    set header [lindex $lines 0]
+    if {[lrange $header 0 2] ne {tool net total_wl}} { error "block: wire length file: unexpected header '$header'" }
+    set seen {}
+    set total 0.0
+    foreach line [lrange $lines 1 end] {
+        if {[catch {llength $line} fields] || $fields != 4 || [lindex $line 0] ne "drt:"
+            || ![string is double -strict [lindex $line 2]] || [lindex $line 2] < 0
+            || ![string is integer -strict [lindex $line 3]]} {
+            error "block: wire length file: unparsed line '$line'"
+        }
+        set net [lindex $line 1]
+        if {[dict exists $seen $net]} { error "block: wire length file: net $net listed twice" }
+        dict set seen $net 1
+        set total [expr {$total + [lindex $line 2]}]
+    }
+    if {[dict size $seen] == 0} { error "block: wire length file: no net" }
+    return [list [dict size $seen] $total]
+}
+
+# Area (um2) of the cells that do work, from {master width height} (um) per instance; fills
+# do not count.
+proc elr::blk::working_cell_area {cells fill_masters} {
+    set area 0.0
+    set counted 0
+    foreach cell $cells {
+        if {[llength $cell] != 3} { error "block: cell '$cell' is not {master width height}" }
+        lassign $cell master width height
+        foreach value [list $width $height] {
+            if {![string is double -strict $value] || $value <= 0} { error "block: cell '$cell' has no size" }
+        }
+        if {$master in $fill_masters} continue
+        set area [expr {$area + $width * $height}]
+        incr counted
+    }
+    if {$counted == 0} { error "block: no cell but fills" }
+    return $area
+}
+
+# Plain tclsh (tests/test_block.tcl) stops here, with the procedures only.
+if {[info commands ::ord::get_db_block] eq ""} return
 
 read_db $elr::blk::dir/6_final.odb
 set block [ord::get_db_block]
@@ -15,22 +57,22 @@ lappend lines [format "die_area_um2 %.2f" [area_um2 $die]]
 lappend lines [format "core_um %.2f x %.2f" [elr::blk::um [$core dx]] [elr::blk::um [$core dy]]]
 lappend lines [format "core_area_um2 %.2f" [area_um2 $core]]
 
-# Utilisation: the cells that do work (gates and taps) over the core; fills aside.
+# Utilisation and instances
 set by_master {}
-set used 0.0
+set cells {}
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
     dict incr by_master [$master getName]
-    if {[lsearch -exact $elr::blk::fill_masters [$master getName]] >= 0} continue
-    set used [expr {$used + [elr::blk::um [$master getWidth]] * [elr::blk::um [$master getHeight]]}]
+    lappend cells [list [$master getName] [elr::blk::um [$master getWidth]] [elr::blk::um [$master getHeight]]]
 }
+set used [elr::blk::working_cell_area $cells $elr::blk::fill_masters]
 lappend lines [format "cell_area_um2 %.2f" $used]
 lappend lines [format "utilisation_pct %.1f" [expr {100.0 * $used / [area_um2 $core]}]]
 foreach master [lsort [dict keys $by_master]] {
     lappend lines "instances $master [dict get $by_master $master]"
 }
 
-# Gates by phase: the net on each PHI pin.
+# Gates by phase
 set by_phase {}
 foreach inst [$block getInsts] {
     set iterm [$inst findITerm PHI]
@@ -41,25 +83,20 @@ foreach phase $elr::blk::phases {
     lappend lines "gates_on $phase [expr {[dict exists $by_phase $phase] ? [dict get $by_phase $phase] : 0}]"
 }
 
-# Routed length of the signal nets, as the global router's report sums each net's detailed
-# wires; then the drawn length of each special net's wires.
+# Counts of the placement and routing stages
+lappend lines "placement_violations [elr::blk::recorded_count placement_violations]"
+lappend lines "router_violations [elr::blk::recorded_count router_violations]"
+
+# Signal wire length, as the global router's report sums each net's detailed wires
 set wl_file $elr::blk::dir/wire_length.txt
 report_wire_length -net * -detailed_route -file $wl_file
 set f [open $wl_file]
-set header [gets $f]
-if {[lrange $header 0 2] ne {tool net total_wl}} { error "block: $wl_file: unexpected header '$header'" }
-set signal 0.0
-set nets 0
-while {[gets $f line] >= 0} {
-    if {[llength $line] != 4 || [lindex $line 0] ne "drt:" || ![string is double -strict [lindex $line 2]]} {
-        error "block: $wl_file: unparsed line '$line'"
-    }
-    incr nets
-    set signal [expr {$signal + [lindex $line 2]}]
-}
+lassign [elr::blk::signal_wire_length [read $f]] nets signal
 close $f
 lappend lines "signal_nets_routed $nets"
 lappend lines [format "signal_wire_um %.1f" $signal]
+
+# Special wires: drawn length per net, vias aside
 foreach net [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [$block getNets]] {
     if {![$net isSpecial]} continue
     set length 0

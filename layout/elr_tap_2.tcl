@@ -1,8 +1,7 @@
-# elr_tap_2: well and substrate taps for the tapless PFAL cells, 2 sites. An ntap under
-# the VPWR rail biases the n-well band; ptaps by both VGND rails tie the substrate.
-# No PHI bar, so block-level VPWR and VGND via stacks land only in tap columns.
+# elr_tap_2: well and substrate taps for the tapless PFAL cells, 2 sites
+# No PHI bar, so that block-level VPWR and VGND via stacks land only in tap columns.
 set name elr_tap_2
-elr::begin_cell $name 2
+elr::begin_cell $name 2 "CORE WELLTAP"
 elr::draw_nwell
 elr::draw_rails
 set h [elr::tech cell_height]

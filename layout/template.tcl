@@ -47,8 +47,8 @@ proc elr::rect_c {layer xc yc w h} {
     rect $layer [expr {$xc - $w/2.0}] [expr {$yc - $h/2.0}] [expr {$xc + $w/2.0}] [expr {$yc + $h/2.0}]
 }
 
-# Start a new cell of the given number of sites.
-proc elr::begin_cell {name sites} {
+# Start a new cell of the given number of sites and LEF class.
+proc elr::begin_cell {name sites {lef_class CORE}} {
     variable cell_w
     variable frame lower
     variable hints {}
@@ -57,7 +57,7 @@ proc elr::begin_cell {name sites} {
     select top cell
     erase
     # LEF takes class, site and symmetry from these properties.
-    property LEFclass CORE
+    property LEFclass $lef_class
     property LEFsite [tech site_name]
     property LEFsymmetry "X Y"
 }
@@ -165,7 +165,7 @@ proc elr::finish_cell {name builddir {marker ""}} {
 # diffusion, so no implant: nsdm and psdm only enclose diffusion. No device either, so the
 # marker comes from the mask hint.
 proc elr::fill_cell {name sites builddir} {
-    begin_cell $name $sites
+    begin_cell $name $sites "CORE SPACER"
     draw_nwell
     draw_rails
     supply_pins 1 2

@@ -112,6 +112,9 @@ namespace eval elr {
 # spacing, so a column's two straps (0.96 um) overhang its 0.92 um.
 # supply_via_inset keeps a stack's 0.28 um met2 pads 0.18 um from a neighbour's PHI bar,
 # which lies 0.09 um in from its side (met2.2 asks 0.14 um). The met3 pad jogs to the strap.
+# droute_end_iter: the detailed router runs iterations 0 to this one and stops with what is
+# left, for signoff to judge. The block routes clean in iteration 3 (54, 44, 35, 0 in
+# OpenROAD 26Q2); 8 leaves room for net rules, and a route that cannot converge still ends.
 namespace eval elr {
     variable block [dict create \
         rows                4 \
@@ -122,6 +125,7 @@ namespace eval elr {
         margin_top          1.36 \
         tapcell_distance    5.0 \
         placement_density   0.6 \
+        droute_end_iter     8 \
         phase_stripe_x      {0.46 1.38 2.30 3.22} \
         stripe_width        0.48 \
         bus_width           0.34 \
