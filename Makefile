@@ -25,11 +25,31 @@ LOAD_DECKS := $(GATES:elr_pfal_%=build/bench/load_%.spice)
 DECK_LIB := bench/gen_correct.tcl bench/de_bruijn.tcl bench/corners.tcl tech/elramp.tcl \
 	signoff/elramp.limits.toml cells/elr_pfal_buf_1.v cells/elr_pfal_lvt_buf_1.v
 
+# --- Slices ---
+# Slice arrays (architecture section 7.2): rows of the built row cells with their own wiring,
+# phase buses and supply straps, drawn by Magic from layout/slices/NAME.tcl into build/gds and
+# build/lef. The rule is a pattern rule, so that it never becomes the default goal. A cell
+# with no slice file falls through to the row cells' rule below.
+SLICES := elr_mul2x2
+SLICE_GDS := $(SLICES:%=build/gds/%.gds)
+SLICE_LEF := $(SLICES:%=build/lef/%.lef)
+SLICE_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/lef_rewrite.tcl \
+	layout/slices/array.tcl layout/slices/build.tcl $(KIT_FILES)
+# The row cells that the slices place, read from their built GDS
+SLICE_CELLS := elr_tap_2 elr_fill_1 elr_fill_2 elr_pfal_and2_1 elr_pfal_buf_1 elr_pfal_xor2_1
+
+build/gds/%.gds build/lef/%.lef: layout/slices/%.tcl cells/%.spice $(SLICE_LIB) $(SLICE_CELLS:%=build/gds/%.gds)
+	@mkdir -p build/log
+	ELR_SLICE=$* ELR_BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) layout/slices/build.tcl < /dev/null \
+		> build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+# --- end of Slices ---
+
 .PHONY: all layout extract decks block phase-check views vectors loads leakage test own-tests signoff pending clean
 
 all: layout extract decks build/vectors/logic_vectors.toml block phase-check
 
-layout: $(GDS) $(LEF)
+layout: $(GDS) $(LEF) $(SLICE_GDS) $(SLICE_LEF)
 
 # Magic paints, labels and writes GDS and LEF of one cell; its log stays in build/log.
 build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_LIB)
@@ -46,13 +66,18 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) $(SIGNOFF_CONFIG)
 	@for f in $(EXTRACTED); do test -s $$f || { echo "missing $$f"; exit 1; }; done
 
 # The deck, the Verilog testbench and the expected outputs (iverilog on the models) of a gate.
-decks: $(DECKS) $(LOAD_DECKS)
+decks: $(DECKS) $(LOAD_DECKS) build/bench/correct_mul2x2.spice
 build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$*
 build/bench/load_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$* --bench load
+
+# The slice's bench (architecture section 7.2): inputs read on PHI1, products on PHI2.
+build/bench/correct_mul2x2.spice: bench/gen_slice.tcl cells/elr_mul2x2.v block/mul2x2_port_phases.txt $(DECK_LIB)
+	@mkdir -p build/bench
+	tclsh bench/gen_slice.tcl build/bench correct_mul2x2 elr_mul2x2 --phases block/mul2x2_port_phases.txt --latency 2
 
 # signoff's logic vectors of every gate, from its model's port list and the de Bruijn order;
 # signoff's rebuilt check compares them with the committed signoff/logic_vectors.toml.
@@ -100,13 +125,18 @@ $(BLOCK_DIR)/6_final.gds: block/gds.tcl $(BLOCK_DIR)/6_final.odb $(GDS)
 		|| { tail -20 $(BLOCK_DIR)/gds.log; exit 1; }
 	@test -s $@
 
-# Requirement R18 on the routed block: every gate fed only from the phase before its own.
-phase-check: $(BLOCK_DIR)/6_final.odb block/phase_check.tcl block/mul2x2_port_phases.txt
+# Requirement R18 on the routed block and on the slice's netlist (linked, not placed): every
+# gate fed only from the phase before its own.
+phase-check: $(BLOCK_DIR)/6_final.odb block/phase_check.tcl block/mul2x2_port_phases.txt block/netlist_odb.tcl
 	ELR_ODB=$(BLOCK_DIR)/6_final.odb ELR_PORT_PHASES=block/mul2x2_port_phases.txt $(OPENROAD) block/phase_check.tcl
+	@mkdir -p build/slices
+	ELR_VERILOG=block/mul2x2.v ELR_TOP=mul2x2 ELR_ODB=build/slices/mul2x2_netlist.odb $(OPENROAD) block/netlist_odb.tcl \
+		> build/slices/mul2x2_netlist.log 2>&1 || { tail -20 build/slices/mul2x2_netlist.log; exit 1; }
+	ELR_ODB=build/slices/mul2x2_netlist.odb ELR_PORT_PHASES=block/mul2x2_port_phases.txt $(OPENROAD) block/phase_check.tcl
 
 # The committed LEF views, compared with fresh ones by signoff's rebuilt check.
-views: $(LEF)
-	cp $(LEF) lef/
+views: $(LEF) $(SLICE_LEF)
+	cp $(LEF) $(SLICE_LEF) lef/
 
 # The committed logic vectors that signoff/elramp.toml includes.
 vectors: build/vectors/logic_vectors.toml
