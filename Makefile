@@ -59,8 +59,8 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_LIB)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 # signoff's own extraction: the netlists that benches and characterisation simulate.
-extract: $(EXTRACTED)
-$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) $(SIGNOFF_CONFIG)
+extract: $(EXTRACTED) build/extracted/elr_mul2x2.spice
+$(EXTRACTED) build/extracted/elr_mul2x2.spice &: $(GDS) $(CELLS:%=cells/%.spice) build/gds/elr_mul2x2.gds cells/elr_mul2x2.spice $(SIGNOFF_CONFIG)
 	@mkdir -p build/log
 	signoff extract $(SIGNOFF_CONFIG) > build/log/extract.log 2>&1 || { tail -20 build/log/extract.log; exit 1; }
 	@for f in $(EXTRACTED); do test -s $$f || { echo "missing $$f"; exit 1; }; done
