@@ -3,6 +3,8 @@
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
+# Any Python 3 serves the route planner; CI names the one with KLayout.
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF_CONFIG := signoff/elramp.toml
 # Kit files that tech/elramp.tcl reads figures from
@@ -43,11 +45,23 @@ build/gds/%.gds build/lef/%.lef: layout/slices/%.tcl cells/%.spice $(SLICE_LIB) 
 	ELR_SLICE=$* ELR_BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) layout/slices/build.tcl < /dev/null \
 		> build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# The route block of each slice file, planned by layout/slices/plan from the rows, the
+# schematic, the cells' LEF and their built GDS. `make slice-routes` rewrites the committed
+# files; `make` plans them again into build/slices/ for signoff's rebuilt check (about 15 s).
+SLICE_PLANNER := $(wildcard layout/slices/plan/*.py) layout/slices/plan/values.tcl
+.PHONY: slice-routes
+slice-routes: $(SLICE_PLANNER) $(SLICE_CELLS:%=build/gds/%.gds)
+	for slice in $(SLICES); do $(PYTHON_EXE) layout/slices/plan/plan_routes.py $$slice || exit 1; done
+SLICE_PLANS := $(SLICES:%=build/slices/%.tcl)
+build/slices/%.tcl: layout/slices/%.tcl cells/%.spice $(SLICE_PLANNER) $(SLICE_CELLS:%=build/gds/%.gds) $(wildcard lef/*.lef)
+	@mkdir -p build/slices
+	$(PYTHON_EXE) layout/slices/plan/plan_routes.py $* --output $@
 # --- end of Slices ---
 
-.PHONY: all layout extract decks block phase-check views vectors loads leakage test own-tests signoff pending clean
+.PHONY: all layout extract extract-slices decks block phase-check views vectors loads leakage test own-tests signoff pending clean
 
-all: layout extract decks build/vectors/logic_vectors.toml block phase-check
+all: layout extract decks build/vectors/logic_vectors.toml $(SLICE_PLANS) block phase-check
 
 layout: $(GDS) $(LEF) $(SLICE_GDS) $(SLICE_LEF)
 
@@ -59,11 +73,17 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_LIB)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 # signoff's own extraction: the netlists that benches and characterisation simulate.
-extract: $(EXTRACTED) build/extracted/elr_mul2x2.spice
-$(EXTRACTED) build/extracted/elr_mul2x2.spice &: $(GDS) $(CELLS:%=cells/%.spice) build/gds/elr_mul2x2.gds cells/elr_mul2x2.spice $(SIGNOFF_CONFIG)
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) $(SIGNOFF_CONFIG)
 	@mkdir -p build/log
-	signoff extract $(SIGNOFF_CONFIG) > build/log/extract.log 2>&1 || { tail -20 build/log/extract.log; exit 1; }
+	signoff extract $(SIGNOFF_CONFIG) $(CELLS) > build/log/extract.log 2>&1 || { tail -20 build/log/extract.log; exit 1; }
 	@for f in $(EXTRACTED); do test -s $$f || { echo "missing $$f"; exit 1; }; done
+
+# The slice's extracted netlist, for the load check by hand; signoff extracts its own.
+extract-slices: build/extracted/elr_mul2x2.spice
+build/extracted/elr_mul2x2.spice: build/gds/elr_mul2x2.gds cells/elr_mul2x2.spice $(EXTRACTED)
+	signoff extract $(SIGNOFF_CONFIG) elr_mul2x2 > build/log/extract_slices.log 2>&1 || { tail -20 build/log/extract_slices.log; exit 1; }
+	@test -s $@
 
 # The deck, the Verilog testbench and the expected outputs (iverilog on the models) of a gate.
 decks: $(DECKS) $(LOAD_DECKS) build/bench/correct_mul2x2.spice
