@@ -7,14 +7,14 @@ pinned to cores 0 and 1 with `taskset -c 0,1`. Each row names its commit and dat
 | stage | budget (min) | measured | command |
 |---|---|---|---|
 | install | 3 | under 1 s when the Debian packages are present (dpkg checks only), at commit fd7c40e; an `apt-get update` and install of make and tcl8.6 is not measured here | `.ci/run` up to `make test` |
-| own tests | 2 | 1 min 43 s (728 tests, one listed miss), at commit b2212ba on 2026-12-21 | `taskset -c 0,1 tclsh tests/all.tcl` |
-| layout, LEF, extraction, bench decks | 3 | 9 s (9 cells, 12 decks, the logic vectors), at commit a539b09 on 2026-12-20 | `taskset -c 0,1 make layout extract decks build/vectors/logic_vectors.toml` after removing build/gds, build/lef, build/extracted, build/bench and build/vectors |
+| own tests | 2 | 1 min 34 s (809 tests, one listed miss), at commit 4335552 on 2026-12-21 | `taskset -c 0,1 tclsh tests/all.tcl` |
+| layout, LEF, extraction, bench decks | 3 | 25 s (9 cells and the elr_mul2x2 slice, 13 decks, the logic vectors, the slice's route plan of about 15 s), at commit 4335552 on 2026-12-21 | `taskset -c 0,1 make layout extract decks build/vectors/logic_vectors.toml build/slices/elr_mul2x2.tcl` after removing build/gds, build/lef, build/extracted, build/bench, build/vectors and build/slices |
 | characterisation | 12 | not built yet | |
 | block (OpenROAD) | 5 | 6.3 s (floorplan, placement, routing, report, Magic GDS, phase check), at commit b2212ba on 2026-12-21; earlier runs of the same sources took 5.6 to 12.4 s | `taskset -c 0,1 make block phase-check` after removing build/block |
 | CMOS flow | 5 | not built yet | |
-| signoff run | 20 | within the whole run below at commit b2212ba on 2026-12-21: spec 345 s, logic 23 s, faults 19 s, the drawn checks and the routed block under 15 s each. At commit e83179a on 2026-12-20 it took 6 min 27 s (spec 366 s); the LVT option added three correctness decks (at most 10 s a corner) and three load decks (13 to 16 s for lvt_buf_1, 59 to 64 s for lvt_and2_1, 72 to 74 s for lvt_xor2_1), about 5 CPU-minutes; drawn checks, routed block, logic and both faults as before | `taskset -c 0,1 signoff run signoff/elramp.toml` |
+| signoff run | 20 | about 15 min 40 s within the whole run below at commit 4335552 on 2026-12-21 (the run less the own tests and the build): spec 928 s and logic 440 s of check time, which overlap; the slice bench correct_mul2x2 ran at tt and ss side by side, 6 min 36 s and 6 min 47 s each with its judge (the judge about 25 s of it), once for spec and once as the logic check's stand-in. At commit b2212ba, before the slice: spec 345 s, logic 23 s, faults 19 s | `taskset -c 0,1 signoff run signoff/elramp.toml` |
 | margin | 10 | | |
-| total | 60 | 7 min 55 s for the whole `.ci/run` at commit b2212ba on 2026-12-21, ending `729 passed, 0 failed` (8 min 55 s at c4805cb on 2026-12-20) | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
+| total | 60 | 18 min 13 s for the whole `.ci/run` at commit 4335552 on 2026-12-21, ending `810 passed, 0 failed` (7 min 55 s at b2212ba, before the slice) | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
 
 The own tests are mostly ngspice runs, two at a time, each spending about 6.5 s loading
 the models (measured at commit 8a63556). tests/test_second_measure.tcl runs six four-phase
@@ -41,3 +41,8 @@ to 22:57 UTC at commit edf04bb and took 18,702 s together, about 2 h 36 min on 2
 
 `make leakage` (Hold leakage of all six gates at tt, docs/datasheet.md) took 18.5 s on 2
 cores at commit deeffc5 on 2026-12-20.
+
+The slice bench is the largest single cost: 257 cycles of the extracted slice, its 8 driver
+and 4 load buffers at 100 MHz (2.6 us at a 10 ps step, a 40 MB waveform of the judged rails).
+signoff runs it four times (tt and ss, for spec and for the logic check's stand-in), about 26
+CPU-minutes. The routed block's bench will add as much again (architecture section 11).

@@ -32,8 +32,8 @@ the budgets (B).
 | K1 | The load check ignored what a capacitance couples to | bench/load_sweep.tcl (`make loads`) states each output's limits in four classes, and bench/load_check.tcl sorts every extracted capacitor of a rail by its other node (docs/loads.md, tests/test_load_check.tcl). signoff/load_limits.toml signs off each 100 MHz limit. | Load side done (docs/loads.md names the runs). The block's own bench is open (brief:bench:block_mul2x2). |
 | K2 | The load check would force widening where the bench passes | bench/load_check.tcl reports and exits 1 on a net over, and changes nothing. The correctness bench on the extracted layout decides (docs/loads.md). | Holds for the check. The slice and block benches that decide are open (elramp:spec:mul2x2_*, elramp:spec:block_mul2x2_*). |
 | K3 | max_capacitance had no frequency | every limit is stated at 25, 50 and 100 MHz, and max_capacitance is the 100 MHz ground figure plus the deck's fan-out (docs/loads.md, tech/load_limits.txt) | Limits done. The Liberty PHI index is open (brief:views:liberty). |
-| K4 | The slice vectors skipped the cycles that fail | the locked row mul2x2_pairs (256) | Open until the slice (elramp:spec:mul2x2_*). |
-| K5 | A buffer as a repeater breaks the phase order | block/phase_check.tcl on every netlist, and docs/sizing.md | Open until the slice (brief:slice:mul2x2). |
+| K4 | The slice vectors skipped the cycles that fail | correct_mul2x2 drives the 16 vectors in a de Bruijn order (bench/gen_slice.tcl), so the judge counts 256 ordered pairs; tests/test_slice_bench.tcl cuts the order short (255 pairs) and leaves a vector out (15 vectors) | Done: mul2x2_pairs (256) and mul2x2_vectors (16) pass at tt and ss in CI (docs/slices.md). |
+| K5 | A buffer as a repeater breaks the phase order | `make phase-check` runs block/phase_check.tcl on the slice's netlist (block/mul2x2.v, linked by block/netlist_odb.tcl) as well as on the routed block; the slice adds no repeater | Holds: the check passes (8 gates, 30 inputs); no repeater was tried (docs/sizing.md). |
 
 The load sweep found a gap beside L2. The de Bruijn order holds every ordered pair of input
 combinations but not every pair of consecutive changes, and elr_pfal_xor2_1 at ss and
@@ -44,8 +44,8 @@ Its ss load rows stand in signoff/pending (elramp:spec:load_xor2_1_residual_pct_
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| M1 | The routed block computes wrongly after extraction | correct_block_mul2x2 at tt and ss (locked rows block_mul2x2_*), routing rules and the LVT option | The LVT option is built and passes signoff's drawn checks, logic and its nine correctness rows at tt and ss (docs/sizing.md, docs/datasheet.md). The block's bench is open (elramp:spec:block_mul2x2_*). |
-| M2 | A _2 drive does not help | docs/sizing.md runs | Open until the slice and block benches show what helps (elramp:spec:mul2x2_*, elramp:spec:block_mul2x2_*). |
+| M1 | The routed block computes wrongly after extraction | correct_block_mul2x2 at tt and ss (locked rows block_mul2x2_*), routing rules and the LVT option | The LVT option is built and passes signoff's drawn checks, logic and its nine correctness rows at tt and ss (docs/sizing.md, docs/datasheet.md). The slice, drawn with its rails apart, computes at tt and fails at ss (docs/slices.md, docs/sizing.md); the block's bench is open (elramp:spec:block_mul2x2_*). |
+| M2 | A _2 drive does not help | docs/sizing.md, the slice's runs | The slice was not widened. Rerouting did not fix ss in six trials, and LVT latches in all eight gates did, on edited copies of the extracted netlist; the LVT slice is not drawn yet (elramp:spec:mul2x2_wrong). |
 | M3 | Signing off every stated load on the full bench blows the CI budget | each gate's load deck runs the flips only, with one chain copy per class, so a gate and corner take one run (docs/ci-budget.md). The short and full decks give the same residuals at buf_1's ss limit (docs/loads.md, Second measures). | Done. |
 | M4 | A stated load signed off on `wrong` alone passes a gate that fails | every run in signoff/load_limits.toml has a row on `wrong` and a row on `residual_pct` | Done. |
 | M5 | Blanket routing rules do not route | the block's routing log and load check before and after | The router's iteration bound is built (Review repairs, item 2). The targeted rules are open (architecture section 13, step 7). |

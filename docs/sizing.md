@@ -152,3 +152,49 @@ Runs: `signoff sim signoff/elramp.toml correct_* correct_lvt_* --corner tt` and
 The plateau falls by 0.24 V at ss for buf_1 (0.671 to 0.434 V), close to the 0.22 V the
 schematic study of section 2 found (0.62 to 0.40 V). The ss delay halves, since the latch
 pfets conduct from a lower PHI. Load limits of both families are in docs/loads.md.
+
+## elr_mul2x2: wiring first, then the LVT latch
+
+The 2x2 multiplier slice (docs/slices.md) computes at tt but not at ss at 100 MHz. Every run
+below is correct_mul2x2 on signoff's extraction of a trial layout of the slice, 256 ordered
+vector pairs, on 2026-12-21 on an 8-core machine: `signoff sim CONFIG correct_mul2x2 --corner
+C`, where CONFIG is a copy of signoff/elramp.toml whose slice cell points at the trial's
+layout. The routes come from the slice route planner (layout/slices/plan), with the settings
+given; the planner as committed in 4335552 writes trial G's routes.
+
+| trial | wiring | tt wrong / residual | ss wrong (m1/m2/m3) / residual |
+|---|---|---|---|
+| first layout (7067f14) | routes of an earlier, uncommitted copy of the planner | 0 / 0.013 % | 150 (86/48/16) / 100.27 % |
+| A | opposite phase weighted 0.25, adjacent 6, phase 2, seed 5 | not run: Magic DRC, three met2 notches | not run |
+| B | as A, seed 2 | 1 / 100.1 % | 158 / 100.20 % |
+| C | opposite phase weighted 1.0, same-stage rails 0.5, adjacent 6, seed 5 | 0 / 0.031 % | 153 (89/48/16) / 100.25 %; a met2 hole (KLayout m2.7), set aside |
+| D | weights of C, adjacent 8, phase 2, seed 2 | 0 / 0.013 % | 187 (123/48/16) / 100.29 % |
+| E | as D, seed 4 | not run | 171 / 100.33 % |
+| H | as D, phase 3 | not run | 281 / 100.40 % |
+| G (committed, 4335552) | as D, seed 7 | 0 / 0.013 %, delay 545 ps | 161 (97/48/16) / 100.22 % |
+
+The ss failures start in the PHI1 gates: probed by hand on a copy of the ss deck (ngspice,
+first layout), pp01 was wrong in all 64 cycles where it is due 1 (0.50 to 0.60 V against
+0.95 to 1.06 V on pp01_n at the start of Hold), pp10 in 11, and pp00 and pp11 were right but
+above 5 % on the rail due low in 97 cycles each. pp01 ran 7.4 um on met3 beside the PHI3 bus
+(0.82 fF, which the load check puts over its 0.459 fF opposite-phase limit). m2 and m3 never
+reached 1 at ss even from right inputs. Trial G takes pp01 off PHI3 (0.42 fF) and m3_n off
+PHI1 (0.76 to 0.03 fF), yet m2 and m3 still fail in every cycle that is due 1, and xor2_1 has
+no load limit at ss at all (docs/loads.md). So wiring alone does not make the slice compute
+at ss.
+
+The LVT latch does, on edited copies of the extracted netlist (latch pfets changed to
+sky130_fd_pr__pfet_01v8_lvt, L 0.35 um, in copies of the ss deck; runs by hand, outside the
+project):
+
+| wiring | LVT in the PHI2 gates | LVT in the PHI1 gates | LVT in all eight gates |
+|---|---|---|---|
+| first layout | 54 wrong | not run | 3 wrong |
+| C | not run | not run | 0 wrong, 0.067 % |
+| D | not run | not run | 0 wrong, 0.116 % |
+| G | 58 wrong, all m1 | 160 wrong | 0 wrong, 0.038 % |
+
+No wider drive was tried. The LVT slice is not drawn yet: in each LVT cell one output pin's
+label point lies too close to the cell's own met1 for the mcon and met1 pad that the array
+puts on a pin (lvt_and2_1 OUT_N at (1.15, 3.91) um, 0.08 um from its met1; lvt_buf_1 OUT at
+(1.15, 1.53) um, likewise; lvt_xor2_1 OUT at (1.15, 1.19) um, over its met1).

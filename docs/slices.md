@@ -44,3 +44,76 @@ Hold. The latency is given to the generator (2) and checked against the port pha
 block/mul2x2_port_phases.txt, so a product judged one phase early or late stops the generator.
 bench/judge_correct.tcl, the section 7.1 judge, prints wrong, residual_pct, vectors and pairs.
 The same generator takes the routed block's netlist and latency.
+
+### Layout
+
+layout/slices/elr_mul2x2.tcl places the built row cells (their GDS read as they are) in two
+elr_site rows of 25 sites and draws the slice's own wiring with the procedures of
+layout/slices/array.tcl, which a wider multiplier or the comparator will call again.
+
+| item | value |
+|---|---|
+| row 0 (R0) | elr_tap_2, the four PHI1 and2 gates (pp00, pp01 flipped, pp11, pp10 flipped), fills |
+| row 1 (flipped) | elr_tap_2, m0_buf, m3_and, m2_and, m1_xor (PHI2), fills |
+| size | 11.50 x 10.88 um = 125.1 um2 (LEF CLASS BLOCK) |
+| cells | gates 82.58 um2, taps 10.01 um2, fills 32.53 um2 (the sum of their LEF areas is the array's) |
+| phase buses | four met3 buses per row on the bus tracks, a via2 from every gate's PHI bar to its own phase's bus, joined at the left edge by four met4 stripes that carry the PHI1..PHI4 ports |
+| supplies | the met1 rails of the abutted cells, joined across the rows by met2 straps in the tap column; VPWR and VGND labelled there |
+| signal wiring | li1 stubs, met1 and met2 on the kit's routing tracks, met3 on the tracks the buses leave free; inputs enter at the bottom edge, products leave at the top |
+| ports | 22, in the order of cells/elr_mul2x2.spice |
+
+The minimum of 19 sites per row did not route under the rule that keeps a rail off the track
+beside its complement, beside a rail of the stage before and beside its own phase's bus.
+Each route is a list of track points on one layer after another (layout/slices/array.tcl
+describes the form). The route block of elr_mul2x2.tcl is written by the slice route planner,
+`make slice-routes` (layout/slices/plan, Python 3 with the standard library). It reads the rows
+from the slice file, the instances from the schematic, pins and obstructions from lef/ and the
+label points from the cells' built GDS, and routes every net on the tracks with a cost on each
+neighbour: a rail's complement 1.5, a rail of the stage before or after 1.0, a rail of the same
+stage 0.5, its own, the previous and the opposite phase 1.0 and the next phase 0.25. `make`
+plans the block again into build/slices/, and signoff's rebuilt check compares the two.
+
+signoff's drawn checks pass for elr_mul2x2 in the whole `signoff run` of `.ci/run` at commit
+4335552 (2026-12-21, a clean clone pinned to 2 cores): drc no violation (KLayout deck and
+Magic's full rules), lvs "66 devices and 22 ports match" in the port order of the
+configuration, pex 80.09 fF of wiring, lef 22 pins, 11.5 by 10.88 um and no metal outside a PIN
+or OBS. `signoff extract` gives 16 sky130_fd_pr__pfet_01v8 and 50
+sky130_fd_pr__special_nfet_01v8.
+
+### Results
+
+correct_mul2x2 on signoff's extraction, 100 MHz, in the whole `signoff run` of `.ci/run` at
+each commit (2026-12-21, 2 cores):
+
+| layout | corner | wrong | residual_pct | vectors | pairs | delay_ps |
+|---|---|---|---|---|---|---|
+| 4335552 (routes of the committed planner) | tt | 0 | 0.013 | 16 | 256 | 545.1 |
+| 4335552 | ss | 161 (m1 97, m2 48, m3 16) | 100.217 | 16 | 256 | 1272.7 |
+| 7067f14 (first routes) | tt | 0 | 0.013 | 16 | 256 | |
+| 7067f14 | ss | 150 (m1 86, m2 48, m3 16) | 100.267 | 16 | 256 | |
+
+So mul2x2_vectors and mul2x2_pairs pass at both corners and mul2x2_wrong and mul2x2_residual at
+tt; at ss the slice computes wrongly and those two rows stay pending. On the schematic (no
+wiring, the cells' schematics), the same deck run by hand passes at both corners: wrong 0 and
+residual 0.010 % at tt, 0.019 % at ss (bench/gen_slice.tcl with `--corner` and the schematics
+as `--netlist`, `ngspice -b`, at commit 528532e). docs/sizing.md records the trials at ss and
+what the LVT latch does there.
+
+The load check (`tclsh bench/load_check.tcl build/extracted/elr_mul2x2.spice block/mul2x2.v
+bench/declarations/mul2x2_CORNER.txt tech/load_limits.txt`, on `make extract-slices` at
+4335552) finds no net over its limits at tt and nine over at ss. The largest added load of each
+class, beyond the driving cell's own:
+
+| class | tt: net, added / limit (fF) | ss: net, added / limit (fF) |
+|---|---|---|
+| ground | pp00 2.21 / 19.0 | pp00 2.12 / 1.54, over (fan-out 3) |
+| pair | pp00 0.27 / 2.60 | pp00 0.27 / 0.297 |
+| own phase | b0_n 0.63 / 8.72 | b0_n 0.63 / 0.545, over |
+| phase before | pp00_n 0.40 / 2.00 | pp00_n 0.40 / 0.177, over |
+| next phase | b0_n 1.43 / 58.7 | b0_n 1.43 / 10.4 |
+| opposite phase | pp01 0.42 / 19.0 | pp01 0.42 / 0.459 |
+| stage before | m2_n 0.62 / 1.68 | m2_n 0.62 / 0.193, over |
+
+xor2_1 has no load limit at ss (docs/loads.md), so every class of m1 and m1_n is over there too.
+The ss limits of the standard and2_1 are a few tenths of a femtofarad, which a routed slice
+cannot keep to; the LVT latch raises them 2 to 8 times (docs/loads.md).
