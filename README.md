@@ -42,7 +42,7 @@ Debian packages itself (with apt-get, when dpkg does not list them).
 | netgen | signoff's LVS | expected on PATH |
 | ngspice | the benches and the own tests' decks | expected on PATH |
 | Icarus Verilog (`iverilog`, `vvp`) | the benches' expected outputs from the Verilog models | expected on PATH |
-| KLayout, with its Python module at `$PYTHON_EXE` (default /opt/eda/bin/python3) | signoff's DRC, the layout tests' GDS reader | expected |
+| KLayout, with its Python module at `$PYTHON_EXE` (default /opt/eda/bin/python3) | signoff's DRC, the layout tests' GDS reader, the slice route planner | expected |
 | OpenROAD | the routed block, the phase check, the LEF test | expected on PATH |
 | tclsh 8.6 with tcltest | every generator, judge and test | Debian package tcl8.6 |
 | GNU make | the flow, its recipes run by bash | Debian package make |
