@@ -93,8 +93,9 @@ proc elr::correct::bit {c i n} {
 }
 
 # A PWL source for one rail of an ideal input: levels 0 or 1 per cycle (1 is {vdd}),
-# switching input_switch_ns into a cycle over source_edge_ns.
-proc elr::correct::rail_source {name node levels period} {
+# switching offset ns (by default input_switch_ns) into a cycle over source_edge_ns.
+proc elr::correct::rail_source {name node levels period {offset ""}} {
+    if {$offset eq ""} { set offset [elr::bench_number input_switch_ns] }
     set edge [elr::bench_number source_edge_ns]
     set level_of {0 0 1 {{vdd}}}
     set previous [lindex $levels 0]
@@ -102,7 +103,7 @@ proc elr::correct::rail_source {name node levels period} {
     set n 0
     foreach level $levels {
         if {$level != $previous} {
-            set t [expr {$n * $period + [elr::bench_number input_switch_ns]}]
+            set t [expr {$n * $period + $offset}]
             lappend points [ns $t]n [dict get $level_of $previous] \
                 [ns [expr {$t + $edge}]]n [dict get $level_of $level]
         }
@@ -409,14 +410,8 @@ proc elr::correct::testbench_text {cell seq {given {}}} {
     return [join $lines \n]\n
 }
 
-# Runs the testbench dir/NAME.tb.v in iverilog and returns {models cycles}, where cycles
-# holds each cycle's true output values. By default the models are the Verilog of the gate
-# and of its family's buffer in cells/.
-proc elr::correct::model_outputs {cell seq dir name {models ""}} {
-    variable root
-    if {$models eq ""} {
-        set models [lsort -unique [lmap model [list $cell [buffer $cell]] {file join $root cells $model.v}]]
-    }
+# iverilog and vvp on dir/NAME.tb.v and the models; what the testbench printed
+proc elr::correct::run_models {dir name models} {
     set models [lmap model $models {file normalize $model}]
     set here [pwd]
     cd $dir
@@ -425,7 +420,19 @@ proc elr::correct::model_outputs {cell seq dir name {models ""}} {
         exec vvp -n $name.vvp
     } shown]
     cd $here
-    if {$status} { error "elr::correct: the models of $cell did not run: $shown" }
+    if {$status} { error $shown }
+    return $shown
+}
+
+# Runs the testbench dir/NAME.tb.v in iverilog and returns {models cycles}, where cycles
+# holds each cycle's true output values. By default the models are the Verilog of the gate
+# and of its family's buffer in cells/.
+proc elr::correct::model_outputs {cell seq dir name {models ""}} {
+    variable root
+    if {$models eq ""} {
+        set models [lsort -unique [lmap model [list $cell [buffer $cell]] {file join $root cells $model.v}]]
+    }
+    if {[catch {run_models $dir $name $models} shown]} { error "elr::correct: the models of $cell did not run: $shown" }
     set outputs [dict get [pins $cell] outputs]
     set cycles {}
     foreach c $seq cycle [lsearch -all $seq *] {

@@ -105,25 +105,6 @@ proc elr::slice::bits {c n} {
     return [lmap i [lsort -integer -decreasing [lsearch -all [lrepeat $n x] x]] {expr {($c >> $i) & 1}}]
 }
 
-# A PWL rail whose levels switch at offset into each cycle
-proc elr::slice::rail_source {name node levels period offset} {
-    set edge [elr::bench_number source_edge_ns]
-    set level_of {0 0 1 {{vdd}}}
-    set previous [lindex $levels 0]
-    set points [list 0 [dict get $level_of $previous]]
-    set n 0
-    foreach level $levels {
-        if {$level != $previous} {
-            set t [expr {$n * $period + $offset}]
-            lappend points [elr::correct::ns $t]n [dict get $level_of $previous] \
-                [elr::correct::ns [expr {$t + $edge}]]n [dict get $level_of $level]
-        }
-        set previous $level
-        incr n
-    }
-    return "$name $node 0 PWL([join $points { }])"
-}
-
 # The deck: ideal rails, two buffer stages per input pair, the slice, a buffer on each
 # output pair. corner_name: empty for signoff's deck, else a corner for a run by hand.
 proc elr::slice::deck_text {bench design ports plan seq buffer corner_name netlists} {
@@ -156,8 +137,8 @@ proc elr::slice::deck_text {bench design ports plan seq buffer corner_name netli
     foreach input $inputs i [lsearch -all $inputs *] {
         set levels [lmap c $seq {lindex [bits $c $n] $i}]
         lappend lines "" "* $input" \
-            [rail_source V$input $input $levels $period $switch] \
-            [rail_source V${input}_n ${input}_n [lmap b $levels {expr {1 - $b}}] $period $switch] \
+            [elr::correct::rail_source V$input $input $levels $period $switch] \
+            [elr::correct::rail_source V${input}_n ${input}_n [lmap b $levels {expr {1 - $b}}] $period $switch] \
             "X${input}_d1 $input ${input}_n phi$driver1 ${input}_d1 ${input}_d1_n vpwr vgnd $buffer" \
             "X${input}_d2 ${input}_d1 ${input}_d1_n phi$driver2 ${input}_d2 ${input}_d2_n vpwr vgnd $buffer"
         lappend dut ${input}_d2 ${input}_d2_n
@@ -236,15 +217,9 @@ proc elr::slice::testbench_text {bench design ports plan seq buffer} {
 # Runs the testbench in dir; each cycle's true output values. A rail pair that is not 01 or
 # 10 at the middle of the outputs' Hold (outputs read in the wrong phase) is an error.
 proc elr::slice::model_outputs {bench design ports seq dir models} {
-    set models [lmap model $models {file normalize $model}]
-    set here [pwd]
-    cd $dir
-    set status [catch {
-        exec iverilog -g2012 -s tb -o $bench.vvp $bench.tb.v {*}$models 2>@1
-        exec vvp -n $bench.vvp
-    } shown]
-    cd $here
-    if {$status} { error "elr::slice: the models of $design did not run: $shown" }
+    if {[catch {elr::correct::run_models $dir $bench $models} shown]} {
+        error "elr::slice: the models of $design did not run: $shown"
+    }
     set outputs [dict get $ports outputs]
     set cycles {}
     foreach c $seq cycle [lsearch -all $seq *] {
