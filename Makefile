@@ -38,7 +38,8 @@ SLICE_LEF := $(SLICES:%=build/lef/%.lef)
 SLICE_LIB := tech/elramp.tcl layout/template.tcl layout/devices.tcl layout/lef_rewrite.tcl \
 	layout/slices/array.tcl layout/slices/build.tcl $(KIT_FILES)
 # The row cells that the slices place, read from their built GDS
-SLICE_CELLS := elr_tap_2 elr_fill_1 elr_fill_2 elr_pfal_and2_1 elr_pfal_buf_1 elr_pfal_xor2_1
+SLICE_CELLS := elr_tap_2 elr_fill_1 elr_fill_2 elr_pfal_and2_1 elr_pfal_buf_1 elr_pfal_xor2_1 \
+	elr_pfal_lvt_and2_1 elr_pfal_lvt_buf_1 elr_pfal_lvt_xor2_1
 
 build/gds/%.gds build/lef/%.lef: layout/slices/%.tcl cells/%.spice $(SLICE_LIB) $(SLICE_CELLS:%=build/gds/%.gds)
 	@mkdir -p build/log
@@ -50,13 +51,15 @@ build/gds/%.gds build/lef/%.lef: layout/slices/%.tcl cells/%.spice $(SLICE_LIB) 
 # schematic, the cells' LEF and their built GDS. `make slice-routes` rewrites the committed
 # files; `make` plans them again into build/slices/ for signoff's rebuilt check (about 15 s).
 SLICE_PLANNER := $(wildcard layout/slices/plan/*.py) layout/slices/plan/values.tcl
+# A slice's planner options, where the default seed leaves conflicts
+PLAN_OPTIONS_elr_mul2x2 := --seed 9
 .PHONY: slice-routes
 slice-routes: $(SLICE_PLANNER) $(SLICE_CELLS:%=build/gds/%.gds)
-	for slice in $(SLICES); do $(PYTHON_EXE) layout/slices/plan/plan_routes.py $$slice || exit 1; done
+	$(foreach slice,$(SLICES),$(PYTHON_EXE) layout/slices/plan/plan_routes.py $(slice) $(PLAN_OPTIONS_$(slice)) &&) true
 SLICE_PLANS := $(SLICES:%=build/slices/%.tcl)
 build/slices/%.tcl: layout/slices/%.tcl cells/%.spice $(SLICE_PLANNER) $(SLICE_CELLS:%=build/gds/%.gds) $(wildcard lef/*.lef)
 	@mkdir -p build/slices
-	$(PYTHON_EXE) layout/slices/plan/plan_routes.py $* --output $@
+	$(PYTHON_EXE) layout/slices/plan/plan_routes.py $* $(PLAN_OPTIONS_$*) --output $@
 # --- end of Slices ---
 
 .PHONY: all layout extract extract-slices decks block phase-check views vectors loads leakage test own-tests signoff pending clean

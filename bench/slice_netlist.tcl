@@ -53,9 +53,16 @@ proc elr::slice_netlist::read_subckt {path name} {
     return [list $ports $instances]
 }
 
+# A schematic's gate serves for the netlist's when it is the same cell or its LVT latch twin
+proc elr::slice_netlist::same_gate {netlist_cell schematic_cell} {
+    if {$schematic_cell eq $netlist_cell} { return 1 }
+    return [expr {[regexp {^elr_pfal_(\w+)$} $netlist_cell - name] && $schematic_cell eq "elr_pfal_lvt_$name"}]
+}
+
 # Differences between the schematic and the netlist, one line each; empty when they agree.
-# Each netlist instance must be an X line of the same name, cell and nets in the cell's port
-# order (supplies VPWR and VGND), and the subcircuit's ports must be the model's.
+# Each netlist instance must be an X line of the same name, cell (or its LVT latch twin) and
+# nets in the cell's port order (supplies VPWR and VGND), and the subcircuit's ports must be
+# the model's.
 proc elr::slice_netlist::compare {schematic name verilog model} {
     lassign [read_subckt $schematic $name] ports instances
     set netlist [elr::load_check::read_verilog $verilog]
@@ -81,7 +88,7 @@ proc elr::slice_netlist::compare {schematic name verilog model} {
             continue
         }
         lassign [dict get $instances $instance] drawn drawn_cell
-        if {$drawn_cell ne $cell || $drawn ne $nets} {
+        if {![same_gate $cell $drawn_cell] || $drawn ne $nets} {
             lappend differences "X$instance is '[join $drawn { }] $drawn_cell', the netlist's is '[join $nets { }] $cell'"
         }
         dict unset instances $instance

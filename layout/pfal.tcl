@@ -48,6 +48,8 @@ proc elr::grid_y {ky} { return [expr {[tech pin_grid_y0] + $ky * [tech pin_grid_
 #           a grid point beside the spine, joined to it by li1 along row pin_ky
 #   strip_width (optional) the template entry of the nfet strip's W where a cell widens it
 #           (docs/sizing.md)
+#   pfet_strap_y (optional) the template entry of the y at which P1's PHI strap runs, when
+#           it must leave the pfet's contact row clear for an output pin
 # phi_bar_x is the x of the met2 PHI bar in the lower half's frame, on a met2 track.
 proc elr::draw_half {frame_name half phi_bar_x} {
     variable cell_w
@@ -119,7 +121,15 @@ proc elr::draw_half {frame_name half phi_bar_x} {
     diff_strip p [expr {$p_source - $enc_diff}] $py1 [expr {$c1 + $enc_diff}] $py2
     diff_contact p $p_source $pyc
     diff_contact p $c1 $pyc
-    lappend phi_taps [list $p_source $pyc]
+    if {[dict exists $half pfet_strap_y]} {
+        # The strap moves off the contact row, joined to the source contact by li1.
+        set strap_y [tech [dict get $half pfet_strap_y]]
+        rect locali [expr {$p_source - $cut/2}] [expr {min($pyc, $strap_y) - $cut/2}] \
+            [expr {$p_source + $cut/2}] [expr {max($pyc, $strap_y) + $cut/2}]
+        lappend phi_taps [list $p_source $strap_y]
+    } else {
+        lappend phi_taps [list $p_source $pyc]
+    }
 
     # Latch gate over N1 and P1, on to its poly contact in the other half
     set g0 [gate_x $n 0]

@@ -29,6 +29,7 @@ namespace eval elr {
         phi_bar_width       0.28 \
         phi_bar_y_bottom    0.80 \
         out_pin_offset_max  0.05 \
+        raised_strap_y      1.94 \
         phase_bus_tracks    {1.02 1.70 3.74 4.42} \
     ]
 }
@@ -40,6 +41,8 @@ namespace eval elr {
 # at 0.15 um); its width stays pfet_width, where its bins begin.
 # out_pin_offset_max: how far an output pin's grid point may sit from its li1 spine's
 # centre line, so that the pin's 0.17 um pad still overlaps the spine by 0.12 um.
+# raised_strap_y: a latch pfet's PHI strap raised 0.06 um off the pfet's contact row, the
+# least that leaves met1.2's 0.14 um to the flat met1 pad of an output pin on row 1.53.
 # phase_bus_tracks: the met3 bus centre lines above a row's base (architecture section 8),
 # each joined to a PHI bar by a via2. The bar's 0.28 um width leaves only via2.4's 0.04 um
 # of met2 at the via's sides, so via2.5's 0.085 um end enclosure lies along the bar.

@@ -99,6 +99,36 @@ proc polygons_on {report ld} {
     expr {[dict exists $report polygon $ld] ? [dict get $report polygon $ld] : {}}
 }
 
+# A slice reaches a pin by an mcon with via1's met1 pad on its label, either way round, so
+# the pad must keep met1.2's 0.14 um from the cell's own met1.
+set met1_spacing 0.14
+proc via1_met1_pad {} {
+    set tlef [elr::kit_path techlef]
+    list [elr::via_width $tlef M1M2_PR met1 x] [elr::via_width $tlef M1M2_PR met1 y]
+}
+
+# 1 when a rectangle keeps the spacing from every box, as a DRC spacing rule measures it
+proc clears {rect boxes spacing} {
+    lassign $rect x1 y1 x2 y2
+    foreach b $boxes {
+        lassign $b bx1 by1 bx2 by2
+        set dx [expr {max($bx1 - $x2, $x1 - $bx2)}]
+        set dy [expr {max($by1 - $y2, $y1 - $by2)}]
+        if {$dx < $spacing - 1e-6 && $dy < $spacing - 1e-6} { return 0 }
+    }
+    return 1
+}
+
+# 1 when the pad fits at (x, y) flat or upright
+proc pad_fits {x y pad boxes spacing} {
+    lassign $pad along across
+    foreach {w h} [list $along $across $across $along] {
+        set rect [list [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]]
+        if {[clears $rect $boxes $spacing]} { return 1 }
+    }
+    return 0
+}
+
 # Met1 rectangle found at each rail box, 1 or 0
 proc rails_found {report rail_boxes} {
     set met1 [polygons_on $report [dict get $::gds_layer met1_drawing]]
@@ -269,6 +299,19 @@ dict for {cell spec} $cells {
                 }
             }
             set off
+        } -result {}
+
+        test gds-out-pads-$cell "$cell: an mcon's met1 pad fits on each output label, clear of the cell's met1" -body {
+            set report [report_of $cell]
+            set met1 [lmap p [polygons_on $report [dict get $gds_layer met1_drawing]] {lrange $p 0 3}]
+            set blocked {}
+            foreach p {OUT OUT_N} {
+                foreach l [labels_of $report $p] {
+                    lassign $l layer x y
+                    if {![pad_fits $x $y [via1_met1_pad] $met1 $met1_spacing]} { lappend blocked [list $p $x $y] }
+                }
+            }
+            set blocked
         } -result {}
 
         lassign [elr::phi_bar_span] span_y1 span_y2
@@ -446,6 +489,31 @@ test fault-stub-word "an output pin with a third word other than stub stops the 
 test fault-latch-kind "a latch other than standard or lvt stops the build" -body {
     broken_build fault-latch-kind elr_pfal_lvt_buf_1 layout/elr_pfal_lvt_buf_1.tcl \
         {^set elr::latch lvt$} {set elr::latch hvt} {a latch is standard or lvt, not 'hvt'}
+} -result {1 1 0}
+
+test pad-clear-at-spacing "a pad exactly 0.14 um below a met1 box clears it" -body {
+    clears {0 0 0.32 0.26} {{0 0.40 1 0.68}} 0.14
+} -result 1
+
+test pad-too-close "a pad 0.135 um below a met1 box does not, from either side" -body {
+    list [clears {0 0 0.32 0.26} {{0 0.395 1 0.675}} 0.14] [clears {0 0.395 1 0.675} {{0 0 0.32 0.26}} 0.14]
+} -result {0 0}
+
+test pad-diagonal "a box 0.10 um off in both x and y is too close, one 0.14 um off in x alone is not" -body {
+    list [clears {0 0 0.32 0.26} {{0.42 0.36 1 1}} 0.14] [clears {0 0 0.32 0.26} {{0.46 0.20 1 1}} 0.14]
+} -result {0 1}
+
+# A flat pad (0.26 um tall) clears boxes 0.21 um above and below its centre line where an
+# upright one (0.32 um) does not, and the other way round across x.
+test pad-either-way "a pad fits where only one of its orientations clears" -body {
+    list [pad_fits 0 0 {0.32 0.26} {{-1 0.27 1 1} {-1 -1 1 -0.27}} 0.14] \
+        [pad_fits 0 0 {0.32 0.26} {{0.27 -1 1 1} {-1 -1 -0.27 1}} 0.14] \
+        [pad_fits 0 0 {0.32 0.26} {{-1 0.26 1 1} {0.26 -1 1 1}} 0.14]
+} -result {1 1 0}
+
+test fault-strap-entry "a pfet_strap_y naming no template entry stops the build, naming it" -body {
+    broken_build fault-strap-entry elr_pfal_lvt_and2_1 layout/elr_pfal_lvt_and2_1.tcl \
+        {pfet_strap_y raised_strap_y} {pfet_strap_y no_such_entry} {'no_such_entry'}
 } -result {1 1 0}
 
 test fault-gds-missing "gds_report.py on a missing file exits non-zero, naming the file" -body {

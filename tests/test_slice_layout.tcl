@@ -202,6 +202,22 @@ test route-junction "a path may start on a wire the net has, with no via there" 
     list [llength [painted m2contact]] [llength [painted viali]]
 } -result {0 1}
 
+test route-junction-flag "a flag on a path's first point turns its via stack: '|-' stands the met1 pad and lays the met2 pad" -body {
+    one_gate
+    elr::array::route n {
+        {3 4 m1 |-} m2 {3 3}
+    }
+    list [painted metal1] [lindex [painted metal2] 0]
+} -result {{{1.480 1.370 1.740 1.690}} {1.450 1.400 1.770 1.660}}
+
+test route-junction-unflagged "with no flag the via stack's pads lie along their tracks" -body {
+    one_gate
+    elr::array::route n {
+        {3 4 m1} m2 {3 3}
+    }
+    list [painted metal1] [lindex [painted metal2] 0]
+} -result {{{1.450 1.400 1.770 1.660}} {1.480 1.370 1.740 1.690}}
+
 test route-via2 "m2 to m3 on a met3 track puts a via2 there" -body {
     one_gate
     elr::array::route n {
@@ -257,7 +273,7 @@ test route-bad-start "a start that is neither a pin nor a point on a layer fails
     elr::array::route n {
         {3 4 m9} m1 {2 4}
     }
-} -returnCodes error -result "elramp array: n: a path starts at a pin or {c j layer}, not '3 4 m9'"
+} -returnCodes error -result "elramp array: n: a path starts at a pin or {c j layer ?flag?}, not '3 4 m9'"
 
 test route-no-pin "a pin the cell does not have fails" -body {
     one_gate

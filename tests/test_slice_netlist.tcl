@@ -10,9 +10,21 @@ proc compared {schematic} {
     elr::slice_netlist::compare $schematic elr_mul2x2 $::verilog $::model
 }
 
-test mul2x2-agrees "cells/elr_mul2x2.spice holds block/mul2x2.v's eight gates, nets and the model's ports" -body {
+test mul2x2-agrees "cells/elr_mul2x2.spice holds block/mul2x2.v's eight gates (as LVT twins), nets and the model's ports" -body {
     compared [file join $root cells elr_mul2x2.spice]
 } -result {}
+
+test other-gate "an LVT buffer in place of an and2 is another gate, not its twin" -body {
+    compared [file join $cases m3_buffer.spice]
+} -result {{Xm3_and is 'pp11 pp11_n pp00 pp00_n PHI2 m3 m3_n VPWR VGND elr_pfal_lvt_buf_1', the netlist's is 'pp11 pp11_n pp00 pp00_n PHI2 m3 m3_n VPWR VGND elr_pfal_and2_1'}}
+
+test same-gate "a gate's LVT twin serves, another family or function does not" -body {
+    list [elr::slice_netlist::same_gate elr_pfal_and2_1 elr_pfal_and2_1] \
+        [elr::slice_netlist::same_gate elr_pfal_and2_1 elr_pfal_lvt_and2_1] \
+        [elr::slice_netlist::same_gate elr_pfal_lvt_and2_1 elr_pfal_and2_1] \
+        [elr::slice_netlist::same_gate elr_pfal_and2_1 elr_pfal_lvt_xor2_1] \
+        [elr::slice_netlist::same_gate elr_tap_2 elr_pfal_lvt_tap_2]
+} -result {1 1 0 0 0}
 
 test m2-unswapped "m2 with pp00's rails in the plain order differs from the netlist" -body {
     compared [file join $cases m2_unswapped.spice]

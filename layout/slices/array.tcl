@@ -5,13 +5,14 @@
 # track c, which is also pin column c, and met1 track j. A met3 track lies halfway between
 # two met1 tracks, so met3 track k is j = 2 k + 0.5. A route holds one path a line:
 #   start  {inst PIN ?flag?}  a cell pin, reached by an mcon at its label
-#          {c j layer}        a point on a wire the net already has
+#          {c j layer ?flag?} a point on a wire the net already has
 #   moves  layer {c j ?flag?} a wire on m1, m2 or m3 from the last point; a change of layer
 #                             puts the via stack at the last point
 #   end    {inst PIN ?flag?}  a cell pin at the last point
 #          bottom, top        met2 on to the array's edge, where the port label goes
 # A flag turns the pads at a point where a cell's metal is near: "|" stands the met1 pad
-# upright and "-" lays the met2 pad flat. By default each lies along its layer's tracks.
+# upright, "-" lays the met2 pad flat and "|-" does both. By default each lies along its
+# layer's tracks.
 
 namespace eval elr::array {
     variable name ""
@@ -179,13 +180,13 @@ proc elr::array::pad {layer x y size upright} {
 
 proc elr::array::mcon_at {x y flag} {
     elr::mcon $x $y
-    pad metal1 $x $y [size via1_m1_pad] [expr {$flag eq "|"}]
+    pad metal1 $x $y [size via1_m1_pad] [string match {*|*} $flag]
 }
 
 proc elr::array::via1_at {x y flag} {
     elr::via1 $x $y
-    pad metal1 $x $y [size via1_m1_pad] [expr {$flag eq "|"}]
-    pad metal2 $x $y [size via1_m2_pad] [expr {$flag ne "-"}]
+    pad metal1 $x $y [size via1_m1_pad] [string match {*|*} $flag]
+    pad metal2 $x $y [size via1_m2_pad] [expr {![string match {*-*} $flag]}]
 }
 
 proc elr::array::via2_at {x y} {
@@ -493,9 +494,9 @@ proc elr::array::start_point {net start} {
         }
         return [list li [expr {round($c)}] [expr {round($j)}] $flag]
     }
-    lassign $start c j layer
-    if {$layer ni {m1 m2 m3}} { error "elramp array: $net: a path starts at a pin or {c j layer}, not '$start'" }
-    return [list $layer $c $j ""]
+    lassign $start c j layer flag
+    if {$layer ni {m1 m2 m3}} { error "elramp array: $net: a path starts at a pin or {c j layer ?flag?}, not '$start'" }
+    return [list $layer $c $j $flag]
 }
 
 # --- ports and views ---

@@ -113,8 +113,19 @@ def net_paths(grid, net, route, pin_at):
     if len(seen) != sum(len(a) for a in adj.values()) // 2:
         raise RouteError(f'{net}: the planned wires do not form one tree')
 
+    # A via stack at a point turns the pads of both its metal layers, so its flag joins
+    # the met1 and met2 pads' flags there.
+    def stack_flag(u):
+        if u[0] == 1:
+            m1, m2 = u, (2, u[1], 2 * u[2])
+        elif u[0] == 2 and u[2] % 2 == 0:
+            m1, m2 = (1, u[1], u[2] // 2), u
+        else:
+            return flags.get(u, '')
+        return flags.get(m1, '') + flags.get(m2, '')
+
     def point(u):
-        flag = flags.get(u, '')
+        flag = stack_flag(u)
         return '{%d %s%s}' % (u[1], number(met1_index(u)), (' ' + flag) if flag else '')
 
     def pin_token(u):
@@ -133,7 +144,8 @@ def net_paths(grid, net, route, pin_at):
         if u0 in terms and kind == 'term':
             tokens = [pin_token(u0)]
         else:
-            tokens = ['{%d %s %s}' % (u0[1], number(met1_index(u0)), LAYER_NAMES[u0[0]])]
+            flag = stack_flag(u0)
+            tokens = ['{%d %s %s%s}' % (u0[1], number(met1_index(u0)), LAYER_NAMES[u0[0]], (' ' + flag) if flag else '')]
         # corners: where the layer or the direction changes
         k = 1
         while k < len(pts):

@@ -124,7 +124,13 @@ connected the other way round.
 
 In the LEF, PHI's PIN is the met2 bar alone. The li1 taps and met1 straps that join it to the
 devices are OBS. In the LVT cells the output's spine falls between two grid columns, so OUT
-and OUT_N sit on a short li1 stub from the spine to the next column.
+and OUT_N sit on a short li1 stub from the spine to a grid column. A slice reaches a pin
+with an mcon and via1's 0.32 by 0.26 um met1 pad, which must keep 0.14 um (met1.2) from the
+cell's PHI straps. Where a P1 strap would come closer, it is raised 0.06 um off the pfet's
+contact row (`raised_strap_y`), as in the lower half of the LVT buf and xor2 and the upper
+half of the LVT and2. The LVT xor2's OUT sits on y 1.53 um, above its N1 strap, and the cell
+takes B on the row above its strip (x 2.07, y 1.53 um), because on the row below the A_N
+jumper and the N1 strap leave a pin there no way out.
 
 elr_pfal_xor2_1 joins its two A_N contacts inside the cell with a met2 jumper along the
 bottom edge and up the left column, so A_N is one pin. A li1/met1 join does not fit in its 6

@@ -127,7 +127,8 @@ This was worked out from the drawing's coordinates, not drawn and checked. In th
 drain's diffusion comes within 0.02 um of the other latch gate's poly contact, in xor2 it
 runs into the carried B_N poly, and in and2 its li1 comes within 0.125 um of A's row.
 With one more site the spine falls between two grid columns, so each output pin sits on a
-short li1 stub from the spine to the next column. Magic grows the LVTN layer 0.18 um around
+short li1 stub from the spine to a grid column where a slice's mcon and met1 pad clear the
+cell's PHI straps (docs/datasheet.md, Pins). Magic grows the LVTN layer 0.18 um around
 each LVT gate; it stays 0.25 um inside the cell sides, so LVTN keeps lvtn.3b's 0.235 um from
 a standard neighbour's pfet diffusion and lvtn.2's 0.38 um from an LVT neighbour's LVTN.
 
