@@ -108,7 +108,7 @@ class and reports each net against its driver's limits.
 
 ## Slices
 
-`make` also draws elr_mul2x2, the 2x2 multiplier as one array of the row cells in two rows
+`make` also draws elr_mul2x2, the 2x2 multiplier as one array of LVT row cells in two rows
 (layout/slices/elr_mul2x2.tcl, with the drawing procedures of layout/slices/array.tcl), and
 writes its bench correct_mul2x2 (bench/gen_slice.tcl): 256 ordered pairs of its 16 input
 vectors at 100 MHz, judged by the section 7.1 judge. `make slice-routes` plans the slice's
@@ -122,6 +122,6 @@ fault of the plan that is not built yet. `make test` prints it. The drawn checks
 check, the nine correctness rows of the three gates at tt and ss, the stated load limits of
 buf_1 and and2_1 at both corners and of xor2_1 at tt, the routed block and both faults pass
 now, and so do the LVT option's nine correctness rows. xor2_1 has no load limit at ss and
-100 MHz (docs/loads.md). The multiplier slice passes signoff's drawn checks and computes at tt,
-but not at ss (docs/slices.md). Liberty, the comparator slice, the block's own bench and the
+100 MHz (docs/loads.md). The multiplier slice, drawn in LVT gates, passes signoff's drawn checks and
+its four rows at tt and ss; lvt_xor2_1's ss load row waits for a new sweep (docs/slices.md). Liberty, the comparator slice, the block's own bench and the
 study are open.

@@ -27,15 +27,17 @@ Source: tech/elramp.tcl and tech/elr_site.lef (architecture section 3), not a ru
 | elr_pfal_and2_1 | standard | 4 | 1.84 | OUT = A & B (OR/NOR with pairs swapped) | 10.0096 | 8 | 3.76 | sky130_fd_sc_hd__and2_1, 6.2560 |
 | elr_pfal_xor2_1 | standard | 6 | 2.76 | OUT = A ^ B | 15.0144 | 12 | 6.83 | sky130_fd_sc_hd__xor2_1, 8.7584 |
 | elr_pfal_lvt_buf_1 | LVT latch | 4 | 1.84 | OUT = A | 10.0096 | 6 | 3.26 | sky130_fd_sc_hd__buf_1, 3.7536 |
-| elr_pfal_lvt_and2_1 | LVT latch | 5 | 2.30 | OUT = A & B | 12.5120 | 8 | 4.04 | sky130_fd_sc_hd__and2_1, 6.2560 |
-| elr_pfal_lvt_xor2_1 | LVT latch | 7 | 3.22 | OUT = A ^ B | 17.5168 | 12 | 7.17 | sky130_fd_sc_hd__xor2_1, 8.7584 |
+| elr_pfal_lvt_and2_1 | LVT latch | 5 | 2.30 | OUT = A & B | 12.5120 | 8 | 4.05 | sky130_fd_sc_hd__and2_1, 6.2560 |
+| elr_pfal_lvt_xor2_1 | LVT latch | 7 | 3.22 | OUT = A ^ B | 17.5168 | 12 | 7.13 | sky130_fd_sc_hd__xor2_1, 8.7584 |
 | elr_tap_2 | both | 2 | 0.92 | n-well and substrate taps | 5.0048 | 0 | 0.54 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 (single height) |
 | elr_fill_1 | both | 1 | 0.46 | fill: n-well band and rails only | 2.5024 | 0 | 0.57 | sky130_fd_sc_hd__fill_1, 1.2512 (single height) |
 | elr_fill_2 | both | 2 | 0.92 | fill: n-well band and rails only | 5.0048 | 0 | 0.89 | sky130_fd_sc_hd__fill_2, 2.5024 (single height) |
 
 Runs: `signoff run signoff/elramp.toml` at commit 9c3a5f3 (standard gates and tap), the same
 with `--only drc,lvs,lef,abutment,original,pex,rebuilt` at commit 36e0aa5 (fills) and with
-`--only lvs,pex` at commit bd1be20 (LVT gates), all on 2026-12-20 on an 8-core machine.
+`--only lvs,pex` at commit bd1be20 (LVT gates), all on 2026-12-20 on an 8-core machine. The
+LVT gates' wiring C is from the whole `signoff run` of `.ci/run` at commit 6d04532 (2026-12-21,
+2 cores), after their PHI straps were raised; at bd1be20 it was 3.26, 4.04 and 7.17 fF.
 
 Area and wiring C are CELL.area_um2 and CELL.wiring_fF in build/signoff/elramp/report.json,
 and the transistor count is the one the lvs check printed (`N devices and M ports match`)
@@ -173,7 +175,9 @@ Runs: the standard gates from `signoff run signoff/elramp.toml` at commit cf39ed
 gates from `signoff sim signoff/elramp.toml correct_* correct_lvt_* --corner tt` and
 `--corner ss` at commit edf04bb, all on 2026-12-20 on an 8-core machine.
 
-CI's full `signoff run` runs the LVT decks too. The AND2 swap fault
+After the LVT gates' PHI straps were raised (commit 6d04532, docs/sizing.md), CI's run of
+2026-12-21 at that commit gives wrong 0 and every pair again for the three LVT gates, with
+residuals at ss of 0.027 % (buf), 0.028 % (and2) and 0.008 % (xor2); delays were not read there. CI's full `signoff run` runs the LVT decks too. The AND2 swap fault
 (tests/faults/and2_swap_a_bn.patch) stays on elr_pfal_and2_1 alone. The LVT decks come from
 the same generator and read their ports through the same model parser, so one fault guards
 that path for both families.
@@ -284,7 +288,9 @@ both rails and, for the power-clock class, over the four phases.
 | lvt_xor2_1 | ss | 3.67 | 0.917 | 0.595 | 1.83 |
 
 Runs: `make -j6 loads` on an 8-core machine on 2026-12-20, the standard gates at commit
-a1eed16 and the LVT gates at commit edf04bb (docs/loads.md).
+a1eed16 and the LVT gates at commit edf04bb (docs/loads.md). Since the LVT straps were raised,
+lvt_xor2_1's load deck at its stated ss limits misses by 0.7 % (5.695 % of VCLK); its ss limits
+wait for a new sweep (signoff/pending).
 
 The LVT latch raises every one of these limits, most of all against a signal or power-clock
 of the stage before, the classes that broke the routed block. For example, buf_1 at ss holds

@@ -166,6 +166,11 @@ was lost: against a signal of the stage before, buf_1 at ss and 100 MHz holds 3.
 against 0.459 fF, and and2_1 2.18 against 0.193 fF. docs/datasheet.md sets both families'
 100 MHz limits side by side, with the few classes where the LVT cell holds less.
 
+After this sweep the LVT cells' PHI straps were raised 0.06 um and lvt_xor2_1's OUT and B
+pins moved, so that a slice can reach every output (docs/sizing.md). In CI's run at commit
+6d04532 (2026-12-21) every LVT load row still passes except lvt_xor2_1's residual at ss, 5.695 %
+of VCLK at the stated loads (limit 5 %); its ss limits wait for a new sweep (signoff/pending).
+
 ## Second measures
 
 | figure | this project's measure | second measure | agreement |

@@ -44,8 +44,8 @@ Its ss load rows stand in signoff/pending (elramp:spec:load_xor2_1_residual_pct_
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| M1 | The routed block computes wrongly after extraction | correct_block_mul2x2 at tt and ss (locked rows block_mul2x2_*), routing rules and the LVT option | The LVT option is built and passes signoff's drawn checks, logic and its nine correctness rows at tt and ss (docs/sizing.md, docs/datasheet.md). The slice, drawn with its rails apart, computes at tt and fails at ss (docs/slices.md, docs/sizing.md); the block's bench is open (elramp:spec:block_mul2x2_*). |
-| M2 | A _2 drive does not help | docs/sizing.md, the slice's runs | The slice was not widened. Rerouting did not fix ss in six trials, and LVT latches in all eight gates did, on edited copies of the extracted netlist; the LVT slice is not drawn yet (elramp:spec:mul2x2_wrong). |
+| M1 | The routed block computes wrongly after extraction | correct_block_mul2x2 at tt and ss (locked rows block_mul2x2_*), routing rules and the LVT option | The LVT option is built and passes signoff's drawn checks, logic and its nine correctness rows at tt and ss (docs/sizing.md, docs/datasheet.md). The slice, drawn with its rails apart, computes at tt; at ss it computes only with the LVT latch in all eight gates, which it now uses (docs/slices.md, docs/sizing.md). The block's bench is open (elramp:spec:block_mul2x2_*). |
+| M2 | A _2 drive does not help | docs/sizing.md, the slice's runs | Holds for the slice: it was not widened. Rerouting did not fix ss in six trials, and the LVT latch in all eight gates did (0 wrong at ss in CI at 6d04532). |
 | M3 | Signing off every stated load on the full bench blows the CI budget | each gate's load deck runs the flips only, with one chain copy per class, so a gate and corner take one run (docs/ci-budget.md). The short and full decks give the same residuals at buf_1's ss limit (docs/loads.md, Second measures). | Done. |
 | M4 | A stated load signed off on `wrong` alone passes a gate that fails | every run in signoff/load_limits.toml has a row on `wrong` and a row on `residual_pct` | Done. |
 | M5 | Blanket routing rules do not route | the block's routing log and load check before and after | The router's iteration bound is built (Review repairs, item 2). The targeted rules are open (architecture section 13, step 7). |

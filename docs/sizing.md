@@ -195,7 +195,21 @@ project):
 | D | not run | not run | 0 wrong, 0.116 % |
 | G | 58 wrong, all m1 | 160 wrong | 0 wrong, 0.038 % |
 
-No wider drive was tried. The LVT slice is not drawn yet: in each LVT cell one output pin's
-label point lies too close to the cell's own met1 for the mcon and met1 pad that the array
-puts on a pin (lvt_and2_1 OUT_N at (1.15, 3.91) um, 0.08 um from its met1; lvt_buf_1 OUT at
-(1.15, 1.53) um, likewise; lvt_xor2_1 OUT at (1.15, 1.19) um, over its met1).
+No wider drive was tried. To draw the LVT slice, each LVT cell needed an output pin that the
+array's mcon and met1 pad can reach: in each, one output's label point lay too close to the
+cell's own PHI strap on met1 (lvt_and2_1 OUT_N at (1.15, 3.91) um and lvt_buf_1 OUT at (1.15,
+1.53) um 0.08 um from it, lvt_xor2_1 OUT at (1.15, 1.19) um over it). The P1 strap next to such
+a pin is now raised 0.06 um off the pfet's contact row (`raised_strap_y` in tech/elramp.tcl),
+lvt_xor2_1's OUT moved to (1.15, 1.53) um, and its B to the row above its strip (2.07, 1.53
+um), where the A_N jumper and the N1 strap leave it a way out (docs/datasheet.md, Pins). A
+first try that moved the buf and xor2 outputs past the PHI bar, to x = 1.61 um, was clean in
+DRC but failed the LVT load rows at ss (buf 28.6 %, and2 33.3 %): those rows sit where 0.02 fF
+more coupling turns under 5 % into over 28 %. After the 0.06 um raise, in CI's run at 6d04532,
+the LVT gates' correctness rows pass as before and all LVT load rows but one: lvt_xor2_1's at
+ss leaves 5.695 % (limit 5; its stated limits come from the sweep on the earlier layout, and
+the row waits in signoff/pending for a new sweep).
+
+The slice with all eight gates LVT, routed by the planner with seed 9 (seeds 2 to 8, 10 and 11
+left conflicts, seed 1 a met3 spacing error, seed 12 was clean and gave 0 wrong and 1.209 % at
+ss), computes at both corners: at 6d04532, tt 0 wrong and 0.013 %, ss 0 wrong and 0.100 %
+(docs/slices.md). The bench's drivers and loads stay elr_pfal_buf_1.

@@ -49,21 +49,25 @@ The same generator takes the routed block's netlist and latency.
 
 layout/slices/elr_mul2x2.tcl places the built row cells (their GDS read as they are) in two
 elr_site rows of 25 sites and draws the slice's own wiring with the procedures of
-layout/slices/array.tcl, which a wider multiplier or the comparator will call again.
+layout/slices/array.tcl, which a wider multiplier or the comparator will call again. Every
+gate is of the LVT latch family: drawn with the standard gates, the slice computes at tt but
+not at ss (Results below, docs/sizing.md). The schematic names the LVT cells, and
+bench/slice_netlist.tcl takes a gate's LVT twin for the netlist's gate.
 
 | item | value |
 |---|---|
-| row 0 (R0) | elr_tap_2, the four PHI1 and2 gates (pp00, pp01 flipped, pp11, pp10 flipped), fills |
-| row 1 (flipped) | elr_tap_2, m0_buf, m3_and, m2_and, m1_xor (PHI2), fills |
+| row 0 (R0) | elr_tap_2, the four PHI1 gates elr_pfal_lvt_and2_1 (pp00, pp01 flipped, pp11, pp10 flipped), fills |
+| row 1 (flipped) | elr_tap_2, the PHI2 gates m0_buf (elr_pfal_lvt_buf_1), m3_and, m2_and (elr_pfal_lvt_and2_1) and m1_xor (elr_pfal_lvt_xor2_1), fills |
 | size | 11.50 x 10.88 um = 125.1 um2 (LEF CLASS BLOCK) |
-| cells | gates 82.58 um2, taps 10.01 um2, fills 32.53 um2 (the sum of their LEF areas is the array's) |
+| cells | gates 102.60 um2, taps 10.01 um2, fills 12.51 um2 (the sum of their LEF areas is the array's) |
 | phase buses | four met3 buses per row on the bus tracks, a via2 from every gate's PHI bar to its own phase's bus, joined at the left edge by four met4 stripes that carry the PHI1..PHI4 ports |
 | supplies | the met1 rails of the abutted cells, joined across the rows by met2 straps in the tap column; VPWR and VGND labelled there |
 | signal wiring | li1 stubs, met1 and met2 on the kit's routing tracks, met3 on the tracks the buses leave free; inputs enter at the bottom edge, products leave at the top |
 | ports | 22, in the order of cells/elr_mul2x2.spice |
 
-The minimum of 19 sites per row did not route under the rule that keeps a rail off the track
-beside its complement, beside a rail of the stage before and beside its own phase's bus.
+The rows hold 25 sites where their cells need 22 and 23, so that the routes can keep a rail off
+the track beside its complement, beside a rail of the stage before and beside its own phase's
+bus (the standard gates' rows, which need 19, did not route in fewer than 25 either).
 Each route is a list of track points on one layer after another (layout/slices/array.tcl
 describes the form). The route block of elr_mul2x2.tcl is written by the slice route planner,
 `make slice-routes` (layout/slices/plan, Python 3 with the standard library). It reads the rows
@@ -74,10 +78,10 @@ stage 0.5, its own, the previous and the opposite phase 1.0 and the next phase 0
 plans the block again into build/slices/, and signoff's rebuilt check compares the two.
 
 signoff's drawn checks pass for elr_mul2x2 in the whole `signoff run` of `.ci/run` at commit
-4335552 (2026-12-21, a clean clone pinned to 2 cores): drc no violation (KLayout deck and
+6d04532 (2026-12-21, a clean clone pinned to 2 cores): drc no violation (KLayout deck and
 Magic's full rules), lvs "66 devices and 22 ports match" in the port order of the
-configuration, pex 80.09 fF of wiring, lef 22 pins, 11.5 by 10.88 um and no metal outside a PIN
-or OBS. `signoff extract` gives 16 sky130_fd_pr__pfet_01v8 and 50
+configuration, pex 82.75 fF of wiring, lef 22 pins, 11.5 by 10.88 um and no metal outside a PIN
+or OBS. `signoff extract` gives 16 sky130_fd_pr__pfet_01v8_lvt and 50
 sky130_fd_pr__special_nfet_01v8.
 
 ### Results
@@ -87,33 +91,37 @@ each commit (2026-12-21, 2 cores):
 
 | layout | corner | wrong | residual_pct | vectors | pairs | delay_ps |
 |---|---|---|---|---|---|---|
-| 4335552 (routes of the committed planner) | tt | 0 | 0.013 | 16 | 256 | 545.1 |
-| 4335552 | ss | 161 (m1 97, m2 48, m3 16) | 100.217 | 16 | 256 | 1272.7 |
-| 7067f14 (first routes) | tt | 0 | 0.013 | 16 | 256 | |
-| 7067f14 | ss | 150 (m1 86, m2 48, m3 16) | 100.267 | 16 | 256 | |
+| 6d04532, LVT gates (committed) | tt | 0 | 0.013 | 16 | 256 | 238.1 |
+| 6d04532, LVT gates (committed) | ss | 0 | 0.100 | 16 | 256 | 835.5 |
+| 4335552, standard gates | tt | 0 | 0.013 | 16 | 256 | 545.1 |
+| 4335552, standard gates | ss | 161 (m1 97, m2 48, m3 16) | 100.217 | 16 | 256 | 1272.7 |
+| 7067f14, standard gates, first routes | tt | 0 | 0.013 | 16 | 256 | |
+| 7067f14, standard gates, first routes | ss | 150 (m1 86, m2 48, m3 16) | 100.267 | 16 | 256 | |
 
-So mul2x2_vectors and mul2x2_pairs pass at both corners and mul2x2_wrong and mul2x2_residual at
-tt; at ss the slice computes wrongly and those two rows stay pending. On the schematic (no
-wiring, the cells' schematics), the same deck run by hand passes at both corners: wrong 0 and
-residual 0.010 % at tt, 0.019 % at ss (bench/gen_slice.tcl with `--corner` and the schematics
-as `--netlist`, `ngspice -b`, at commit 528532e). docs/sizing.md records the trials at ss and
-what the LVT latch does there.
+The four locked rows mul2x2_wrong, mul2x2_residual, mul2x2_vectors and mul2x2_pairs pass at
+both corners with the LVT gates. On the schematic of the standard gates (no wiring), the same
+deck run by hand passes at both corners: wrong 0 and residual 0.010 % at tt, 0.019 % at ss
+(bench/gen_slice.tcl with `--corner` and the schematics as `--netlist`, `ngspice -b`, at commit
+528532e). docs/sizing.md records the trials and why the slice takes the LVT latch.
 
-The load check (`tclsh bench/load_check.tcl build/extracted/elr_mul2x2.spice block/mul2x2.v
-bench/declarations/mul2x2_CORNER.txt tech/load_limits.txt`, on `make extract-slices` at
-4335552) finds no net over its limits at tt and nine over at ss. The largest added load of each
-class, beyond the driving cell's own:
+The load check runs on `make extract-slices` at 6d04532 (`tclsh bench/load_check.tcl
+build/extracted/elr_mul2x2.spice NETLIST bench/declarations/mul2x2_CORNER.txt
+tech/load_limits.txt`). block/mul2x2.v names the standard gates, so for the slice it was given a
+copy that names their LVT twins (`sed 's/elr_pfal_\(and2_1\|xor2_1\|buf_1\) /elr_pfal_lvt_\1 /'
+block/mul2x2.v`, by hand). No net is over its limits at tt or ss. The largest added load of each
+class at ss, beyond the driving cell's own:
 
-| class | tt: net, added / limit (fF) | ss: net, added / limit (fF) |
-|---|---|---|
-| ground | pp00 2.21 / 19.0 | pp00 2.12 / 1.54, over (fan-out 3) |
-| pair | pp00 0.27 / 2.60 | pp00 0.27 / 0.297 |
-| own phase | b0_n 0.63 / 8.72 | b0_n 0.63 / 0.545, over |
-| phase before | pp00_n 0.40 / 2.00 | pp00_n 0.40 / 0.177, over |
-| next phase | b0_n 1.43 / 58.7 | b0_n 1.43 / 10.4 |
-| opposite phase | pp01 0.42 / 19.0 | pp01 0.42 / 0.459 |
-| stage before | m2_n 0.62 / 1.68 | m2_n 0.62 / 0.193, over |
+| class | net | added (fF) | LVT limit at ss (fF) |
+|---|---|---|---|
+| ground | pp00 (fan-out 3) | 2.36 | 5.66 |
+| pair | pp10 | 0.20 | 1.41 |
+| own phase | b0_n (input) | 0.41 | 0.545 |
+| phase before | pp00_n | 0.44 | 3.67 |
+| next phase | b0_n (input) | 1.76 | 10.4 |
+| opposite phase | pp11 | 0.35 | 1.19 |
+| stage before | m2_n | 0.66 | 2.18 |
 
-xor2_1 has no load limit at ss (docs/loads.md), so every class of m1 and m1_n is over there too.
-The ss limits of the standard and2_1 are a few tenths of a femtofarad, which a routed slice
-cannot keep to; the LVT latch raises them 2 to 8 times (docs/loads.md).
+Against the standard gates' limits the same extraction has nine nets over at ss (pp00 to
+ground 2.38 against 1.54 fF, m2_n to the stage before 0.65 against 0.19 fF, and every class of
+m1, since xor2_1 has no ss limit, docs/loads.md). The standard slice at 4335552 had the same
+nine, and failed its bench at ss.
