@@ -42,29 +42,39 @@ proc elr::correct::buffer {cell} {
 # order, so a schematic whose ports stray from it is caught by the bench, not followed.
 proc elr::correct::pins {cell {model ""}} {
     if {$model eq ""} { set model [file join $::elr::correct::root cells $cell.v] }
-    if {![file isfile $model]} { error "elr::correct: no model $model" }
-    if {![regexp -line "^\\s*module\\s+$cell\\s*\\((\[^)\]*)\\)\\s*;" [read_text $model] - list]} {
-        error "elr::correct: $model has no 'module $cell (PORTS);' line"
-    }
-    set ports [regexp -all -inline {[^\s,]+} $list]
+    set ports [module_ports $model $cell elr::correct]
     set phi [lsearch -exact $ports PHI]
     if {$phi < 0 || [lrange $ports end-1 end] ne {VPWR VGND}} {
         error "elr::correct: $cell's ports ($ports) are not inputs, PHI, outputs, VPWR, VGND"
     }
     set pins {}
     foreach {side from to} [list inputs 0 [expr {$phi - 1}] outputs [expr {$phi + 1}] end-2] {
-        set list [lrange $ports $from $to]
-        set trues {}
-        foreach {true complement} $list {
-            if {$complement ne "${true}_N"} {
-                error "elr::correct: $cell's $side ($list) are not dual-rail pairs X X_N"
-            }
-            lappend trues $true
-        }
-        if {![llength $trues]} { error "elr::correct: $cell has no $side" }
-        dict set pins $side $trues
+        dict set pins $side [pair_trues [lrange $ports $from $to] _N "elr::correct: $cell's $side"]
     }
     return $pins
+}
+
+# Port order of a module in a Verilog file, its header on one line or several
+proc elr::correct::module_ports {path module who} {
+    if {![file isfile $path]} { error "$who: no model $path" }
+    set text [regsub -all {\n[ \t]+} [read_text $path] { }]
+    if {![regexp -line "^\\s*module\\s+$module\\s*\\((\[^)\]*)\\)\\s*;" $text - list]} {
+        error "$who: $path has no 'module $module (PORTS);' line"
+    }
+    return [regexp -all -inline {[^\s,]+} $list]
+}
+
+# True rails of a list of dual-rail pairs (x, x followed by suffix); what names the list
+proc elr::correct::pair_trues {ports suffix what} {
+    set trues {}
+    foreach {true complement} $ports {
+        if {$complement ne "$true$suffix"} {
+            error "$what ($ports) are not dual-rail pairs [expr {$suffix eq "_N" ? "X X_N" : "x x_n"}]"
+        }
+        lappend trues $true
+    }
+    if {![llength $trues]} { error "$what: none" }
+    return $trues
 }
 
 # Times of the arrangement, in ns: period, quarter, the start of the gate's first Hold and

@@ -12,12 +12,7 @@ foreach {command file} {::elr::correct::rail_source bench/gen_correct.tcl} {
 # Ports of a slice from its Verilog model's module line: input pairs (x x_n), PHI1..PHI4,
 # output pairs, VPWR, VGND
 proc elr::slice::ports {design model} {
-    if {![file isfile $model]} { error "elr::slice: no model $model" }
-    if {![regexp -line "^\\s*module\\s+$design\\s*\\((\[^)\]*)\\)\\s*;" \
-            [regsub -all {\n[ \t]+} [read_text $model] { }] - list]} {
-        error "elr::slice: $model has no 'module $design (PORTS);' line"
-    }
-    set ports [regexp -all -inline {[^\s,]+} $list]
+    set ports [elr::correct::module_ports $model $design elr::slice]
     set first [lsearch -exact $ports PHI1]
     if {$first < 0 || [lrange $ports $first $first+3] ne {PHI1 PHI2 PHI3 PHI4}
             || [lrange $ports end-1 end] ne {VPWR VGND}} {
@@ -25,16 +20,7 @@ proc elr::slice::ports {design model} {
     }
     set found [dict create ports $ports]
     foreach {side from to} [list inputs 0 [expr {$first - 1}] outputs [expr {$first + 4}] end-2] {
-        set list [lrange $ports $from $to]
-        set trues {}
-        foreach {true complement} $list {
-            if {$complement ne "${true}_n"} {
-                error "elr::slice: $design's $side ($list) are not dual-rail pairs x x_n"
-            }
-            lappend trues $true
-        }
-        if {![llength $trues]} { error "elr::slice: $design has no $side" }
-        dict set found $side $trues
+        dict set found $side [elr::correct::pair_trues [lrange $ports $from $to] _n "elr::slice: $design's $side"]
     }
     return $found
 }

@@ -3,18 +3,9 @@
 namespace eval elr::slice_netlist {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-if {[info commands ::elr::load_check::read_verilog] eq ""} {
-    source [file join $elr::slice_netlist::root bench load_check.tcl]
-}
-
-# Port order of a cell's Verilog model
-proc elr::slice_netlist::model_ports {path module} {
-    if {![file isfile $path]} { error "no model $path" }
-    set text [regsub -all {\n[ \t]+} [read_text $path] { }]
-    if {![regexp -line "^\\s*module\\s+$module\\s*\\((\[^)\]*)\\)\\s*;" $text - list]} {
-        error "$path has no 'module $module (PORTS);' line"
-    }
-    return [regexp -all -inline {[^\s,]+} $list]
+foreach {command file} {::elr::load_check::read_verilog bench/load_check.tcl
+        ::elr::correct::module_ports bench/gen_correct.tcl} {
+    if {[info commands $command] eq ""} { source [file join $elr::slice_netlist::root $file] }
 }
 
 # The subcircuit's ports and its X lines {NAME {nets cell}}, continuation lines joined
@@ -67,14 +58,14 @@ proc elr::slice_netlist::compare {schematic name verilog model} {
     lassign [read_subckt $schematic $name] ports instances
     set netlist [elr::load_check::read_verilog $verilog]
     set differences {}
-    set wanted [model_ports $model $name]
+    set wanted [elr::correct::module_ports $model $name elr::slice_netlist]
     if {$ports ne $wanted} { lappend differences "ports '$ports', the model's are '$wanted'" }
     set cells_dir [file join [file dirname [file dirname [file normalize $model]]] cells]
     dict for {instance found} [dict get $netlist instances] {
         set cell [dict get $found cell]
         set pins [dict get $found pins]
         set nets {}
-        foreach pin [model_ports [file join $cells_dir $cell.v] $cell] {
+        foreach pin [elr::correct::module_ports [file join $cells_dir $cell.v] $cell elr::slice_netlist] {
             if {$pin in {VPWR VGND}} {
                 lappend nets $pin
             } elseif {[dict exists $pins $pin]} {

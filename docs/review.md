@@ -1,6 +1,6 @@
 # Review table
 
-The design review of the plan (../shared/design-review.md) read the architecture in three
+The design review of the plan read the architecture in three
 rounds and named each fault it found. Every finding is listed here with the test or run that
 covers it and its state. An open row names the signoff/pending row or the step of
 architecture section 13 that will close it, and the docs the rows point to hold the detail.
