@@ -89,13 +89,18 @@ build/extracted/elr_mul2x2.spice: build/gds/elr_mul2x2.gds cells/elr_mul2x2.spic
 	@test -s $@
 
 # The deck, the Verilog testbench and the expected outputs (iverilog on the models) of a gate.
-decks: $(DECKS) $(LOAD_DECKS) build/bench/correct_mul2x2.spice
+# The chain deck drives the gate from a third buffer, over every triple (elr_pfal_xor2_1 only).
+CHAIN_DECKS := build/bench/chain_xor2_1.spice
+decks: $(DECKS) $(LOAD_DECKS) $(CHAIN_DECKS) build/bench/correct_mul2x2.spice
 build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$*
 build/bench/load_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$* --bench load
+build/bench/chain_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
+	@mkdir -p build/bench
+	tclsh bench/gen_correct.tcl build/bench elr_pfal_$* --bench chain
 
 # The slice's bench (architecture section 7.2): inputs read on PHI1, products on PHI2.
 build/bench/correct_mul2x2.spice: bench/gen_slice.tcl cells/elr_mul2x2.v block/mul2x2_port_phases.txt $(DECK_LIB)

@@ -23,18 +23,55 @@ proc elr::de_bruijn::pairs {k} {
     return $seq
 }
 
+# Every ordered triple of k combinations once, in k*k*k+2 symbols
+# A history of two changes can leave charge on a tree's inner nodes that a third meets, so
+# the chain bench drives every triple. The Lyndon words whose length divides 3, in order
+# (Fredricksen, Kessler and Maiorana), give the cyclic sequence; its first two symbols again
+# close the last two triples.
+proc elr::de_bruijn::triples {k} {
+    check_k $k
+    set seq [lyndon_words $k 3 1 1 {0 0 0 0}]
+    foreach i {0 1} { lappend seq [lindex $seq [expr {$i % ($k ** 3)}]] }
+    return $seq
+}
+
+# The FKM recursion: word a holds a[0] = 0 and a[1..t-1]; p is the period of its prefix.
+# Returns the symbols of every Lyndon word of length dividing n that extends the prefix.
+proc elr::de_bruijn::lyndon_words {k n t p a} {
+    if {$t > $n} {
+        if {$n % $p == 0} { return [lrange $a 1 $p] }
+        return {}
+    }
+    set from [lindex $a [expr {$t - $p}]]
+    lset a $t $from
+    set seq [lyndon_words $k $n [expr {$t + 1}] $p $a]
+    for {set j [expr {$from + 1}]} {$j < $k} {incr j} {
+        lset a $t $j
+        lappend seq {*}[lyndon_words $k $n [expr {$t + 1}] $t $a]
+    }
+    return $seq
+}
+
 # Ordered pairs that seq never steps through
 proc elr::de_bruijn::missing {seq k} {
+    return [missing_runs $seq $k 2]
+}
+
+# Runs of length combinations (pairs 2, triples 3) that seq never steps through
+proc elr::de_bruijn::missing_runs {seq k length} {
     check_k $k
     set seen {}
-    for {set n 1} {$n < [llength $seq]} {incr n} {
-        dict set seen [lrange $seq $n-1 $n] 1
+    for {set n [expr {$length - 1}]} {$n < [llength $seq]} {incr n} {
+        dict set seen [lrange $seq [expr {$n - $length + 1}] $n] 1
     }
     set missing {}
-    for {set a 0} {$a < $k} {incr a} {
-        for {set b 0} {$b < $k} {incr b} {
-            if {![dict exists $seen [list $a $b]]} { lappend missing [list $a $b] }
+    set total [expr {$k ** $length}]
+    for {set i 0} {$i < $total} {incr i} {
+        set run {}
+        for {set place [expr {$length - 1}]} {$place >= 0} {incr place -1} {
+            lappend run [expr {$i / $k ** $place % $k}]
         }
+        if {![dict exists $seen $run]} { lappend missing $run }
     }
     return $missing
 }

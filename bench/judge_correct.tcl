@@ -181,6 +181,7 @@ proc elr::judge::judge {expected_path wave_path vclk {only ""}} {
     set delay_ps ""
     set plateau_v ""
     set pairs {}
+    set triples {}
     set vectors {}
     set notes {}
     # Judged cycles per output and change ("out 0->1")
@@ -190,6 +191,8 @@ proc elr::judge::judge {expected_path wave_path vclk {only ""}} {
         set previous [lindex $rows $n-1]
         set row [lindex $rows $n]
         dict set pairs [list [lindex $previous 0] [lindex $row 0]] 1
+        # triples: the judged cycle with its two before (cycle 0's combination was driven)
+        if {$n >= 2} { dict set triples [list [lindex $rows $n-2 0] [lindex $previous 0] [lindex $row 0]] 1 }
         dict set vectors [lindex $row 0] 1
         set start [expr {$n * $period + [dict get $expected hold_start_ns] * $ns}]
         set mid [expr {$start + $hold / 2}]
@@ -250,7 +253,7 @@ proc elr::judge::judge {expected_path wave_path vclk {only ""}} {
         set plateau_v [format %.3f $plateau_v]
     }
     return [dict create wrong $wrong residual_pct [format %.3f $residual] \
-        pairs [dict size $pairs] vectors [dict size $vectors] delay_ps $delay_ps \
+        pairs [dict size $pairs] triples [dict size $triples] vectors [dict size $vectors] delay_ps $delay_ps \
         plateau_v $plateau_v notes $notes]
 }
 
@@ -271,7 +274,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "delay_ps and plateau_v: no right cycle to read them in"
         set result [dict remove $result delay_ps plateau_v]
     }
-    foreach figure {wrong residual_pct pairs vectors delay_ps plateau_v} {
+    foreach figure {wrong residual_pct pairs triples vectors delay_ps plateau_v} {
         if {[dict exists $result $figure]} { puts "$figure = [dict get $result $figure]" }
     }
 }

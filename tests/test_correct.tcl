@@ -19,6 +19,22 @@ test de-bruijn-cut-short "an order cut one step short misses its last pair" -bod
     elr::de_bruijn::missing [lrange $seq 0 end-1] 4
 } -result {{3 0}}
 
+test de-bruijn-every-triple "the triples order holds every ordered triple once, for 1, 2 and 4 combinations" -body {
+    lmap k {1 2 4} {
+        set seq [elr::de_bruijn::triples $k]
+        list [llength $seq] [elr::de_bruijn::missing_runs $seq $k 3]
+    }
+} -result {{3 {}} {10 {}} {66 {}}}
+
+test de-bruijn-triples-cut-short "a triples order cut one step short misses its last triple" -body {
+    set seq [elr::de_bruijn::triples 4]
+    list [lrange $seq end-2 end] [elr::de_bruijn::missing_runs [lrange $seq 0 end-1] 4 3]
+} -result {{3 0 0} {{3 0 0}}}
+
+test de-bruijn-pairs-no-triples "the pairs order of 4 combinations misses triples" -body {
+    llength [elr::de_bruijn::missing_runs [elr::de_bruijn::pairs 4] 4 3]
+} -result 49
+
 test de-bruijn-bad-k "a number of combinations that is not a whole number is an error" -body {
     elr::de_bruijn::pairs 2.5
 } -returnCodes error -match glob -result {*whole number of at least 1, not '2.5'}
@@ -187,7 +203,9 @@ foreach {case options message} {
         rail-of-phi {loads {{phi_own both 1}}} {elr::correct: a phi_own load is on OUT or OUT_N, not 'both'}
         copy-twice {loads {{ground OUT 1} {ground OUT 2}}} {elr::correct: two loads of the copy gnd_t}
         zero-frequency {f_mhz 0} {elr::correct: a frequency is a positive number of MHz, not '0'}
-        unknown-order {order gray} {elr::correct: an order is de_bruijn, flips or de_bruijn_flips, not 'gray'}
+        unknown-order {order gray} {elr::correct: an order is de_bruijn, triples, flips or de_bruijn_flips, not 'gray'}
+        unknown-drive {drive ac} {elr::correct: a drive is dc or chain, not 'ac'}
+        unknown-bench {bench chains} {elr::correct: a bench is correct, load or chain, not 'chains'}
         unknown-option {period 10} {elr::correct: no option 'period'}} {
     test generator-options-$case "deck options ($case) that cannot be meant are an error" -body {
         elr::correct::deck_text elr_pfal_buf_1 [elr::de_bruijn::pairs 2] "" $options
@@ -222,6 +240,45 @@ test flips-two-outputs "with two outputs, a pair flips when either differs (10 o
 test flips-constant "a function with no flip is an error" -body {
     elr::de_bruijn::flips {1 1 1 1}
 } -returnCodes error -match glob -result {*no combination's outputs differ from combination 0's*}
+
+# --- the chain deck: a third buffer on PHI4 ---
+
+set chain_dir [file join $run chain]
+if {[catch {elr::correct::write $chain_dir elr_pfal_xor2_1 "" [elr::correct::chain_deck_options]} message]} {
+    set chain_text "not written: $message"
+} else {
+    set chain_text [read_text [file join $chain_dir chain_xor2_1.spice]]
+}
+
+test chain-instances "the chain deck drives each input through buffers on PHI4, PHI1 and PHI2" -body {
+    regexp -all -line -inline {^X\S+ .*$} $chain_text
+} -result {{Xa0 a a_n phi4 a0 a0_n vpwr vgnd elr_pfal_buf_1} {Xa1 a0 a0_n phi1 a1 a1_n vpwr vgnd elr_pfal_buf_1} {Xa2 a1 a1_n phi2 a2 a2_n vpwr vgnd elr_pfal_buf_1} {Xb0 b b_n phi4 b0 b0_n vpwr vgnd elr_pfal_buf_1} {Xb1 b0 b0_n phi1 b1 b1_n vpwr vgnd elr_pfal_buf_1} {Xb2 b1 b1_n phi2 b2 b2_n vpwr vgnd elr_pfal_buf_1} {Xdut a2 a2_n b2 b2_n phi3 out out_n vpwr vgnd elr_pfal_xor2_1} {Xload_out out out_n phi4 load_out load_out_n vpwr vgnd elr_pfal_buf_1}}
+
+test chain-phi4-early "in the chain deck PHI4 rises from 0 ns, the other phases as in the plain deck" -body {
+    regexp -all -line -inline {^VPHI\d .*$} $chain_text
+} -result {{VPHI1 phi1 0 PULSE(0 {vdd} 2.5n 2.5n 2.5n 2.5n 10n)} {VPHI2 phi2 0 PULSE(0 {vdd} 5n 2.5n 2.5n 2.5n 10n)} {VPHI3 phi3 0 PULSE(0 {vdd} 7.5n 2.5n 2.5n 2.5n 10n)} {VPHI4 phi4 0 PULSE(0 {vdd} 0n 2.5n 2.5n 2.5n 10n)}}
+
+# B changes first into cycle 3 (combination 1), in PHI4's Wait 1.5 ns before the cycle.
+test chain-source-switch "the chain deck's sources switch in PHI4's Wait, 1.5 ns before their cycle" -body {
+    regexp -line {^Vb b 0 PWL\(0 0 (\S+) 0 (\S+) \{vdd\}} $chain_text - start end
+    list $start $end
+} -result {28.5n 28.6n}
+
+test chain-expected "the chain deck expects XOR of each cycle's combination over all 66 cycles of every triple" -body {
+    set text [read_text [file join $chain_dir chain_xor2_1.expected.txt]]
+    set rows [regexp -all -line -inline {^\d+ \d+ [01]$} $text]
+    set misses [lmap row $rows {
+        lassign $row cycle c value
+        if {$value == ($c == 1 || $c == 2)} continue
+        set row
+    }]
+    list [llength $rows] $misses
+} -result {66 {}}
+
+test chain-testbench "the chain testbench models the PHI4 buffer, its PHI4 from 1.25 ns" -body {
+    set text [read_text [file join $chain_dir chain_xor2_1.tb.v]]
+    list [regexp -all -line -inline {^\s*elr_pfal_buf_1 xa\d .*$} $text] [regexp -line -inline {^.*#1.25; forever begin phi4.*$} $text]
+} -match glob -result {{{*xa0 (.A(a), .A_N(a_n), .PHI(phi4), .OUT(a0)*} {*xa1 (.A(a0), .A_N(a0_n), .PHI(phi1)*} {*xa2 (.A(a1)*}} {*phi4 = 1*}}
 
 set load_deck [elr::correct::load_deck_options]
 set load_dir [file join $run load]
@@ -384,7 +441,7 @@ set half [expr {$vclk / 2}]
 
 test judge-right "right rails everywhere: nothing wrong, no residual, 4 pairs of 2 combinations" -body {
     judged [fake_wave right]
-} -result {wrong 0 residual_pct 0.000 pairs 4 vectors 2 delay_ps 100.0 plateau_v 0.000}
+} -result {wrong 0 residual_pct 0.000 pairs 4 triples 3 vectors 2 delay_ps 100.0 plateau_v 0.000}
 
 foreach {case rail cycle level result} [list \
         out-high-just-low out 2 [expr {$half - 0.001}] 1 \
@@ -454,7 +511,7 @@ test judge-rails-inverted "rails that each hold the other's level are wrong in a
         dict set levels $n [expr {$value ? [list out 0 out_n $::vclk] : [list out $::vclk out_n 0]}]
     }
     judged [fake_wave inverted -levels $levels]
-} -result {wrong 4 residual_pct 100.000 pairs 4 vectors 2 delay_ps {} plateau_v {}}
+} -result {wrong 4 residual_pct 100.000 pairs 4 triples 3 vectors 2 delay_ps {} plateau_v {}}
 
 # PHI crosses VCLK/2 1.25 ns before Hold, and a rail delay ns behind it crosses delay later.
 test judge-delay "a rail 0.3 ns behind PHI in every cycle: delay_ps 300.0" -body {
@@ -501,9 +558,14 @@ test judge-no-phi-rise "a waveform whose PHI never rises is an error" -body {
     judged $path
 } -returnCodes error -match glob -result {*phi3 does not rise through VCLK/2 in cycle 1's Evaluate}
 
-test judge-cut-short "an order cut one step short judges 3 of the 4 pairs" -body {
-    dict get [judged [fake_wave cut] [file join $cases buf_cut_short.expected.txt]] pairs
-} -result 3
+test judge-cut-short "an order cut one step short judges 3 of the 4 pairs and 2 of the 3 triples" -body {
+    set result [judged [fake_wave cut] [file join $cases buf_cut_short.expected.txt]]
+    list [dict get $result pairs] [dict get $result triples]
+} -result {3 2}
+
+test judge-one-triple "an order that repeats one combination judges one triple" -body {
+    dict get [judged [fake_wave one-triple] [file join $cases buf_one_triple.expected.txt]] triples
+} -result 1
 
 test judge-no-wave "a missing waveform is an error" -body {
     judged [file join $run nothing.wave.txt]
@@ -585,11 +647,11 @@ test judge-bad-vclk "a VCLK that is not a positive number is an error" -body {
 } -returnCodes error -result {VCLK must be a positive number of volts, not '0'}
 
 # Command line, as signoff's post step calls it
-test judge-command-figures "the command prints the six figures as 'name = number'" -body {
+test judge-command-figures "the command prints the seven figures as 'name = number'" -body {
     lassign [run_logged $run judge-good.log tclsh [file join $root bench judge_correct.tcl] \
         $expected [fake_wave command] $vclk] status log
     list $status [regexp -all -line -inline {^\w+ = \S+$} $log]
-} -result {0 {{wrong = 0} {residual_pct = 0.000} {pairs = 4} {vectors = 2} {delay_ps = 100.0} {plateau_v = 0.000}}}
+} -result {0 {{wrong = 0} {residual_pct = 0.000} {pairs = 4} {triples = 3} {vectors = 2} {delay_ps = 100.0} {plateau_v = 0.000}}}
 
 test judge-command-fails "on a truncated waveform the command prints no figure and exits 1" -body {
     set path [fake_wave command-bad]
