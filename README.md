@@ -81,7 +81,9 @@ Each PFAL gate has a correctness bench (architecture section 7.1). `make` writes
 a Verilog testbench of the models and the expected outputs under build/bench/
 (bench/gen_correct.tcl, with iverilog). `signoff run` simulates the deck at tt and ss on the
 extracted netlists, and bench/judge_correct.tcl prints `wrong`, `residual_pct`, `pairs`,
-`vectors` and `delay_ps`. A run by hand at one corner:
+`triples`, `vectors`, `delay_ps` and `plateau_v`. The chain bench of elr_pfal_xor2_1
+(`--bench chain`) adds a third input buffer, so that the gate's driver has PFAL inputs, and
+drives every ordered triple. A run by hand at one corner:
 
     tclsh bench/gen_correct.tcl DIR elr_pfal_xor2_1 --corner ss
     (cd DIR && ngspice -b correct_xor2_1.spice)
@@ -122,6 +124,7 @@ fault of the plan that is not built yet. `make test` prints it. The drawn checks
 check, the nine correctness rows of the three gates at tt and ss, the stated load limits of
 buf_1 and and2_1 at both corners and of xor2_1 at tt, the routed block and both faults pass
 now, and so do the LVT option's nine correctness rows. xor2_1 has no load limit at ss and
-100 MHz (docs/loads.md). The multiplier slice, drawn in LVT gates, passes signoff's drawn checks and
+100 MHz (docs/loads.md), and in the chain bench it fails at ss and in one of 64 mismatch
+samples at tt, where elr_pfal_lvt_xor2_1 passes (docs/sizing.md). The multiplier slice, drawn in LVT gates, passes signoff's drawn checks and
 its four rows at tt and ss; lvt_xor2_1's ss load row waits for a new sweep (docs/slices.md). Liberty, the comparator slice, the block's own bench and the
 study are open.

@@ -182,6 +182,24 @@ residuals at ss of 0.027 % (buf), 0.028 % (and2) and 0.008 % (xor2); delays were
 the same generator and read their ports through the same model parser, so one fault guards
 that path for both families.
 
+**In a chain.** In a design, the buffer that drives a gate has PFAL inputs with a Wait
+plateau, not ideal levels. The chain bench chain_xor2_1 (bench/gen_correct.tcl `--bench
+chain`) puts a third elr_pfal_buf_1 on PHI4 ahead of the two input buffers and drives every
+ordered triple of combinations (66 cycles). elr_pfal_xor2_1 fails it at ss and in one of 64
+mismatch samples at tt; its four rows stand in signoff/pending, and three attempts to widen
+the cell did not meet them (docs/sizing.md). elr_pfal_lvt_xor2_1 passes the same chain at ss.
+
+| gate | point | wrong | residual_pct | triples | delay_ps | plateau_v |
+|---|---|---|---|---|---|---|
+| elr_pfal_xor2_1 | tt | 0 | 0.008 | 64 | 493.9 | 0.802 |
+| elr_pfal_xor2_1 | ss | 12 | 100.16 | 64 | 1191.2 | 0.690 |
+| elr_pfal_xor2_1 | tt, 64 mismatch samples | 2 in sample 62, 0 in the others | up to 100.09 | 64 | 302 to 1107.6 | |
+| elr_pfal_lvt_xor2_1 | ss | 0 | 0.006 | 64 | 691.6 | 0.530 |
+
+Runs: elr_pfal_xor2_1 by `signoff sim signoff/elramp.toml chain_xor2_1` (`--corner tt`,
+`--corner ss`, `--samples 64`) at commit c929b0d; elr_pfal_lvt_xor2_1 by the chain deck by
+hand on `make extract`'s netlists at c929b0d; 2026-12-21, an 8-core machine.
+
 The delay is the bench's `delay_ps`: the longest time over the right cycles from the gate's
 PHI rising through VCLK/2 in Evaluate to the rail due high rising through VCLK/2. It is a
 figure at fan-out 1, not a Liberty table. Before its widening elr_pfal_xor2_1 failed at ss

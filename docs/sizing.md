@@ -101,9 +101,89 @@ held 3 fF, as elr_pfal_buf_1 does. A stronger xor2 is a _2 drive, not this cell.
 **What the load sweep found.** With no load at all, the cell fails at ss and 100 MHz when
 two output changes come back to back (3 -> 1 after 2 -> 3: 19.0 % residual), through charge
 left on the F-bar tree's inner node fb_b_n (docs/loads.md). The section 7.1 deck passes
-because its de Bruijn order never has that history. No device of this cell was changed. The
-remedy is the LVT latch option below or a wider tree, each with a run that shows it helps,
-and the load deck's ss row stands in signoff/pending until then.
+because its de Bruijn order never has that history. The wider strips and trees tried in the
+next section were not kept, so no device of this cell was changed. The LVT latch option below
+passes, and the load deck's ss row stands in signoff/pending.
+
+## elr_pfal_xor2_1 in a chain: three attempts, none kept
+
+**The bench.** chain_xor2_1 (bench/gen_correct.tcl `--bench chain`) puts a third
+elr_pfal_buf_1 on PHI4 ahead of the two input buffers, so that the buffer driving the gate has
+PFAL inputs with a Wait plateau, as every driver in a design has. It drives every ordered
+triple of the four combinations (66 cycles). Its rows are chain_xor2_1_wrong, _residual and
+_triples at tt and ss, and the same wrong and residual rows over 64 mismatch samples at tt
+(signoff/elramp.toml).
+
+**Failing runs.** `signoff sim signoff/elramp.toml chain_xor2_1` on the layout of e44dadd
+(nfet strip 0.385 um), 2026-12-21, an 8-core machine:
+
+| point | wrong | residual_pct | delay_ps | plateau_v |
+|---|---|---|---|---|
+| ss | 12 | 100.16 | 1191.2 | 0.690 |
+| tt | 0 | 0.008 | 493.9 | 0.802 |
+| tt, 64 mismatch samples (`--samples 64`) | sample 62: 2 (0 -> 1 and 3 -> 1, A = 0, B = 1 due); the other 63: 0 | up to 100.09 | 302 to 1107.6 | |
+
+The same chain over the de Bruijn pairs order passed all 64 samples, so the mismatch rows run
+the triples. In the wrong cycles the old high rail, lifted from its Wait plateau, keeps the
+latch: the latch nfet on the new high rail has the old rail (0.69 V at ss, 0.80 V at tt) on
+its gate and pulls against the two series tree nfets that raise the new rail.
+
+**Attempt 1: the whole strip within special_nfet_01v8's bins.** `xor2_nfet_width` 0.40 and
+0.41 um, drawn, schematic to match, the LVT twin kept at 0.385 um (trial clones of c929b0d,
+`make layout extract decks`, then `signoff run --only drc,lvs,pex,lef` and `signoff sim`,
+2026-12-21, an 8-core machine). drc, lvs, pex and lef passed.
+
+| strip (um) | chain ss: wrong, residual_pct | chain tt: delay_ps |
+|---|---|---|
+| 0.40 | 4, 100.13 | 552.9 |
+| 0.41 | 4, 100.13 | 612.8 |
+
+At 0.41 um, nine of the mismatch samples of attempt 2 (seeds 4, 10, 15, 37, 47, 52, 55, 59
+and 62) on an edited copy of the 0.385 um extraction gave 16 wrong at seed 62 and 1 at seed
+47.
+
+**Attempt 2: the whole strip as sky130_fd_pr__nfet_01v8.** Magic extracts an nfet of W
+0.42 um and more as nfet_01v8, so the schematic names it. Drawn as attempt 1:
+
+| strip (um) | drc, lvs, pex, lef | chain ss: wrong, residual_pct | chain tt: delay_ps, plateau_v |
+|---|---|---|---|
+| 0.48 | pass | 0, 1.537 | |
+| 0.50 | pass | 0, 0.226 | 683.7, 0.816 |
+| 0.52 | pass | 0, 0.014 | 689.8, 0.819 |
+| 0.55 | li.3 fails: the row below the strip drops into the VGND rail's li1 | 0, 0.011 | |
+
+At 0.50 um the 64-sample mismatch run at tt failed in 34 samples (wrong up to 11, every one
+in a change into combination 0 or 1), against 1 sample at 0.385 um. The gate computes at ss
+but no longer at tt. The same nine seeds on edited copies of the 0.385 um extraction
+separate the groups, though the draws differ once a device's model changes:
+
+| devices at 0.50 um as nfet_01v8 | failing seeds of nine |
+|---|---|
+| none (0.385 um) | 1 (seed 62) |
+| tree and latch nfets | 7 |
+| the eight tree nfets | 2 |
+| the two latch nfets | 3 |
+
+**Attempt 3: the tree's series order.** Each tree's second path is turned round on an edited
+copy of the 0.385 um extraction (the gates of XFB_B_N and XFB_A_N swapped, and of XF_B and
+XF_A_N), so that every input off the tree joins one inner node to the output rail in place
+of two or none. The ss chain gave 22 wrong; the nine seeds at tt gave 11 wrong at seed 62
+and 0 at the others, with delays 401 to 767 ps. The layout could not keep its three poly
+crossings with that order, so it was not drawn.
+
+**Other edits, ss chain, none passing.** On copies of the 0.385 um extraction: the tree at
+0.415 um (special_nfet_01v8's last width below 0.42 um) with the latch nfets at 0.385 or
+0.36 um, 4 wrong each; the latch pfets at 0.55, 0.64 or 0.84 um, 2, 2 and 0 wrong (0.84 um
+leaves 23.3 %); the strip at 0.41 um with pfets at 0.64 or 0.84 um, 2 wrong each; the tree
+at 0.415 um, latch nfets 0.36 um and pfets 0.64 um, 0 wrong and 52.3 %. A tree alone wider
+than the latch nfets also needs a step in the strip, which the first widening could not
+draw (above).
+
+**What stands.** No attempt meets the chain rows at ss without failing the mismatch rows at
+tt, so the cell stays at 0.385 um and the four rows stand in signoff/pending with these
+figures. elr_pfal_lvt_xor2_1 passes the same chain at ss (wrong 0, 0.006 %, delay 691.6 ps,
+plateau 0.530 V; the chain deck by hand on `make extract`'s netlists at c929b0d) and is the
+library's XOR2 for a design that must compute at ss.
 
 ## The LVT latch option: elr_pfal_lvt_buf_1, _and2_1 and _xor2_1
 
