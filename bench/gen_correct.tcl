@@ -367,7 +367,12 @@ proc elr::correct::deck_text {cell seq corner_name {given {}}} {
         set aggressor [node aggressor2 $tag]
         if {[lindex $load 0] eq "stage_before"} {
             set first [node aggressor1 $tag]
-            lappend lines "X$first aggressor aggressor_n phi[dict get $phase input1] $first [node aggressor1_n $tag] vpwr vgnd $buffer" \
+            set from {aggressor aggressor_n}
+            if {$chain} {
+                set from [list [node aggressor0 $tag] [node aggressor0_n $tag]]
+                lappend lines "X[node aggressor0 $tag] aggressor aggressor_n phi[dict get $phase input0] [join $from { }] vpwr vgnd $buffer"
+            }
+            lappend lines "X$first [join $from { }] phi[dict get $phase input1] $first [node aggressor1_n $tag] vpwr vgnd $buffer" \
                 "X$aggressor $first [node aggressor1_n $tag] phi[dict get $phase input2] $aggressor [node aggressor2_n $tag] vpwr vgnd $buffer" \
                 "X[node aggressor3 $tag] $aggressor [node aggressor2_n $tag] phi[dict get $phase dut] [node aggressor3 $tag] [node aggressor3_n $tag] vpwr vgnd $buffer"
         }
@@ -567,13 +572,13 @@ proc elr::correct::write {dir cell {corner ""} {given {}}} {
 }
 
 # The load deck of architecture section 6: every class on every rail it applies to, each a
-# parameter, over the flips.
+# parameter, over the flips, driven as in a design through a third buffer.
 proc elr::correct::load_deck_options {} {
     set loads {}
     foreach class_rail [class_rails] {
         lappend loads [list {*}$class_rail [load_tag [list {*}$class_rail 0]]]
     }
-    return [dict create bench load loads $loads order flips]
+    return [dict create bench load drive chain loads $loads order flips]
 }
 
 # The chain deck: a third input buffer on PHI4 and every ordered triple, with no load.

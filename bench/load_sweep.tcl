@@ -106,15 +106,16 @@ proc elr::load_sweep::faults {text} {
 }
 
 # Sweep of one load class
-# One ngspice session in pipe mode serves every probe, so that the models load once. The
-# deck's own run is the probe at load 0.
+# The deck drives the gate through a third buffer, so that its driver has PFAL inputs as in
+# a design, over the de Bruijn order and then the flips. One ngspice session in pipe mode
+# serves every probe, so that the models load once. The deck's own run is the probe at load 0.
 proc elr::load_sweep::sweep {dir cell corner f_mhz class rail} {
     variable log_chan
     file mkdir $dir
     set load [list $class $rail 0]
     set parameter [elr::correct::load_tag $load]
     lset load 2 $parameter
-    set options [dict create f_mhz $f_mhz loads [list $load] order de_bruijn_flips]
+    set options [dict create f_mhz $f_mhz loads [list $load] order de_bruijn_flips drive chain]
     elr::correct::write $dir $cell $corner $options
     set name [elr::correct::bench_name $cell]
     set deck [read_text [file join $dir $name.spice]]

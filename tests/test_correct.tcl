@@ -158,11 +158,11 @@ if {[catch {elr::correct::write $lvt_load_dir elr_pfal_lvt_xor2_1 "" [elr::corre
     set lvt_load_text [read_text [file join $lvt_load_dir load_lvt_xor2_1.spice]]
 }
 
-test load-deck-lvt "the LVT xor2 load deck: 14 copies of 6 instances and 2 aggressor chains of 3, all LVT" -body {
+test load-deck-lvt "the LVT xor2 load deck: 14 copies of 8 instances and 2 aggressor chains of 4, all LVT" -body {
     set cells [deck_cells $lvt_load_text]
     list [dict size $cells] [lsort -unique [dict values $cells]] [regexp -all {elr_pfal_buf_1} $lvt_load_text] \
         [lsort -unique [lmap {instance cell} $cells { if {![string match Xaggressor* $instance]} continue; set cell }]]
-} -result {90 {elr_pfal_lvt_buf_1 elr_pfal_lvt_xor2_1} 0 elr_pfal_lvt_buf_1}
+} -result {120 {elr_pfal_lvt_buf_1 elr_pfal_lvt_xor2_1} 0 elr_pfal_lvt_buf_1}
 
 # Gate's instance line: inputs from the second buffer stage, PHI3, the judged outputs
 test deck-gate-ports "the deck joins each and2 port to its node, in the model's order" -body {
@@ -312,9 +312,9 @@ foreach {class line} {
     } -result [list $line]
 }
 
-test load-deck-aggressor "the stage-before aggressor is a PHI2 buffer of a constant 1, loaded by a PHI3 buffer" -body {
+test load-deck-aggressor "the stage-before aggressor is a PHI2 buffer of a constant 1 through PHI4 and PHI1, loaded by a PHI3 buffer" -body {
     regexp -all -line -inline {^Xaggressor\d_stage_t .*$} $load_text
-} -result {{Xaggressor1_stage_t aggressor aggressor_n phi1 aggressor1_stage_t aggressor1_stage_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor2_stage_t aggressor1_stage_t aggressor1_stage_t_n phi2 aggressor2_stage_t aggressor2_stage_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor3_stage_t aggressor2_stage_t aggressor2_stage_t_n phi3 aggressor3_stage_t aggressor3_stage_t_n vpwr vgnd elr_pfal_buf_1}}
+} -result {{Xaggressor0_stage_t aggressor aggressor_n phi4 aggressor0_stage_t aggressor0_stage_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor1_stage_t aggressor0_stage_t aggressor0_stage_t_n phi1 aggressor1_stage_t aggressor1_stage_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor2_stage_t aggressor1_stage_t aggressor1_stage_t_n phi2 aggressor2_stage_t aggressor2_stage_t_n vpwr vgnd elr_pfal_buf_1} {Xaggressor3_stage_t aggressor2_stage_t aggressor2_stage_t_n phi3 aggressor3_stage_t aggressor3_stage_t_n vpwr vgnd elr_pfal_buf_1}}
 
 test load-deck-expected "every copy expects the same outputs, cycle by cycle, over the 6 flips of and2" -body {
     set rows [regexp -all -line -inline {^\d+ \d+ [01 ]+$} $load_expected]
