@@ -65,17 +65,49 @@ proc elr::load_limits::read_result {path cell corner f_mhz class rail} {
     return [lindex $limits 0]
 }
 
-# Every sweep's limit, {cell corner f class rail} -> {limit bound next}
-proc elr::load_limits::results {} {
+# Limits of a figures file's limit lines for the given cells, {cell corner f class rail} ->
+# {limit bound ""}. The file keeps no next probe, so a floor cannot be kept.
+proc elr::load_limits::kept {path cells} {
+    variable bounds
+    if {![file isfile $path]} { error "no figures file $path to keep limits from" }
+    set kept {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {![regexp {^limit } $line]} continue
+        if {[llength $line] != 8} { error "$path:$number: a limit line is 'limit CELL CORNER F CLASS RAIL FF BOUND': '$line'" }
+        lassign $line - cell corner f_mhz class rail limit bound
+        if {$cell ni $cells} continue
+        if {![string is double -strict $limit] || $limit < 0 || $bound ni $bounds} {
+            error "$path:$number: a limit line is 'limit ... FF BOUND', FF at least 0, BOUND one of $bounds: '$line'"
+        }
+        if {$bound eq "floor"} { error "$path:$number: a floor cannot be kept without its sweep: '$line'" }
+        dict set kept [list $cell $corner $f_mhz $class $rail] [list $limit $bound ""]
+    }
+    return $kept
+}
+
+# Every limit, {cell corner f class rail} -> {limit bound next}: from the sweeps in
+# build/loads, or for the cells in keep from the limit lines of keep_path.
+proc elr::load_limits::results {{keep {}} {keep_path ""}} {
     variable root
     set results {}
+    set kept [expr {[llength $keep] ? [kept $keep_path $keep] : {}}]
+    foreach cell $keep {
+        if {$cell ni [elr::correct::gates]} { error "elr::load_limits: $cell, to keep, is not a PFAL gate" }
+    }
     foreach cell [elr::correct::gates] {
         foreach corner [dict keys [elr::corners::table]] {
             foreach f_mhz [elr::load_value frequencies_mhz] {
                 foreach class_rail [elr::correct::class_rails] {
+                    set key [list $cell $corner $f_mhz {*}$class_rail]
+                    if {$cell in $keep} {
+                        if {![dict exists $kept $key]} { error "elr::load_limits: $keep_path has no limit of [join $key { }] to keep" }
+                        dict set results $key [dict get $kept $key]
+                        continue
+                    }
                     set path [file join $root [job_dir $cell $corner $f_mhz {*}$class_rail] result.txt]
-                    dict set results [list $cell $corner $f_mhz {*}$class_rail] \
-                        [read_result $path $cell $corner $f_mhz {*}$class_rail]
+                    dict set results $key [read_result $path $cell $corner $f_mhz {*}$class_rail]
                 }
             }
         }
@@ -291,10 +323,10 @@ proc elr::load_limits::update_doc {path tables} {
     write_text $path [string trimright $text]\n
 }
 
-# All three outputs of one run
-proc elr::load_limits::write {run} {
+# All three outputs of one run; the cells in keep keep their limits from tech/load_limits.txt
+proc elr::load_limits::write {run {keep {}}} {
     variable root
-    set results [results]
+    set results [results $keep [file join $root tech load_limits.txt]]
     set own {}
     foreach cell [elr::correct::gates] { dict set own $cell [own $cell] }
     set gate_caps [gate_caps]
@@ -309,17 +341,21 @@ proc elr::load_limits::write {run} {
 
 # jobs lists the result files that make loads builds. write RUN writes tech/load_limits.txt,
 # signoff/load_limits.toml and the tables of docs/loads.md from build/loads, and RUN names
-# the run (commit, date, machine).
+# the run (commit, date, machine); --keep CELL... keeps those cells' limits from the
+# committed tech/load_limits.txt, where only the other cells were swept again.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
         jobs    { puts [join [elr::load_limits::jobs] " "] }
         write   {
-            if {[llength $argv] != 2} { puts stderr "usage: tclsh bench/load_limits.tcl write RUN"; exit 2 }
-            if {[catch {elr::load_limits::write [lindex $argv 1]} message]} {
+            if {[llength $argv] < 2 || ([llength $argv] > 2 && [lindex $argv 2] ne "--keep")} {
+                puts stderr "usage: tclsh bench/load_limits.tcl write RUN ?--keep CELL ...?"
+                exit 2
+            }
+            if {[catch {elr::load_limits::write [lindex $argv 1] [lrange $argv 3 end]} message]} {
                 puts stderr "load_limits: $message"
                 exit 1
             }
         }
-        default { puts stderr "usage: tclsh bench/load_limits.tcl jobs | write RUN"; exit 2 }
+        default { puts stderr "usage: tclsh bench/load_limits.tcl jobs | write RUN ?--keep CELL ...?"; exit 2 }
     }
 }

@@ -115,6 +115,35 @@ test result-missing "a missing result file is an error naming make loads" -body 
     elr::load_limits::read_result [file join $run nothing.txt] {*}$job
 } -returnCodes error -match glob -result {no sweep result * (run make loads)}
 
+# --- limits kept from a figures file ---
+
+set kept_text "# made up\nlimit elr_pfal_lvt_buf_1 ss 100 pair both 1.54 found\nlimit elr_pfal_lvt_buf_1 tt 100 pair both 64 ceiling\nlimit elr_pfal_buf_1 ss 100 pair both 0.595 found\n"
+
+test kept-read "kept limits: the named cell's limit lines, each with no next probe" -body {
+    elr::load_limits::kept [result_file kept $kept_text] elr_pfal_lvt_buf_1
+} -result {{elr_pfal_lvt_buf_1 ss 100 pair both} {1.54 found {}} {elr_pfal_lvt_buf_1 tt 100 pair both} {64 ceiling {}}}
+
+foreach {case text message} [list \
+        floor [string map {"1.54 found" "0 floor"} $kept_text] {*a floor cannot be kept without its sweep*} \
+        short-line [string map {"1.54 found" "1.54"} $kept_text] {*a limit line is 'limit CELL CORNER F CLASS RAIL FF BOUND'*} \
+        bad-bound [string map {"1.54 found" "1.54 guessed"} $kept_text] {*BOUND one of found ceiling floor*}] {
+    test kept-$case "a kept limit line that cannot stand ($case) is an error" -body {
+        elr::load_limits::kept [result_file kept-$case $text] elr_pfal_lvt_buf_1
+    } -returnCodes error -match glob -result $message
+}
+
+test kept-missing-file "keeping limits from a missing figures file is an error" -body {
+    elr::load_limits::kept [file join $run no_figures.txt] elr_pfal_lvt_buf_1
+} -returnCodes error -match glob -result {no figures file * to keep limits from}
+
+test kept-incomplete "kept cells lacking one of their limits are an error naming it" -body {
+    elr::load_limits::results [elr::correct::gates] [result_file kept-incomplete $kept_text]
+} -returnCodes error -match glob -result {elr::load_limits: * has no limit of elr_pfal_and2_1 tt 25 ground_both both to keep}
+
+test kept-not-a-gate "keeping a cell that is not a PFAL gate is an error" -body {
+    elr::load_limits::results nokit_buf_1 [result_file kept-nokit $kept_text]
+} -returnCodes error -result {elr::load_limits: nokit_buf_1, to keep, is not a PFAL gate}
+
 # --- figures ---
 
 test own-classes "a cell's own capacitors sorted by the pin at their other end, the pair once" -body {

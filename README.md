@@ -95,16 +95,17 @@ A gate that computes at fan-out 1 can still fail with wiring on its outputs, so 
 has load limits in four classes (architecture section 6): capacitance to ground, between
 the two rails of its pair, to each power-clock, and to a signal of the stage before.
 `make -j N loads` searches each limit at tt and ss and at 25, 50 and 100 MHz with the
-section 7.1 deck (bench/load_sweep.tcl). It is not part of `make` or CI. With six jobs at
-once on an 8-core machine it took about 1 h 45 min for both families (`make -j6 loads` at
-commits a1eed16 and edf04bb on 2026-12-20, docs/ci-budget.md). Then
+section 7.1 deck and a third input buffer, so that the gate's driver has PFAL inputs
+(bench/load_sweep.tcl). It is not part of `make` or CI; docs/ci-budget.md gives its time.
+Then
 
-    tclsh bench/load_limits.tcl write "RUN"
+    tclsh bench/load_limits.tcl write "RUN" [--keep CELL ...]
 
 writes tech/load_limits.txt (the figures that the characteriser and the load check read),
 signoff/load_limits.toml (the rows that sign off each 100 MHz limit on the short load deck,
 build/bench/load_CELL.spice) and the tables of docs/loads.md, where RUN names the run
-(command, commit, date and machine kind). `tclsh bench/load_check.tcl NETLIST VERILOG
+(command, commit, date and machine kind). `--keep` keeps the named gates' limits from the
+committed tech/load_limits.txt, where only the others were swept again. `tclsh bench/load_check.tcl NETLIST VERILOG
 DECLARATIONS tech/load_limits.txt` sorts every capacitor of an extracted slice or block by
 class and reports each net against its driver's limits.
 
@@ -123,8 +124,12 @@ signoff/pending lists every open item with its reason, and every cell, slice, fi
 fault of the plan that is not built yet. `make test` prints it. The drawn checks, the logic
 check, the nine correctness rows of the three gates at tt and ss, the stated load limits of
 buf_1 and and2_1 at both corners and of xor2_1 at tt, the routed block and both faults pass
-now, and so do the LVT option's nine correctness rows. xor2_1 has no load limit at ss and
-100 MHz (docs/loads.md), and in the chain bench it fails at ss and in one of 64 mismatch
-samples at tt, where elr_pfal_lvt_xor2_1 passes (docs/sizing.md). The multiplier slice, drawn in LVT gates, passes signoff's drawn checks and
-its four rows at tt and ss; lvt_xor2_1's ss load row waits for a new sweep (docs/slices.md). Liberty, the comparator slice, the block's own bench and the
-study are open.
+now, and so do the LVT option's nine correctness rows and its load rows but two. Correctness
+is claimed at tt and ss only (docs/datasheet.md). xor2_1 has no load limit at ss and 100 MHz
+(docs/loads.md), and in the chain bench it fails at ss and in one of 64 mismatch samples at
+tt, where elr_pfal_lvt_xor2_1 passes (docs/sizing.md). The standard gates' load limits come
+from a sweep with a third input buffer; the LVT gates' from the earlier DC-fed sweep, and
+lvt_and2_1's and lvt_xor2_1's ss rows wait for a sweep with the third buffer. The multiplier
+slice, drawn in LVT gates, passes signoff's drawn checks and its four rows at tt and ss
+(docs/slices.md). Liberty, the comparator slice, the block's own bench and the study are
+open.

@@ -33,11 +33,13 @@ classes as copies of the chain, and the order of flips keeps a run to 3 cycles (
 
 ## Outside CI
 
-`make -j6 loads` (the load sweep, docs/loads.md) ran from 20:10 to 21:00 UTC on 2026-12-20
-at commit a1eed16, six jobs at once on an 8-core machine. Its 252 jobs took
-17,248 s together by their own start and end times, so on 2 cores it would take about
-2 h 24 min; it was not run on 2 cores. The LVT gates' 252 jobs ran the same way from 22:03
-to 22:57 UTC at commit edf04bb and took 18,702 s together, about 2 h 36 min on 2 cores.
+The load sweep (docs/loads.md) of the standard gates, with the third input buffer, ran as
+`make -j6` of their 252 jobs at commit b828574 on 2026-12-21, from 11:30 to 13:12 UTC on an
+8-core machine whose other two cores ran CI and benches by hand at the same time (28 jobs
+first, then the rest after a restart). The jobs took 28,900 s together by their own start and
+end times, about 4 h on 2 cores; it was not run on 2 cores. The LVT gates' 252 jobs, with the
+earlier DC-fed deck, ran from 22:03 to 22:57 UTC on 2026-12-20 at commit edf04bb, six at once,
+and took 18,702 s together, about 2 h 36 min on 2 cores.
 
 `make leakage` (Hold leakage of all six gates at tt, docs/datasheet.md) took 18.5 s on 2
 cores at commit deeffc5 on 2026-12-20.

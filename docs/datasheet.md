@@ -182,23 +182,52 @@ residuals at ss of 0.027 % (buf), 0.028 % (and2) and 0.008 % (xor2); delays were
 the same generator and read their ports through the same model parser, so one fault guards
 that path for both families.
 
+The delays above hold with the first buffer stage fed by DC levels. In a chain the
+standard gates are slower, as the next table shows.
+
 **In a chain.** In a design, the buffer that drives a gate has PFAL inputs with a Wait
-plateau, not ideal levels. The chain bench chain_xor2_1 (bench/gen_correct.tcl `--bench
-chain`) puts a third elr_pfal_buf_1 on PHI4 ahead of the two input buffers and drives every
-ordered triple of combinations (66 cycles). elr_pfal_xor2_1 fails it at ss and in one of 64
-mismatch samples at tt; its four rows stand in signoff/pending, and three attempts to widen
-the cell did not meet them (docs/sizing.md). elr_pfal_lvt_xor2_1 passes the same chain at ss.
+plateau, not ideal levels. The chain deck (bench/gen_correct.tcl `--bench chain`) puts a
+third buffer of the gate's family on PHI4 ahead of the two input buffers and drives every
+ordered triple of combinations (66 cycles, 8 for buf_1). elr_pfal_xor2_1 fails it at ss and in
+one of 64 mismatch samples at tt. Its rows (chain_xor2_1) stand in signoff/pending, and three
+attempts to widen the cell did not meet them (docs/sizing.md). The other five gates pass. buf_1's and
+and2_1's delays there are 1.05 to 1.36 times those of the table above and xor2_1's 1.65
+times at tt; the LVT gates' lie within 5 % of theirs (whose runs predate the strap move).
 
-| gate | point | wrong | residual_pct | triples | delay_ps | plateau_v |
-|---|---|---|---|---|---|---|
-| elr_pfal_xor2_1 | tt | 0 | 0.008 | 64 | 493.9 | 0.802 |
-| elr_pfal_xor2_1 | ss | 12 | 100.16 | 64 | 1191.2 | 0.690 |
-| elr_pfal_xor2_1 | tt, 64 mismatch samples | 2 in sample 62, 0 in the others | up to 100.09 | 64 | 302 to 1107.6 | |
-| elr_pfal_lvt_xor2_1 | ss | 0 | 0.006 | 64 | 691.6 | 0.530 |
+| gate | corner | wrong | residual_pct | delay_ps | plateau_v |
+|---|---|---|---|---|---|
+| elr_pfal_buf_1 | tt | 0 | 0.011 | 111.7 | 0.751 |
+| elr_pfal_buf_1 | ss | 0 | 0.023 | 783.7 | 0.669 |
+| elr_pfal_and2_1 | tt | 0 | 0.011 | 207.9 | 0.753 |
+| elr_pfal_and2_1 | ss | 0 | 0.029 | 1014.7 | 0.674 |
+| elr_pfal_xor2_1 | tt | 0 | 0.008 | 493.9 | 0.802 |
+| elr_pfal_xor2_1 | ss | 12 | 100.159 | 1191.2 | 0.690 |
+| elr_pfal_xor2_1 | tt, each of 64 mismatch samples | 2 in sample 62, 0 in the others | up to 100.09 | 302 to 1107.6 | |
+| elr_pfal_lvt_buf_1 | tt | 0 | 0.012 | 83.8 | 0.468 |
+| elr_pfal_lvt_buf_1 | ss | 0 | 0.027 | 386.2 | 0.434 |
+| elr_pfal_lvt_and2_1 | tt | 0 | 0.012 | 136.9 | 0.483 |
+| elr_pfal_lvt_and2_1 | ss | 0 | 0.029 | 505.8 | 0.453 |
+| elr_pfal_lvt_xor2_1 | tt | 0 | 0.004 | 194.3 | 0.580 |
+| elr_pfal_lvt_xor2_1 | ss | 0 | 0.006 | 691.6 | 0.530 |
 
-Runs: elr_pfal_xor2_1 by `signoff sim signoff/elramp.toml chain_xor2_1` (`--corner tt`,
-`--corner ss`, `--samples 64`) at commit c929b0d; elr_pfal_lvt_xor2_1 by the chain deck by
-hand on `make extract`'s netlists at c929b0d; 2026-12-21, an 8-core machine.
+Runs: the 64 mismatch samples by `signoff sim signoff/elramp.toml chain_xor2_1 --corner tt
+--samples 64` at commit c929b0d, the rest by the chain deck run by hand (`tclsh
+bench/gen_correct.tcl DIR CELL --bench chain --corner C`, `ngspice -b` with signoff's
+ngspice settings, bench/judge_correct.tcl) on `make extract`'s netlists at commit b828574;
+2026-12-21, an 8-core machine. CI's signoff run repeats the xor2_1 rows.
+
+**Corners.** Correctness is claimed at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) only. The
+conditions between them are not covered: with slow transistors at 25 C the gates fail at
+100 MHz. The section 7.1 deck, by hand at b828574 as above with the corner's temperature and
+vdd changed:
+
+| condition | buf_1 | and2_1 | xor2_1 |
+|---|---|---|---|
+| ss, 1.6 V, 25 C | 2 wrong | 4 wrong | 8 wrong |
+| ss, 1.8 V, 25 C | passes (0.016 %) | passes (0.017 %) | 3 wrong |
+| tt, 1.6 V, 25 C | passes (0.013 %) | passes (0.014 %) | passes (0.009 %); the chain deck: 4 wrong |
+
+The LVT gates were not run at these conditions.
 
 The delay is the bench's `delay_ps`: the longest time over the right cycles from the gate's
 PHI rising through VCLK/2 in Evaluate to the rail due high rising through VCLK/2. It is a
@@ -240,8 +269,11 @@ Two decks written apart, both with ngspice's `.meas`, agree with these figures:
 tests/test_second_measure.tcl keeps one such comparison in CI.
 
 signoff's logic check states each output's highest 0 as 0.44 x vdd (signoff/elramp.toml,
-`levels`). That is 0.792 V at tt and 0.704 V at ss, a margin of at least 0.029 V at tt and
-0.014 V at ss (xor2_1) over the plateau above. The lowest 1 is signoff's default, 0.9 x vdd.
+`levels`). That is 0.792 V at tt and 0.704 V at ss, 0.029 V at tt and 0.014 V at ss (xor2_1)
+above the plateau in the section 7.1 arrangement and its de Bruijn order. The margin holds
+there only: in the chain bench (a third input buffer, every ordered triple) xor2_1's plateau
+reaches 0.802 V at tt, above 0.792 V (Correctness, In a chain). The lowest 1 is signoff's
+default, 0.9 x vdd.
 The logic check's `vectors` drive the four-phase protocol. The inputs are set while PHI is
 low, PHI rises, the inputs return to 0 while PHI is high and PHI falls, with the
 combinations in the same de Bruijn order. `step_ns = 300` gives PHI a 2.5 ns linear ramp
@@ -283,41 +315,44 @@ docs/loads.md gives each output's largest added load in four classes (ground, pa
 power-clock, stage before), at tt and ss and at 25, 50 and 100 MHz, with how it was found and
 why a load makes the gate fail. tech/load_limits.txt holds the same figures and each
 output's max_capacitance (class ground at 100 MHz, the lesser of one rail and both, plus the
-fan-out buffer's input). The 100 MHz limits are signed off at tt and ss on each gate's load
-deck, except elr_pfal_xor2_1 at ss. That cell fails there with no load in an order that puts
-two output changes back to back (docs/loads.md, signoff/pending).
+fan-out buffer's input). The standard gates' limits come from a sweep whose deck drives the
+gate through a third buffer, as a design does; the LVT gates' come from the earlier sweep,
+whose first buffer was fed by DC levels (docs/loads.md). The 100 MHz limits are signed off
+at tt and ss on each gate's load deck, which has the third buffer, except elr_pfal_xor2_1 at
+ss: that cell fails there with no load (docs/loads.md, signoff/pending).
 
 The table sets both families side by side at 100 MHz, in fF beyond fan-out 1, the least over
-both rails and, for the power-clock class, over the four phases.
+both rails and, for the power-clock class, over the four phases. "< 0.125" passed with no
+load and failed at every probe down to 0.125 fF.
 
 | gate | corner | ground | pair | power-clock | stage before |
 |---|---|---|---|---|---|
-| buf_1 | tt | 26.9 | 4 | 6.73 | 7.34 |
+| buf_1 | tt | 24.7 | 2.6 | 6.73 | 7.34 |
 | lvt_buf_1 | tt | 38.1 | 5.66 | 8.72 | 16 |
-| buf_1 | ss | 3.36 | 0.595 | 0.459 | 0.459 |
+| buf_1 | ss | 3.08 | 0.5 | 0.354 | 0.354 |
 | lvt_buf_1 | ss | 7.34 | 1.54 | 1.3 | 3.67 |
-| and2_1 | tt | 19 | 2.6 | 2 | 1.68 |
+| and2_1 | tt | 16 | 1.3 | 2 | 1.54 |
 | lvt_and2_1 | tt | 29.3 | 4 | 5.19 | 11.3 |
-| and2_1 | ss | 1.54 | 0.297 | 0.177 | 0.193 |
+| and2_1 | ss | 1.09 | 0.162 | < 0.125 | < 0.125 |
 | lvt_and2_1 | ss | 5.66 | 1.41 | 1 | 2.18 |
-| xor2_1 | tt | 16 | 1.19 | 1.3 | 1.68 |
+| xor2_1 | tt | 14.6 | 0.707 | 0.421 | 1.19 |
 | lvt_xor2_1 | tt | 29.3 | 3.67 | 2.83 | 10.4 |
 | xor2_1 | ss | fails at 0 | fails at 0 | fails at 0 | fails at 0 |
 | lvt_xor2_1 | ss | 3.67 | 0.917 | 0.595 | 1.83 |
 
-Runs: `make -j6 loads` on an 8-core machine on 2026-12-20, the standard gates at commit
-a1eed16 and the LVT gates at commit edf04bb (docs/loads.md). Since the LVT straps were raised,
-lvt_xor2_1's load deck at its stated ss limits misses by 0.7 % (5.695 % of VCLK); its ss limits
-wait for a new sweep (signoff/pending).
+Runs: the standard gates by `make -j6` of their sweeps at commit b828574 on 2026-12-21, the
+LVT gates by `make -j6 loads` at commit edf04bb on 2026-12-20, each on an 8-core machine
+(docs/loads.md). On the load deck with the third input buffer, lvt_and2_1 and lvt_xor2_1 at
+their stated ss limits leave 5.912 % and 5.774 % of VCLK (limit 5 %); their ss limits wait for
+a sweep of the LVT gates with the third buffer (signoff/pending).
 
-The LVT latch raises every one of these limits, most of all against a signal or power-clock
-of the stage before, the classes that broke the routed block. For example, buf_1 at ss holds
-3.67 fF to a signal of the stage before against 0.459 fF. elr_pfal_lvt_xor2_1 has limits at
-ss and 100 MHz, where the standard xor2_1 has none. Class by class a few limits fall, all
-where the standard cell already holds much. These are the opposite phase at tt and 100 MHz
-(buf_1 26.9 against 34.9 fF, and2_1 13.4 against 19 fF on OUT and 24.7 against 29.3 fF on
-OUT_N) and some ground and next-phase limits at ss and 25 MHz (buf_1 45.3 against 49.4 fF to
-ground).
+The LVT latch raises every limit of the table, most of all against a signal or power-clock of the
+stage before, the classes that broke the routed block. For example, buf_1 at ss holds 3.67 fF
+to a signal of the stage before against 0.354 fF. elr_pfal_lvt_xor2_1 has limits at ss and
+100 MHz, where the standard xor2_1 has none. Class by class a few limits fall, all where the
+standard cell already holds much: the opposite phase at tt and 100 MHz (buf_1 26.9 against
+29.3 fF, and2_1 24.7 against 26.9 fF on OUT_N) and some ground and next-phase limits at ss
+and 25 MHz (buf_1 45.3 against 49.4 fF to ground).
 
 ## Open
 

@@ -27,13 +27,32 @@ adds (its input transistor's gate and its own wiring from A to the supplies).
 
 ## How the limits are found
 
-The sweep uses the section 7.1 arrangement unchanged: the gate on PHI3, its inputs from two
-buffer stages on PHI1 and PHI2, each output pair loaded by a buffer on PHI4, all extracted
-(the buffers are elr_pfal_buf_1 for a standard gate and elr_pfal_lvt_buf_1 for an LVT one), judged by bench/judge_correct.tcl (wrong = 0 and residual_pct at most
-5 % of VCLK). bench/gen_correct.tcl adds the load of one class as a deck parameter. For
-class (d) the deck has an aggressor, a PHI1 and a PHI2 buffer driven with a constant 1 and
-loaded by a PHI3 buffer, so that its true rail rises in every Wait of the gate and falls in
-every Hold.
+The sweep drives the gate as a design does. Its inputs pass through three buffer stages on
+PHI4, PHI1 and PHI2, so that the buffer on PHI2 that drives the gate has PFAL inputs with a
+Wait plateau; PHI4 starts a cycle early, so that the first stage reads cycle 0. The gate is
+on PHI3 and each output pair is loaded by a buffer on PHI4, all extracted (the buffers are
+elr_pfal_buf_1 for a standard gate and elr_pfal_lvt_buf_1 for an LVT one). The judge is
+bench/judge_correct.tcl (wrong = 0 and residual_pct at most 5 % of VCLK).
+bench/gen_correct.tcl (`drive chain`) adds the load of one class as a deck parameter. For
+class (d) the deck has an aggressor, buffers on PHI4, PHI1 and PHI2 driven with a constant 1
+and loaded by a PHI3 buffer, so that its true rail rises in every Wait of the gate and falls
+in every Hold.
+
+With the first stage fed by ideal DC levels, as in the section 7.1 deck, the driving buffer
+resolves earlier than any driver in a design, and the standard gates' limits come out
+higher than they hold in a chain. At 100 MHz, the least over both rails as in the datasheet,
+in fF (DC-fed: `make -j6 loads` at commit a1eed16, 2026-12-20; chain: the tables below):
+
+| gate | corner | ground | pair | power-clock | stage before |
+|---|---|---|---|---|---|
+| buf_1 | tt | 26.9 -> 24.7 | 4 -> 2.6 | 6.73 -> 6.73 | 7.34 -> 7.34 |
+| buf_1 | ss | 3.36 -> 3.08 | 0.595 -> 0.5 | 0.459 -> 0.354 | 0.459 -> 0.354 |
+| and2_1 | tt | 19 -> 16 | 2.6 -> 1.3 | 2 -> 2 | 1.68 -> 1.54 |
+| and2_1 | ss | 1.54 -> 1.09 | 0.297 -> 0.162 | 0.177 -> < 0.125 | 0.193 -> < 0.125 |
+| xor2_1 | tt | 16 -> 14.6 | 1.19 -> 0.707 | 1.3 -> 0.421 | 1.68 -> 1.19 |
+| xor2_1 | ss | fails at 0 | fails at 0 | fails at 0 | fails at 0 |
+
+The LVT gates' limits were not swept again (below).
 
 The input order is the de Bruijn order of section 7.1 followed by the flips, the ordered
 pairs of input combinations whose outputs differ, walked as one circuit from combination 0
@@ -56,7 +75,7 @@ listed miss); the short deck below signs off the stated point only.
 ## Signing off the stated limits
 
 Each gate has a short load deck, build/bench/load_CELL.spice, written by `make`: the
-section 7.1 arrangement over the flips alone, with one copy of the whole chain for every
+sweep's arrangement, with its third input buffer, over the flips alone, with one copy of the whole chain for every
 class on every rail (14 copies), each load a parameter. signoff/load_limits.toml holds, per
 gate and corner, one run with every copy at its stated 100 MHz limit, and a row on `wrong`
 and one on `residual_pct` for that run, so that a load at which the gate holds its value
@@ -158,24 +177,30 @@ early enough that the charge on fb_b_n no longer decides the race.
 
 ## The LVT latch option
 
-The LVT gates were swept the same way, each with elr_pfal_lvt_buf_1 stages as its drivers,
-load and aggressor. Their Wait plateau is about 0.24 V lower (0.434 against 0.671 V for
+The LVT gates were swept with the section 7.1 arrangement of their own buffers (drivers, load
+and aggressor), fed by DC levels, at commit edf04bb; `make loads` now sweeps with the third
+input buffer, and the LVT limits were kept as they stood (`--keep`). Their load rows run the
+load deck with the third buffer. Their Wait plateau is about 0.24 V lower (0.434 against 0.671 V for
 buf_1 at ss, docs/datasheet.md), so a floating rail starts Evaluate further from the rising
 one, and the latch pfets conduct from a lower PHI. The gain is largest where the old value
-was lost: against a signal of the stage before, buf_1 at ss and 100 MHz holds 3.67 fF
-against 0.459 fF, and and2_1 2.18 against 0.193 fF. docs/datasheet.md sets both families'
+was lost: against a signal of the stage before, lvt_buf_1 at ss and 100 MHz holds 3.67 fF
+where buf_1 holds 0.354 fF in the chain, and lvt_and2_1 2.18 fF where and2_1 holds under
+0.125 fF. docs/datasheet.md sets both families'
 100 MHz limits side by side, with the few classes where the LVT cell holds less.
 
 After this sweep the LVT cells' PHI straps were raised 0.06 um and lvt_xor2_1's OUT and B
-pins moved, so that a slice can reach every output (docs/sizing.md). In CI's run at commit
-6d04532 (2026-12-21) every LVT load row still passes except lvt_xor2_1's residual at ss, 5.695 %
-of VCLK at the stated loads (limit 5 %); its ss limits wait for a new sweep (signoff/pending).
+pins moved, so that a slice can reach every output (docs/sizing.md). On the load deck with the
+third input buffer (`signoff sim signoff/elramp.toml load_*` at commit b828574, 2026-12-21, an
+8-core machine) every LVT load row passes except two residuals at ss with every class at its
+stated load: lvt_and2_1 5.912 % and lvt_xor2_1 5.774 % of VCLK (limit 5 %, wrong 0 in both).
+Their ss limits wait for a sweep of the LVT gates with the third buffer (signoff/pending). The
+standard gates' rows pass at tt and ss, except xor2_1 at ss (28 wrong with no load).
 
 ## Second measures
 
 | figure | this project's measure | second measure | agreement |
 |---|---|---|---|
-| buf_1, ss, 100 MHz, both rails to ground | the sweep: 3.36 fF passes (residual 4.295 %), 3.67 fF fails (10.268 %) | the earlier load probe's deck, bench/probe_load_buf.sp as at commit fff4eaf (removed since), written apart with its judge in ngspice's control language, on a 0.1 fF grid: 3.4 fF passes (4.32 %), 3.5 fF fails (5.87 %); at the sweep's points 3.36 fF passes (3.80 %) and 3.67 fF fails (9.36 %) | limits 3.36 and 3.4 fF, within 1.2 %; the probe's earlier figure, "passes up to 3 fF", was its grid point below (3 pass, 4 fail), and 3.36 fF lies 12 % above it, inside that bracket |
+| buf_1, ss, 100 MHz, both rails to ground (the DC-fed deck of commit a1eed16) | the sweep: 3.36 fF passes (residual 4.295 %), 3.67 fF fails (10.268 %) | the earlier load probe's deck, bench/probe_load_buf.sp as at commit fff4eaf (removed since), written apart with its judge in ngspice's control language, on a 0.1 fF grid: 3.4 fF passes (4.32 %), 3.5 fF fails (5.87 %); at the sweep's points 3.36 fF passes (3.80 %) and 3.67 fF fails (9.36 %) | limits 3.36 and 3.4 fF, within 1.2 %; the probe's earlier figure, "passes up to 3 fF", was its grid point below (3 pass, 4 fail), and 3.36 fF lies 12 % above it, inside that bracket |
 | the same limit, short deck against the full one | the load deck (flips only, 14 copies) with both rails at 3.36 fF: residual 4.295 %; at 3.67 fF: 10.268 % | the sweep's deck (de Bruijn order and flips, one copy): 4.295 % and 10.268 % | the same verdict at the limit and one step above, and the same residual |
 | gate capacitance of the fan-out transistor | bench/gate_cap.sp at tt: charge over a 0 to 1.8 V swing with drain and source at 0 V, 1.265 fF/um (0.455 fF for W 0.36 um) | by hand from the model (sky130_fd_pr__special_nfet_01v8: toxe 4.148 nm, dlc 0.0105 um, cgso = cgdo = 0.254 fF/um): Cox 8.33 fF/um2; inversion charge Cox W (L - 2 dlc) (1.8 - 0.5) V = 0.503 fC, overlap 2 x 0.254 x 0.36 x 1.8 = 0.329 fC, so Q / V = 0.46 fF, 1.28 fF/um (1.36 with a depletion share of 0.05 fC) | within 1 to 8 % |
 | load check class totals | bench/load_check.tcl on tests/cases/load_check/two_gates.spice | the capacitor lines of that netlist counted by reading each one, in its header (p: ground 2.75, pair 0.6, phi_own 0.4, phi_before 0.4, stage_before 0.29 fF; y: ground 3.7, stage_before 0.47 fF) | equal to 0.001 fF (tests/test_load_check.tcl); no slice existed to take its place |
@@ -187,45 +212,45 @@ cells of commit a1eed16; the gate capacitance is bench/gate_cap.sp as committed 
 
 <!-- tables: generated by bench/load_limits.tcl -->
 
-Added load in fF beyond fan-out 1, from make -j6 loads on an 8-core machine, 2026-12-20: the standard gates started at commit a1eed16 (20:10 to 21:00 UTC; the sweep's pass rule gained a check for nan at fff4eaf during the run, which changes no number), the LVT gates at commit edf04bb (22:03 to 22:57 UTC).
+Added load in fF beyond fan-out 1, from make -j6 of the standard gates' sweeps (bench/load_sweep.tcl, the inputs through a third buffer) on an 8-core machine at commit b828574, 2026-12-21, 11:30 to 13:12 UTC; the LVT gates' limits kept (--keep) from make -j6 loads at commit edf04bb, 2026-12-20, whose deck fed its first buffer with DC levels.
 
 ### elr_pfal_and2_1
 
 | class | rail | tt 25 MHz | tt 50 MHz | tt 100 MHz | ss 25 MHz | ss 50 MHz | ss 100 MHz |
 |---|---|---|---|---|---|---|---|
-| ground_both | both | ≥ 64 | 38.1 | 19 | 16 | 6.17 | 1.54 |
-| ground | OUT | ≥ 64 | ≥ 64 | 45.3 | 24.7 | 9.51 | 2.38 |
-| ground | OUT_N | ≥ 64 | ≥ 64 | 32 | 45.3 | 17.4 | 4.76 |
-| pair | both | 4.36 | 3.67 | 2.6 | 1.3 | 0.707 | 0.297 |
-| phi_own | OUT | 34.9 | 16 | 6.73 | 2 | 1 | 0.459 |
-| phi_own | OUT_N | 20.7 | 9.51 | 4.76 | 1.41 | 0.595 | 0.229 |
-| phi_next | OUT | ≥ 64 | ≥ 64 | 58.7 | 34.9 | 14.6 | 4.36 |
-| phi_next | OUT_N | ≥ 64 | ≥ 64 | 58.7 | 58.7 | 24.7 | 8 |
-| phi_opposite | OUT | ≥ 64 | 38.1 | 19 | 3.67 | 1.41 | 0.459 |
-| phi_opposite | OUT_N | ≥ 64 | ≥ 64 | 29.3 | 7.34 | 2.83 | 1.09 |
-| phi_before | OUT | 53.8 | 24.7 | 10.4 | 6.17 | 1.54 | 0.459 |
-| phi_before | OUT_N | 22.6 | 8 | 2 | 1.83 | 0.459 | 0.177 |
-| stage_before | OUT | 41.5 | 19 | 7.34 | 5.66 | 1.41 | 0.459 |
-| stage_before | OUT_N | 19 | 6.73 | 1.68 | 1.68 | 0.459 | 0.193 |
+| ground_both | both | ≥ 64 | 38.1 | 16 | 16 | 6.17 | 1.09 |
+| ground | OUT | ≥ 64 | ≥ 64 | 45.3 | 24.7 | 8.72 | 1.54 |
+| ground | OUT_N | ≥ 64 | ≥ 64 | 29.3 | 45.3 | 16 | 3.67 |
+| pair | both | 3.36 | 2.18 | 1.3 | 1.19 | 0.649 | 0.162 |
+| phi_own | OUT | 34.9 | 14.6 | 5.66 | 1.83 | 0.917 | 0.354 |
+| phi_own | OUT_N | 19 | 7.34 | 2.18 | 1.3 | 0.545 | 0.136 |
+| phi_next | OUT | ≥ 64 | ≥ 64 | 58.7 | 34.9 | 14.6 | 3.36 |
+| phi_next | OUT_N | ≥ 64 | ≥ 64 | 58.7 | 53.8 | 22.6 | 6.73 |
+| phi_opposite | OUT | ≥ 64 | 32 | 13.4 | 3.67 | 1.3 | 0.272 |
+| phi_opposite | OUT_N | ≥ 64 | ≥ 64 | 26.9 | 7.34 | 2.6 | 0.841 |
+| phi_before | OUT | 53.8 | 24.7 | 10.4 | 6.17 | 1.54 | 0.386 |
+| phi_before | OUT_N | 22.6 | 8 | 2 | 1.83 | 0.421 | < 0.125 |
+| stage_before | OUT | 41.5 | 19 | 7.34 | 5.66 | 1.41 | 0.386 |
+| stage_before | OUT_N | 19 | 6.73 | 1.54 | 1.68 | 0.421 | < 0.125 |
 
 ### elr_pfal_buf_1
 
 | class | rail | tt 25 MHz | tt 50 MHz | tt 100 MHz | ss 25 MHz | ss 50 MHz | ss 100 MHz |
 |---|---|---|---|---|---|---|---|
-| ground_both | both | ≥ 64 | 53.8 | 26.9 | 20.7 | 9.51 | 3.36 |
-| ground | OUT | ≥ 64 | ≥ 64 | 45.3 | 49.4 | 20.7 | 6.73 |
-| ground | OUT_N | ≥ 64 | ≥ 64 | 45.3 | 49.4 | 20.7 | 6.73 |
-| pair | both | 7.34 | 5.66 | 4 | 1.68 | 1.09 | 0.595 |
-| phi_own | OUT | 38.1 | 16 | 6.73 | 2.18 | 1.09 | 0.545 |
-| phi_own | OUT_N | 38.1 | 17.4 | 8.72 | 2.18 | 1.09 | 0.545 |
-| phi_next | OUT | ≥ 64 | ≥ 64 | 58.7 | ≥ 64 | 29.3 | 9.51 |
-| phi_next | OUT_N | ≥ 64 | ≥ 64 | 58.7 | ≥ 64 | 29.3 | 10.4 |
-| phi_opposite | OUT | ≥ 64 | ≥ 64 | 34.9 | 8 | 3.36 | 1.3 |
-| phi_opposite | OUT_N | ≥ 64 | ≥ 64 | 34.9 | 8 | 3.08 | 1.3 |
-| phi_before | OUT | 53.8 | 24.7 | 10.4 | 6.17 | 1.41 | 0.459 |
-| phi_before | OUT_N | 53.8 | 24.7 | 10.4 | 6.17 | 1.41 | 0.459 |
-| stage_before | OUT | 41.5 | 19 | 7.34 | 5.19 | 1.19 | 0.459 |
-| stage_before | OUT_N | 41.5 | 19 | 7.34 | 5.66 | 1.3 | 0.459 |
+| ground_both | both | ≥ 64 | 53.8 | 24.7 | 20.7 | 9.51 | 3.08 |
+| ground | OUT | ≥ 64 | ≥ 64 | 45.3 | 49.4 | 19 | 6.17 |
+| ground | OUT_N | ≥ 64 | ≥ 64 | 45.3 | 49.4 | 19 | 5.66 |
+| pair | both | 6.17 | 4 | 2.6 | 1.68 | 1 | 0.5 |
+| phi_own | OUT | 38.1 | 16 | 6.73 | 2.18 | 1 | 0.421 |
+| phi_own | OUT_N | 38.1 | 16 | 6.73 | 2.18 | 1 | 0.459 |
+| phi_next | OUT | ≥ 64 | ≥ 64 | 58.7 | ≥ 64 | 29.3 | 8.72 |
+| phi_next | OUT_N | ≥ 64 | ≥ 64 | 58.7 | ≥ 64 | 26.9 | 9.51 |
+| phi_opposite | OUT | ≥ 64 | ≥ 64 | 29.3 | 8 | 3.08 | 1.09 |
+| phi_opposite | OUT_N | ≥ 64 | ≥ 64 | 29.3 | 8 | 3.08 | 1 |
+| phi_before | OUT | 53.8 | 24.7 | 10.4 | 6.17 | 1.41 | 0.354 |
+| phi_before | OUT_N | 53.8 | 24.7 | 10.4 | 6.17 | 1.41 | 0.386 |
+| stage_before | OUT | 41.5 | 19 | 7.34 | 5.19 | 1.19 | 0.354 |
+| stage_before | OUT_N | 41.5 | 19 | 7.34 | 5.66 | 1.3 | 0.386 |
 
 ### elr_pfal_lvt_and2_1
 
@@ -288,19 +313,19 @@ Added load in fF beyond fan-out 1, from make -j6 loads on an 8-core machine, 202
 
 | class | rail | tt 25 MHz | tt 50 MHz | tt 100 MHz | ss 25 MHz | ss 50 MHz | ss 100 MHz |
 |---|---|---|---|---|---|---|---|
-| ground_both | both | ≥ 64 | 38.1 | 16 | 16 | 4.76 | fails at 0 |
-| ground | OUT | ≥ 64 | ≥ 64 | 29.3 | 20.7 | 5.19 | fails at 0 |
-| ground | OUT_N | ≥ 64 | ≥ 64 | 29.3 | 20.7 | 5.19 | fails at 0 |
-| pair | both | 3.08 | 2 | 1.19 | 0.917 | 0.324 | fails at 0 |
-| phi_own | OUT | 10.4 | 4.76 | 1.3 | 0.707 | 0.229 | fails at 0 |
-| phi_own | OUT_N | 16 | 4.76 | 1.3 | 0.707 | 0.229 | fails at 0 |
-| phi_next | OUT | ≥ 64 | ≥ 64 | 58.7 | 29.3 | 9.51 | fails at 0 |
-| phi_next | OUT_N | ≥ 64 | ≥ 64 | 58.7 | 29.3 | 9.51 | fails at 0 |
-| phi_opposite | OUT | ≥ 64 | 32 | 13.4 | 3.08 | 0.771 | fails at 0 |
-| phi_opposite | OUT_N | ≥ 64 | 32 | 13.4 | 3.08 | 0.771 | fails at 0 |
-| phi_before | OUT | 22.6 | 8 | 2 | 2 | 0.297 | fails at 0 |
-| phi_before | OUT_N | 22.6 | 8 | 2 | 2 | 0.297 | fails at 0 |
-| stage_before | OUT | 19 | 6.73 | 1.68 | 1.83 | 0.297 | fails at 0 |
-| stage_before | OUT_N | 19 | 6.73 | 1.68 | 1.83 | 0.297 | fails at 0 |
+| ground_both | both | ≥ 64 | 34.9 | 14.6 | 16 | 4.36 | fails at 0 |
+| ground | OUT | ≥ 64 | ≥ 64 | 26.9 | 20.7 | 4 | fails at 0 |
+| ground | OUT_N | ≥ 64 | ≥ 64 | 26.9 | 19 | 3.67 | fails at 0 |
+| pair | both | 2.6 | 1.54 | 0.707 | 0.841 | 0.229 | fails at 0 |
+| phi_own | OUT | 8 | 1.09 | 0.421 | 0.649 | 0.149 | fails at 0 |
+| phi_own | OUT_N | 8.72 | 1.19 | 0.459 | 0.649 | 0.162 | fails at 0 |
+| phi_next | OUT | ≥ 64 | ≥ 64 | 58.7 | 26.9 | 8 | fails at 0 |
+| phi_next | OUT_N | ≥ 64 | ≥ 64 | 58.7 | 26.9 | 8 | fails at 0 |
+| phi_opposite | OUT | ≥ 64 | 26.9 | 8 | 3.08 | 0.545 | fails at 0 |
+| phi_opposite | OUT_N | ≥ 64 | 26.9 | 7.34 | 3.08 | 0.5 | fails at 0 |
+| phi_before | OUT | 22.6 | 8 | 1.41 | 1.83 | 0.193 | fails at 0 |
+| phi_before | OUT_N | 22.6 | 7.34 | 1.41 | 1.83 | 0.193 | fails at 0 |
+| stage_before | OUT | 19 | 6.17 | 1.19 | 1.83 | 0.193 | fails at 0 |
+| stage_before | OUT_N | 19 | 6.17 | 1.19 | 1.68 | 0.193 | fails at 0 |
 
 <!-- tables end -->

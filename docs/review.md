@@ -61,6 +61,7 @@ show it, and entered here where it held.
 |---|---|---|---|
 | 1. Without a load limit, a gate that passes at fan-out 1 can latch wrong values at 100 MHz with modest wiring | yes, at ss | `tclsh bench/probe_load.tcl` (deck bench/probe_load_buf.sp) on the extracted elr_pfal_buf_1 of commit d9cf561, 2026-12-20, an 8-core machine (figures below) | Done. The load sweep (docs/loads.md) superseded the probe and brackets the same limits, and the probe is gone (Review repairs, item 1). |
 | 2. elr_pfal_xor2_1 fails when its driver has PFAL inputs | yes: 12 wrong at ss, 1 of 64 mismatch samples at tt | chain_xor2_1, docs/sizing.md | Open: three widening attempts failed; rows pending; the LVT xor2 passes |
+| 3. The standard gates' limits and delays held only with a DC-fed first buffer | yes: lower in a chain | the sweep with a third buffer, docs/loads.md, docs/datasheet.md | Restated; corners and the slice's driver stated; LVT ss rows pending |
 
 The probe loaded both outputs of stage 3 of a four-phase buffer chain at 100 MHz. At ss the
 stage passed up to 3 fF, left 18 % of VCLK at 4 fF and latched wrong values from 10 fF. At tt

@@ -45,6 +45,12 @@ block/mul2x2_port_phases.txt, so a product judged one phase early or late stops 
 bench/judge_correct.tcl, the section 7.1 judge, prints wrong, residual_pct, vectors and pairs.
 The same generator takes the routed block's netlist and latency.
 
+The results below hold with elr_pfal_buf_1 driving the inputs. Driven by elr_pfal_lvt_buf_1,
+the slice's own family, as a datapath of such slices would drive it, the slice at ss holds m2
+wrong in 3 of 256 cycles (6 -> 5, 9 -> 5 and 11 -> 5: m2 due 1 reads 0): the deck by hand with
+the driver buffers swapped, on `make extract-slices`'s netlist at commit b828574, 2026-12-21,
+an 8-core machine.
+
 ### Layout
 
 layout/slices/elr_mul2x2.tcl places the built row cells (their GDS read as they are) in two
@@ -99,7 +105,11 @@ each commit (2026-12-21, 2 cores):
 | 7067f14, standard gates, first routes | ss | 150 (m1 86, m2 48, m3 16) | 100.267 | 16 | 256 | |
 
 The four locked rows mul2x2_wrong, mul2x2_residual, mul2x2_vectors and mul2x2_pairs pass at
-both corners with the LVT gates. On the schematic of the standard gates (no wiring), the same
+both corners with the LVT gates. Correctness is claimed at those two corners only. With slow
+transistors at 25 C the slice fails at 100 MHz: 139 wrong at 1.6 V (m1 68, m2 54, m3 17) and
+3 at 1.8 V (m2), in the same deck by hand with the ss corner's temperature and vdd changed
+(`tclsh bench/gen_slice.tcl ... --corner ss`, `ngspice -b` on `make extract-slices`'s
+netlist, commit b828574, 2026-12-21, an 8-core machine). On the schematic of the standard gates (no wiring), the same
 deck run by hand passes at both corners: wrong 0 and residual 0.010 % at tt, 0.019 % at ss
 (bench/gen_slice.tcl with `--corner` and the schematics as `--netlist`, `ngspice -b`, at commit
 528532e). docs/sizing.md records the trials and why the slice takes the LVT latch.
@@ -115,13 +125,17 @@ class at ss, beyond the driving cell's own:
 |---|---|---|---|
 | ground | pp00 (fan-out 3) | 2.36 | 5.66 |
 | pair | pp10 | 0.20 | 1.41 |
-| own phase | b0_n (input) | 0.41 | 0.545 |
+| own phase | b0_n (input, elr_pfal_buf_1's limit) | 0.41 | 0.459 |
 | phase before | pp00_n | 0.44 | 3.67 |
-| next phase | b0_n (input) | 1.76 | 10.4 |
+| next phase | b0_n (input, elr_pfal_buf_1's limit) | 1.76 | 9.51 |
 | opposite phase | pp11 | 0.35 | 1.19 |
 | stage before | m2_n | 0.66 | 2.18 |
 
-Against the standard gates' limits the same extraction has nine nets over at ss (pp00 to
-ground 2.38 against 1.54 fF, m2_n to the stage before 0.65 against 0.19 fF, and every class of
-m1, since xor2_1 has no ss limit, docs/loads.md). The standard slice at 4335552 had the same
-nine, and failed its bench at ss.
+The inputs are declared as driven by elr_pfal_buf_1, whose limits now come from the sweep
+with a third input buffer (docs/loads.md); the LVT gates' are those of their earlier sweep.
+Run again on the limits of that sweep (commit b828574), the check still finds no net over at
+tt or ss, and the table gives its figures. Against the standard gates' limits the same
+extraction has no net over at tt and twelve at ss: every partial-product rail, m1, m1_n, m2_n
+and m3_n (pp00 to ground 2.38 against 1.09 fF, m2_n to the stage before 0.65 fF where and2_1
+holds under 0.125 fF, and every class of m1, since xor2_1 has no ss limit). On the earlier,
+DC-fed limits it had nine; the standard slice at 4335552 failed its bench at ss.
