@@ -89,8 +89,9 @@ build/extracted/elr_mul2x2.spice: build/gds/elr_mul2x2.gds cells/elr_mul2x2.spic
 	@test -s $@
 
 # The deck, the Verilog testbench and the expected outputs (iverilog on the models) of a gate.
-# The chain deck drives the gate from a third buffer, over every triple (elr_pfal_xor2_1 only).
-CHAIN_DECKS := build/bench/chain_xor2_1.spice
+# The chain deck drives the gate from a third buffer, over every triple, and the mismatch deck
+# over the de Bruijn order and the flips (elr_pfal_xor2_1 only).
+CHAIN_DECKS := build/bench/chain_xor2_1.spice build/bench/mismatch_xor2_1.spice
 decks: $(DECKS) $(LOAD_DECKS) $(CHAIN_DECKS) build/bench/correct_mul2x2.spice
 build/bench/correct_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
@@ -101,6 +102,9 @@ build/bench/load_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 build/bench/chain_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
 	@mkdir -p build/bench
 	tclsh bench/gen_correct.tcl build/bench elr_pfal_$* --bench chain
+build/bench/mismatch_%.spice: cells/elr_pfal_%.v $(DECK_LIB)
+	@mkdir -p build/bench
+	tclsh bench/gen_correct.tcl build/bench elr_pfal_$* --bench mismatch
 
 # The slice's bench (architecture section 7.2): inputs read on PHI1, products on PHI2.
 build/bench/correct_mul2x2.spice: bench/gen_slice.tcl cells/elr_mul2x2.v block/mul2x2_port_phases.txt $(DECK_LIB)

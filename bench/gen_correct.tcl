@@ -17,7 +17,9 @@ proc elr::correct::bench_name {cell {kind correct}} {
     if {![regexp {^elr_pfal_(\w+)$} $cell - name]} {
         error "elr::correct: $cell is not a PFAL gate (elr_pfal_NAME)"
     }
-    if {$kind ni {correct load chain}} { error "elr::correct: a bench is correct, load or chain, not '$kind'" }
+    if {$kind ni {correct load chain mismatch}} {
+        error "elr::correct: a bench is correct, load, chain or mismatch, not '$kind'"
+    }
     return ${kind}_$name
 }
 
@@ -201,7 +203,7 @@ proc elr::correct::load_lines {load tag rails aggressor} {
 }
 
 # Options of a deck, with their defaults filled in and checked:
-#   bench   correct, load or chain
+#   bench   correct, load, chain or mismatch
 #   drive   dc (the ideal sources feed the two input buffers) or chain (a third buffer on
 #           PHI4 ahead of them, so the buffer that drives the gate has PFAL inputs with a
 #           Wait plateau, as in a design)
@@ -581,16 +583,18 @@ proc elr::correct::load_deck_options {} {
     return [dict create bench load drive chain loads $loads order flips]
 }
 
-# The chain deck: a third input buffer on PHI4 and every ordered triple, with no load.
-proc elr::correct::chain_deck_options {} {
-    return [dict create bench chain drive chain order triples]
+# The chain deck: a third input buffer on PHI4 and every ordered triple, with no load. The
+# mismatch deck: the same chain over the de Bruijn order and then the flips, under half as
+# long, for the many mismatch samples.
+proc elr::correct::chain_deck_options {{bench chain}} {
+    return [dict create bench $bench drive chain order [dict get {chain triples mismatch de_bruijn_flips} $bench]]
 }
 
 # Without --corner, signoff supplies the extracted cells and each corner's models. By hand:
 #   cd OUTDIR && ngspice -b NAME.spice
 #   tclsh bench/judge_correct.tcl OUTDIR/NAME.expected.txt OUTDIR/NAME.wave.txt VDD
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--f-mhz F? ?--bench load|chain? ?--load CLASS:RAIL:FF ...?"
+    set usage "usage: tclsh bench/gen_correct.tcl OUTDIR CELL ?--corner NAME? ?--f-mhz F? ?--bench load|chain|mismatch? ?--load CLASS:RAIL:FF ...?"
     set options [lassign $argv dir cell]
     if {$cell eq "" || [llength $options] % 2} { puts stderr $usage; exit 2 }
     set corner ""
@@ -608,8 +612,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[dict exists $given bench] && [dict get $given bench] eq "load"} {
         set given [dict merge [elr::correct::load_deck_options] $given]
     }
-    if {[dict exists $given bench] && [dict get $given bench] eq "chain"} {
-        set given [dict merge [elr::correct::chain_deck_options] $given]
+    if {[dict exists $given bench] && [dict get $given bench] in {chain mismatch}} {
+        set given [dict merge [elr::correct::chain_deck_options [dict get $given bench]] $given]
     }
     if {[catch {elr::correct::write $dir $cell $corner $given} message]} {
         puts stderr $message

@@ -205,7 +205,7 @@ foreach {case options message} {
         zero-frequency {f_mhz 0} {elr::correct: a frequency is a positive number of MHz, not '0'}
         unknown-order {order gray} {elr::correct: an order is de_bruijn, triples, flips or de_bruijn_flips, not 'gray'}
         unknown-drive {drive ac} {elr::correct: a drive is dc or chain, not 'ac'}
-        unknown-bench {bench chains} {elr::correct: a bench is correct, load or chain, not 'chains'}
+        unknown-bench {bench chains} {elr::correct: a bench is correct, load, chain or mismatch, not 'chains'}
         unknown-option {period 10} {elr::correct: no option 'period'}} {
     test generator-options-$case "deck options ($case) that cannot be meant are an error" -body {
         elr::correct::deck_text elr_pfal_buf_1 [elr::de_bruijn::pairs 2] "" $options
@@ -279,6 +279,12 @@ test chain-testbench "the chain testbench models the PHI4 buffer, its PHI4 from 
     set text [read_text [file join $chain_dir chain_xor2_1.tb.v]]
     list [regexp -all -line -inline {^\s*elr_pfal_buf_1 xa\d .*$} $text] [regexp -line -inline {^.*#1.25; forever begin phi4.*$} $text]
 } -match glob -result {{{*xa0 (.A(a), .A_N(a_n), .PHI(phi4), .OUT(a0)*} {*xa1 (.A(a0), .A_N(a0_n), .PHI(phi1)*} {*xa2 (.A(a1)*}} {*phi4 = 1*}}
+
+test mismatch-deck "the mismatch deck: the chain over the de Bruijn order and then the flips, 25 cycles for xor2" -body {
+    set options [elr::correct::chain_deck_options mismatch]
+    list [dict get $options drive] [dict get $options order] [elr::correct::bench_name elr_pfal_xor2_1 mismatch] \
+        [llength [elr::correct::order elr_pfal_xor2_1 [dict get $options order] [file join $run flips]]]
+} -result {chain de_bruijn_flips mismatch_xor2_1 25}
 
 set load_deck [elr::correct::load_deck_options]
 set load_dir [file join $run load]

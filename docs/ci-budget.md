@@ -12,9 +12,9 @@ pinned to cores 0 and 1 with `taskset -c 0,1`. Each row names its commit and dat
 | characterisation | 12 | not built yet | |
 | block (OpenROAD) | 5 | 6.3 s (floorplan, placement, routing, report, Magic GDS, phase check), at commit b2212ba on 2026-12-21; earlier runs of the same sources took 5.6 to 12.4 s | `taskset -c 0,1 make block phase-check` after removing build/block |
 | CMOS flow | 5 | not built yet | |
-| signoff run | 20 | about 11 min 30 s within the whole run below at commit 6d04532 on 2026-12-21 (the run less the own tests and the build): spec 669 s and logic 354 s of check time, which overlap; the slice bench correct_mul2x2 ran at tt and ss side by side, 5 min 28 s and 5 min 24 s each with its judge (the judge about 25 s of it), once for spec and once as the logic check's stand-in. With the standard-gate slice at 4335552 the bench took 6 min 36 s and 6 min 47 s; at b2212ba, before the slice, spec took 345 s | `taskset -c 0,1 signoff run signoff/elramp.toml` |
+| signoff run | 20 | over budget. At commit 7bed494 on 2026-12-21, on 2 cores of a quiet 8-core machine, signoff ran from 13:35 to past 14:24 (49 min) and was stopped with 58 of the 64 mismatch samples of the triples chain done: the chain load decks took 13:47 to about 14:03 and the 64 samples, about 37 s each, the rest. The mismatch rows then moved to the shorter deck mismatch_xor2_1 (25 cycles, about 16 s a sample by hand); that run is not measured here. At 6d04532, before the chain benches, spec took 669 s | `taskset -c 0,1 signoff run signoff/elramp.toml` |
 | margin | 10 | | |
-| total | 60 | 13 min 47 s for the whole `.ci/run` at commit 6d04532 on 2026-12-21, ending `825 passed, 0 failed` (18 min 13 s at 4335552 with the standard-gate slice, 7 min 55 s at b2212ba before the slice) | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
+| total | 60 | at commit 0f9230e (the triples chain, DC-fed load decks) `.ci/run` ended `836 passed, 0 failed` after 69 min, while a six-job load sweep ran on the other cores; at 7bed494 it was stopped after 54 min on a quiet machine (above); 13 min 47 s at 6d04532 before the chain benches | `taskset -c 0,1 bash .ci/run` in a fresh clone with shared/ beside it, an empty HOME and no other variables than PATH, PDK_ROOT and CI |
 
 The own tests are mostly ngspice runs, two at a time, each spending about 6.5 s loading
 the models (measured at commit 8a63556). tests/test_second_measure.tcl runs six four-phase
@@ -44,7 +44,8 @@ and took 18,702 s together, about 2 h 36 min on 2 cores.
 `make leakage` (Hold leakage of all six gates at tt, docs/datasheet.md) took 18.5 s on 2
 cores at commit deeffc5 on 2026-12-20.
 
-The slice bench is the largest single cost: 257 cycles of the extracted slice, its 8 driver
+The mismatch rows are now the largest cost: 64 runs of the 25-cycle chain of elr_pfal_xor2_1
+at tt. The chain load decks come next (and2_1's about 230 s a corner), then the slice bench: 257 cycles of the extracted slice, its 8 driver
 and 4 load buffers at 100 MHz (2.6 us at a 10 ps step, a 40 MB waveform of the judged rails).
 signoff runs it four times (tt and ss, for spec and for the logic check's stand-in), about 22
 CPU-minutes at 6d04532. The routed block's bench will add as much again (architecture section 11).

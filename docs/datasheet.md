@@ -203,6 +203,7 @@ times at tt; the LVT gates' lie within 5 % of theirs (whose runs predate the str
 | elr_pfal_xor2_1 | tt | 0 | 0.008 | 493.9 | 0.802 |
 | elr_pfal_xor2_1 | ss | 12 | 100.159 | 1191.2 | 0.690 |
 | elr_pfal_xor2_1 | tt, each of 64 mismatch samples | 2 in sample 62, 0 in the others | up to 100.09 | 302 to 1107.6 | |
+| elr_pfal_xor2_1 | the same over the de Bruijn order and the flips (the mismatch rows) | 1 in sample 62, 0 in the others | up to 100.089 | 395.4 to 1104.5 | |
 | elr_pfal_lvt_buf_1 | tt | 0 | 0.012 | 83.8 | 0.468 |
 | elr_pfal_lvt_buf_1 | ss | 0 | 0.027 | 386.2 | 0.434 |
 | elr_pfal_lvt_and2_1 | tt | 0 | 0.012 | 136.9 | 0.483 |
@@ -211,7 +212,8 @@ times at tt; the LVT gates' lie within 5 % of theirs (whose runs predate the str
 | elr_pfal_lvt_xor2_1 | ss | 0 | 0.006 | 691.6 | 0.530 |
 
 Runs: the 64 mismatch samples by `signoff sim signoff/elramp.toml chain_xor2_1 --corner tt
---samples 64` at commit c929b0d, the rest by the chain deck run by hand (`tclsh
+--samples 64` at commit c929b0d and `signoff sim signoff/elramp.toml mismatch_xor2_1 --samples
+64` at 7bed494 with that bench added, the rest by the chain deck run by hand (`tclsh
 bench/gen_correct.tcl DIR CELL --bench chain --corner C`, `ngspice -b` with signoff's
 ngspice settings, bench/judge_correct.tcl) on `make extract`'s netlists at commit b828574;
 2026-12-21, an 8-core machine. CI's signoff run repeats the xor2_1 rows.

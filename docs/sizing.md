@@ -111,8 +111,9 @@ passes, and the load deck's ss row stands in signoff/pending.
 elr_pfal_buf_1 on PHI4 ahead of the two input buffers, so that the buffer driving the gate has
 PFAL inputs with a Wait plateau, as every driver in a design has. It drives every ordered
 triple of the four combinations (66 cycles). Its rows are chain_xor2_1_wrong, _residual and
-_triples at tt and ss, and the same wrong and residual rows over 64 mismatch samples at tt
-(signoff/elramp.toml).
+_triples at tt and ss. The mismatch rows, mismatch_xor2_1_wrong and _residual over 64 samples
+at tt, run the same chain over the de Bruijn order and then the flips (25 cycles), which keeps
+CI within its hour (signoff/elramp.toml).
 
 **Failing runs.** `signoff sim signoff/elramp.toml chain_xor2_1` on the layout of e44dadd
 (nfet strip 0.385 um), 2026-12-21, an 8-core machine:
@@ -123,8 +124,10 @@ _triples at tt and ss, and the same wrong and residual rows over 64 mismatch sam
 | tt | 0 | 0.008 | 493.9 | 0.802 |
 | tt, 64 mismatch samples (`--samples 64`) | sample 62: 2 (0 -> 1 and 3 -> 1, A = 0, B = 1 due); the other 63: 0 | up to 100.09 | 302 to 1107.6 | |
 
-The same chain over the de Bruijn pairs order passed all 64 samples, so the mismatch rows run
-the triples. In the wrong cycles the old high rail, lifted from its Wait plateau, keeps the
+The same chain over the de Bruijn pairs order passed all 64 samples. Over the de Bruijn order
+and then the flips (mismatch_xor2_1, `signoff sim ... --samples 64` at commit 7bed494 with
+that bench added) sample 62 fails with 1 wrong (3 -> 1) and 100.089 %, and the other 63 pass,
+so the mismatch rows run that order. In the wrong cycles the old high rail, lifted from its Wait plateau, keeps the
 latch: the latch nfet on the new high rail has the old rail (0.69 V at ss, 0.80 V at tt) on
 its gate and pulls against the two series tree nfets that raise the new rail.
 
